@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+export TCLLIBPATH := $(CURDIR)/tcl
+export BAGLET_BUILD := $(CURDIR)/build
+
+CELLS := qin rl
+PACKAGE := $(wildcard tcl/baglet/*.tcl tcl/baglet/*.py)
+
+CELL ?= qin
+CORNER ?= all
+CONFIG ?= $(if $(wildcard signoff/$(CELL).toml),$(CELL),prims)
+
+.PHONY: all test signoff bench clean
+.SECONDARY:
+
+all: $(CELLS:%=build/gds/%.gds)
+
+# LAYOUT
+build/magic/%.gds: layout/%.tcl $(PACKAGE) tcl/batch.tcl
+	@mkdir -p build/log
+	rm -f $@
+	BAGLET_SCRIPT=$< $(MAGIC) tcl/batch.tcl > build/log/$*.magic.log 2>&1 \
+		|| { tail -n 20 build/log/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+build/gds/%.gds: build/magic/%.gds rules/fixup.py
+	@mkdir -p build/gds
+	$(PYTHON) rules/fixup.py $< $@
+
+# TESTS
+test: all
+	BAGLET_SCRIPT=tests/all.tcl $(MAGIC) tcl/batch.tcl
+
+# SIGN-OFF
+signoff:
+	signoff run signoff/$(CONFIG).toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+# DEVICES FROM GEOMETRY
+# Extract a flattened copy of CELL with Magic and list its devices as
+# {model terminals}. The list comes from the drawn shapes and their
+# connectivity only, never from what the generators recorded.
+proc baglet::devices {cell} {
+    old_cell devices $cell
+    set work [file join [build_dir] inspect $cell]
+    file delete -force $work
+    file mkdir $work
+
+    set scratch ${cell}__flat
+    if {[cellname list exists $scratch] ne "0"} {
+        cellname delete $scratch
+    }
+    load $cell
+    select top cell
+    flatten $scratch
+    load $scratch
+
+    set here [pwd]
+    cd $work
+    set status [catch {
+        extract do local
+        extract no all
+        extract do adjust
+        extract all
+        ext2spice lvs
+        ext2spice -o $scratch.spice
+    } message]
+    cd $here
+    load $cell
+    cellname delete $scratch
+    if {$status} {
+        fail "devices: extraction of $cell failed: $message"
+    }
+
+    set netlist [file join $work $scratch.spice]
+    if {![file exists $netlist]} {
+        fail "devices: extraction of $cell wrote no netlist"
+    }
+    return [parse_devices $netlist]
+}
+
+proc baglet::parse_devices {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match -nocase .subckt* $line]} {
+            set inside 1
+            continue
+        }
+        if {[string match -nocase .ends* $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $line eq "" || [string index $line 0] in {* + C c}} {
+            continue
+        }
+        if {![regexp -nocase {^[xrq]} $line]} {
+            fail "devices: unexpected line in $path: $line"
+        }
+        set words {}
+        foreach word [lrange $line 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend words $word
+        }
+        if {[llength $words] < 3} {
+            fail "devices: unparsed device line in $path: $line"
+        }
+        lappend devices [list [string tolower [lindex $words end]] [lrange $words 0 end-1]]
+    }
+    return $devices
+}
+
+# Active and dummy units of one device model, and the active units on each
+# first-terminal net (a collector for npn13g2, one end for rppd). A dummy has
+# every terminal that Magic connects on vss. Magic leaves the npn13G2 emitter
+# unconnected, so for npn13g2 only collector, base and substrate count.
+proc baglet::unit_count {devices model} {
+    set active 0
+    set dummy 0
+    set nets {}
+    foreach device $devices {
+        lassign $device name terminals
+        if {$name ne $model} {
+            continue
+        }
+        if {$model eq "npn13g2"} {
+            set terminals [lreplace $terminals 2 2]
+        }
+        if {[lsort -unique $terminals] eq "vss"} {
+            incr dummy
+        } else {
+            incr active
+            dict incr nets [lindex $terminals 0]
+        }
+    }
+    return [dict create active $active dummy $dummy nets $nets]
+}

@@ -1,0 +1,1 @@
+package ifneeded baglet 0.1 [list source [file join $dir baglet.tcl]]
