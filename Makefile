@@ -15,13 +15,21 @@ CELL ?= qin
 CORNER ?= all
 CONFIG ?= $(if $(wildcard signoff/$(CELL).toml),$(CELL),prims)
 
-.PHONY: all test signoff bench clean
+.PHONY: all setup test signoff clean
 .SECONDARY:
 
 all: $(CELLS:%=build/gds/%.gds)
 
+# TOOLS
+setup:
+	@for tool in magic klayout ngspice signoff; do \
+		command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
+	done
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
+	@test -f $(MAGICRC) || { echo "setup: no $(MAGICRC)"; exit 1; }
+
 # LAYOUT
-build/magic/%.gds: layout/%.tcl $(PACKAGE) tcl/batch.tcl
+build/magic/%.gds: layout/%.tcl $(PACKAGE) tcl/batch.tcl | setup
 	@mkdir -p build/log
 	rm -f $@
 	BAGLET_SCRIPT=$< $(MAGIC) tcl/batch.tcl > build/log/$*.magic.log 2>&1 \
@@ -37,7 +45,7 @@ test: all
 	BAGLET_SCRIPT=tests/all.tcl $(MAGIC) tcl/batch.tcl
 
 # SIGN-OFF
-signoff:
+signoff: all
 	signoff run signoff/$(CONFIG).toml
 
 clean:

@@ -51,15 +51,26 @@ case hbtpair-name-bad {a cell name that is not an identifier} -body {
     rejects {baglet::hbtpair 1q -nx 2 -pattern ABBA -dummies 1}
 } -match glob -result {*cell name "1q" must start with a letter*}
 
-case hbtpair-kit {a kit other than ihp-sg13g2} -body {
-    run_magic nokit_hbtpair {
+case kit-nokit {every command refuses a kit other than ihp-sg13g2 and draws nothing} -body {
+    run_magic nokit {
         package require baglet
-        if {[catch {baglet::hbtpair q1 -nx 2 -pattern ABBA -dummies 1} message]} {
-            puts "REJECTED $message"
-            puts "CELLS [lsort [cellname list allcells]]"
+        foreach command {
+            {baglet::hbtpair q1 -nx 2 -pattern ABBA -dummies 1}
+            {baglet::respair r1 -dev rppd -segments 4 -pattern ABBA}
+            {baglet::ring q1 -kind ptap}
+        } {
+            if {[catch $command message]} {
+                puts "REJECTED $message"
+            } else {
+                puts "ACCEPTED $command"
+            }
         }
+        puts "CELLS [lsort [cellname list allcells]]"
     } [file join $tests cases nokit.tech]
-} -match glob -result {0 {*REJECTED baglet: hbtpair: the loaded kit is nokit, and baglet draws only on ihp-sg13g2*CELLS (UNNAMED)*}}
+} -match glob -result {0 {*REJECTED baglet: hbtpair: the loaded kit is nokit, and baglet draws only on ihp-sg13g2
+REJECTED baglet: respair: the loaded kit is nokit, and baglet draws only on ihp-sg13g2
+REJECTED baglet: ring: the loaded kit is nokit, and baglet draws only on ihp-sg13g2
+CELLS (UNNAMED)*}}
 
 # THE FORM ENGINEERS TYPE
 case hbtpair-abba-builds {two Nx 2 units a side and a dummy at each end, counted from the layout} -body {

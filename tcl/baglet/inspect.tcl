@@ -42,6 +42,9 @@ proc baglet::devices {cell} {
 }
 
 proc baglet::parse_devices {path} {
+    if {![file readable $path]} {
+        fail "devices: no netlist $path"
+    }
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -76,6 +79,9 @@ proc baglet::parse_devices {path} {
         }
         lappend devices [list [string tolower [lindex $words end]] [lrange $words 0 end-1]]
     }
+    if {$inside} {
+        fail "devices: $path ends inside a .subckt"
+    }
     return $devices
 }
 
@@ -102,5 +108,41 @@ proc baglet::unit_count {devices model} {
             dict incr nets [lindex $terminals 0]
         }
     }
-    return [dict create active $active dummy $dummy nets $nets]
+    set sorted {}
+    foreach net [lsort [dict keys $nets]] {
+        dict set sorted $net [dict get $nets $net]
+    }
+    return [dict create active $active dummy $dummy nets $sorted]
+}
+
+# Number of two-terminal devices of MODEL in series from net FROM to net TO.
+# Fails where the path branches, stops or never reaches TO.
+proc baglet::chain {devices model from to} {
+    set pending {}
+    foreach device $devices {
+        lassign $device name terminals
+        if {$name eq $model} {
+            lappend pending [lrange $terminals 0 1]
+        }
+    }
+
+    set net $from
+    set count 0
+    while {$net ne $to} {
+        set next [lsearch -all -exact -index 0 $pending $net]
+        foreach index [lsearch -all -exact -index 1 $pending $net] {
+            if {$index ni $next} {
+                lappend next $index
+            }
+        }
+        if {[llength $next] != 1} {
+            fail "chain: [llength $next] $model devices leave net $net on the way from $from to $to"
+        }
+        set index [lindex $next 0]
+        lassign [lindex $pending $index] first second
+        set net [expr {$first eq $net ? $second : $first}]
+        set pending [lreplace $pending $index $index]
+        incr count
+    }
+    return $count
 }

@@ -7,9 +7,11 @@ proc baglet::npn_unit {nx} {
     set cell npn13G2_nx$nx
     set file [file join [build_dir] units $cell.gds]
     set shapes [file rootname $file].tcl
-    if {![file exists $file] || ![file exists $shapes]} {
+    set generator [file join $home npn_unit.py]
+    if {![file exists $file] || ![file exists $shapes]
+            || [file mtime $generator] > [file mtime $file]} {
         file mkdir [file dirname $file]
-        klayout [file join $home npn_unit.py] nx $nx out $file
+        klayout $generator nx $nx out $file
     }
     foreach path [list $file $shapes] {
         if {![file exists $path]} {

@@ -1,0 +1,5 @@
+* a netlist with a line that is no device
+.subckt pair ca ba vss
+X0 ca ba a_1# vss npn13g2 le=70n we=0.9u
+this line is not spice
+.ends

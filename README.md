@@ -1,0 +1,64 @@
+# baglet
+
+baglet is a Tcl package for Magic 8.3 on ihp-sg13g2. It draws matched primitives (HBT pairs, rppd pairs, hv mirrors, trim DACs and substrate rings) and assembles them into clocked comparators. Every cell has its own SPICE netlist, which LVS compares against the layout, and every layout is built from source and signed off by `signoff`. The first block is cmp4g, a 4 GHz SiGe comparator with a 5-bit offset trim.
+
+## Commands
+
+On a fresh machine these two commands do all the set-up and run everything:
+
+    make signoff        # builds every layout and runs signoff run signoff/prims.toml
+    make test           # builds every layout and runs the unit tests
+
+`make test` ends with a line `N passed, N failed`. `.ci/run` runs `make`, `make test` and `signoff run signoff/prims.toml`, prints signoff/pending and fails when any of them fails.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 with the kit's ihp-sg13g2.magicrc | draws every cell, runs the package and its tests |
+| KLayout | npn13G2 units from the kit's PCell, and GDS fix-ups (the Python module `klayout`, in `$PYTHON_EXE` or `python3`) |
+| ngspice 45 | benches |
+| `signoff` | the project's sign-off: DRC and LVS with the kit's decks, extraction, benches against the specification |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending, and is not a sign-off.
+
+`make setup` checks that Magic, KLayout, ngspice and `signoff` are on the path and installs the KLayout Python module from PyPI when it is missing. PDK_ROOT defaults to /opt/pdk.
+
+## Loading the package
+
+The package lives in tcl/baglet. Put the project's tcl folder on Tcl's auto_path, either in the environment or in Magic itself:
+
+    export TCLLIBPATH=/path/to/baglet/tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+or, at the Magic prompt, `lappend auto_path /path/to/baglet/tcl`. Then:
+
+    package require baglet
+    baglet::hbtpair qin -nx 2 -pattern ABBA -dummies 1
+    baglet::ring qin -kind ptap
+    baglet::write qin
+
+npn13G2 units are made by KLayout from the kit's PCell on first use and kept under `$BAGLET_BUILD/units` (default ./build/units). `baglet::write` writes `$BAGLET_BUILD/magic/NAME.gds`. The Makefile then runs rules/fixup.py, which adds the layers that Magic leaves out, to give build/gds/NAME.gds, the layout that is signed off.
+
+## Commands of the package
+
+| Command | Draws |
+|---|---|
+| `baglet::hbtpair NAME -nx N -pattern P -dummies D` | one npn13G2 of Nx N per pattern letter, D dummy units at each end, ports ca ba ea cb bb eb vss |
+| `baglet::respair NAME -dev rppd -segments S -pattern P` | S rppd segments, each side's in series, one dummy at each end, ports a1 a2 b1 b2 vss |
+| `baglet::ring CELL -kind ptap` | a closed ptap ring around CELL, tied to its vss |
+| `baglet::write NAME` | the GDS of NAME |
+
+Every argument is checked before anything is drawn. A bad value stops the command with an error that starts with `baglet:` and leaves the session's cells as they were.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| tcl/baglet/ | the package |
+| layout/ | the build script of every cell |
+| cells/ | the netlist of every cell, the schematic for LVS |
+| rules/ | KLayout scripts run on built GDS |
+| signoff/ | sign-off configurations, copies of the locked limits, and the pending list |
+| doc/ | design notes and the design review |
+| tests/ | tcltest suites, tests/cases for the project's own inputs |
