@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 export TCLLIBPATH := $(CURDIR)/tcl
 export BAGLET_BUILD := $(CURDIR)/build
 
-CELLS := qin rl
+CELLS := qin qin_abba rl
 PACKAGE := $(wildcard tcl/baglet/*.tcl tcl/baglet/*.py)
 
 CELL ?= qin

@@ -35,3 +35,7 @@ case rl-built-chains {each side of rl is four segments in series between its por
     regexp -line {^CHAINS .*$} $output line
     list $status $line
 } -result {0 {CHAINS 4 4}}
+
+case qin-abba-built-units {the typed ABBA form has two Nx 2 units a side and one dummy at each end} -body {
+    built_units qin_abba npn13g2
+} -result {active 4 dummy 2 nets {ca 2 cb 2}}

@@ -1,15 +1,16 @@
 # HBT PAIR
 namespace eval baglet {
     variable hbt_gap 0.0         ;# between unit boxes, um
-    variable hbt_strap 0.6       ;# Metal2 strap width, um
+    variable hbt_strap 0.6       ;# Metal1 stub width, um
     variable hbt_bus 0.5         ;# bus width, um
     variable hbt_pitch 1.0       ;# bus pitch, um
 }
 
 # One npn13G2 of emitter count NX per pattern letter, in a row, with DUMMIES
-# units at each end. Collectors and bases leave on Metal2 straps to Metal3
-# buses above and below the row, emitters rise through Metal3 to Metal4 buses
-# over the row, and every dummy has C, B and E tied to the vss rail.
+# units at each end. Collectors and bases leave on Metal1 stubs to Metal3
+# buses over the upper and lower edges of the row, emitters rise through
+# Metal3 to Metal4 buses over its middle, and every dummy has C, B and E tied
+# to the vss rail below the row.
 proc baglet::hbtpair {name args} {
     variable hbt_gap
     variable hbt_strap
@@ -48,32 +49,32 @@ proc baglet::hbtpair {name args} {
     set row_right [expr {[lindex $origins end] + $box_right}]
 
     # BUS HEIGHTS
-    set c_bus(A) [expr {$box_top + 1.2}]
-    set c_bus(B) [expr {$box_top + 1.2 + $hbt_pitch}]
-    set b_bus(A) [expr {$box_bottom - 1.2 - $hbt_bus}]
-    set b_bus(B) [expr {$box_bottom - 1.2 - $hbt_pitch - $hbt_bus}]
+    set c_bus(A) [expr {$c_top + 0.45}]
+    set c_bus(B) [expr {$c_top + 0.45 + $hbt_pitch}]
+    set b_bus(A) [expr {$b_bottom - 0.45 - $hbt_bus}]
+    set b_bus(B) [expr {$b_bottom - 0.45 - $hbt_pitch - $hbt_bus}]
     set e_bus(A) [expr {$e_middle + 0.15}]
     set e_bus(B) [expr {$e_middle - 0.15 - $hbt_bus}]
-    set rail_bottom [expr {$b_bus(B) - 0.5 - 0.6}]
-    set rail_top [expr {$b_bus(B) - 0.5}]
+    set rail_top [expr {min($box_bottom, $b_bus(B)) - 0.3}]
+    set rail_bottom [expr {$rail_top - 0.6}]
 
     # UNITS
     # Vias never sit on the pads, because a Via1 over the kit's base or
     # collector contacts hides them from Magic's extraction. Each pad leaves
-    # on a Metal1 stub, and the vias are placed outside the unit.
-    set stub_top [expr {$box_top + 0.3}]
-    set stub_bottom [expr {$box_bottom - 0.3}]
+    # on a Metal1 stub, and the vias are placed beyond the pad, where the
+    # unit has no metal of its own.
+    set dummy_via [list [expr {$c_top + 0.1}] [expr {$c_top + 0.7}]]
     foreach x $origins side $sides {
         set left [expr {$x + $strap_left}]
         set right [expr {$x + $strap_right}]
 
         if {$side eq "D"} {
-            # Dummy: C, B and E on one Metal2 strap down to the rail.
-            rect m1 $left $c_bottom $right $stub_top
-            rect m1 $left $stub_bottom $right $b_top
-            via1_at $left [expr {$stub_top - 0.6}] $right $stub_top
-            via1_at $left $stub_bottom $right [expr {$stub_bottom + 0.6}]
-            rect m2 $left $rail_bottom $right $stub_top
+            # Dummy: base straight down to the rail on Metal1, collector
+            # and emitter on one Metal2 strap down to it.
+            rect m1 $left $c_bottom $right [lindex $dummy_via 1]
+            rect m1 $left $rail_bottom $right $b_top
+            via1_at $left [lindex $dummy_via 0] $right [lindex $dummy_via 1]
+            rect m2 $left $rail_bottom $right [lindex $dummy_via 1]
             via1_at $left $rail_bottom $right $rail_top
             continue
         }

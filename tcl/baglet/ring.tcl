@@ -1,7 +1,7 @@
 # SUBSTRATE RING
 namespace eval baglet {
     variable ring_width 0.6      ;# psd and metal1, um
-    variable ring_gap 1.0        ;# from the cell's box to the ring's inside, um
+    variable ring_gap 0.5        ;# from the cell's box to the ring's inside, um
 }
 
 # A closed ptap ring (psd, contacts and metal1) around everything drawn in

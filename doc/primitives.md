@@ -1,0 +1,46 @@
+# Primitives
+
+## HBT pair
+
+`baglet::hbtpair` places one npn13G2 per pattern letter in a single row, with the dummies at both ends. The units come from the kit's KLayout PCell and are read into Magic with `gds readonly true`, so their layers reach the GDS unchanged. Units abut box to box (8.55 um pitch for Nx 2), which the kit's deck accepts because their pSD merges.
+
+Each unit's collector and base pads leave on Metal1 stubs to Metal3 buses drawn over the upper and lower edges of the row, one bus per side. The emitter pad (Metal2) rises through Metal3 to a Metal4 bus over the middle of the row. A dummy has its base on a Metal1 stub into the vss rail below the row, and its collector and emitter on one Metal2 strap down to the same rail.
+
+Note that no via is placed on a collector or base pad. A Via1 over the kit's contacts there hides the base contact from Magic's extraction, and LVS then sees every base as a floating well.
+
+| Port | Meaning |
+|---|---|
+| ca, cb | collectors of side A and side B (Metal3) |
+| ba, bb | bases (Metal3) |
+| ea, eb | emitters (Metal4) |
+| vss | dummies and substrate (Metal1) |
+
+## Resistor pair
+
+`baglet::respair` places rppd segments from Magic's own generator in one row, with a dummy at each end, and chains each side in series with Metal2 jumpers. The jumpers are widened in proportion to the segments they span and keep the same via count, so both sides see the same wiring resistance. The sizing of rl is in rl_sizing.md.
+
+Magic writes rppd without EXTBlock (111/0). rules/fixup.py adds it to the cell that holds each resistor body, because Magic reads each cell's layers on their own when it reads the GDS back. The script stops when a body has no pSD, because Magic drops that layer from the second GDS write of the same cell in one session, and the body would then pass DRC as plain poly. Every pair therefore gets a segment cell of its own, and every Makefile build writes one cell per Magic session.
+
+| Port | Meaning |
+|---|---|
+| a1, a2 | ends of side A |
+| b1, b2 | ends of side B |
+| vss | dummies and substrate (Metal1) |
+
+## Substrate ring
+
+`baglet::ring` draws a closed ring of psd with contacts and Metal1, 0.6 um wide and 0.5 um outside the cell's box, and labels it vss. Every primitive runs its vss rail to both sides of its box at the height of its vss label, and the ring is strapped to the rail there.
+
+## Cells
+
+The areas come from `signoff run signoff/prims.toml` on the commit that added this note, where drc, lvs and pex passed on all three cells.
+
+| Cell | Build script | Devices | Area |
+|---|---|---|---|
+| qin | `hbtpair qin -nx 2 -pattern ABBAABBA -dummies 1`, ring | 8 npn13G2 Nx 2 and 2 dummies | 895 um2 |
+| qin_abba | `hbtpair qin_abba -nx 2 -pattern ABBA -dummies 1`, ring | 4 npn13G2 Nx 2 and 2 dummies | 546 um2 |
+| rl | `respair rl -dev rppd -segments 8 -pattern ABBAABBA -w 4 -l 1.27`, ring | 8 rppd of 4 um by 1.27 um and 2 dummies | 861 um2 |
+
+qin_abba is the form that engineers type. It is signed off beside qin so that it stays clean in DRC and LVS, although the comparator budget counts the four-unit qin.
+
+The tests count the units of every built cell from Magic's extraction of its GDS, never from the generators, and follow each side of rl from port to port as a series chain.
