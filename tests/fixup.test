@@ -10,7 +10,7 @@ case fixup-input-missing {an input layout that is not there} -body {
 } -match glob -result {1 {*no input layout*}}
 
 case fixup-input-garbled {an input that is no GDS} -body {
-    fixup [file join $tests cases garbled.gds] [file join [baglet::build_dir] tests garbled.gds]
+    fixup [file join $tests cases not_a_layout.txt] [file join [baglet::build_dir] tests garbled.gds]
 } -match glob -result {1 {*cannot read*}}
 
 case fixup-rl {every rppd body of rl gets EXTBlock} -body {
