@@ -9,7 +9,7 @@ export TCLLIBPATH := $(CURDIR)/tcl
 export BAGLET_PYTHON := $(PYTHON)
 export BAGLET_BUILD := $(CURDIR)/build
 
-CELLS := qin qin_abba rl
+CELLS := qin qin_abba rl tail tos
 PACKAGE := $(wildcard tcl/baglet/*.tcl tcl/baglet/*.py)
 
 CELL ?= qin

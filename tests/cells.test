@@ -39,3 +39,19 @@ case rl-built-chains {each side of rl is four segments in series between its por
 case qin-abba-built-units {the typed ABBA form has two Nx 2 units a side and one dummy at each end} -body {
     built_units qin_abba npn13g2
 } -result {active 4 dummy 2 nets {ca 2 cb 2}}
+
+case tail-built-units {tail has four output units, one reference unit and one dummy at each end} -body {
+    built_units tail sg13_hv_nmos
+} -result {active 5 dummy 2 nets {out 4 ref 1}}
+
+case tos-built-units {tos has 33 units and ten switches, and one dummy at each end} -body {
+    dict remove [built_units tos sg13_hv_nmos] nets
+} -result {active 43 dummy 2}
+
+case tos-netlist-typed {cells/tos.spice is what cells/tos.tcl types out} -body {
+    set typed [exec tclsh [file join $::root cells tos.tcl]]
+    set channel [open [file join $::root cells tos.spice]]
+    set committed [string trimright [read $channel] \n]
+    close $channel
+    expr {$typed eq $committed}
+} -result 1

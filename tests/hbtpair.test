@@ -57,6 +57,8 @@ case kit-nokit {every command refuses a kit other than ihp-sg13g2 and draws noth
         foreach command {
             {baglet::hbtpair q1 -nx 2 -pattern ABBA -dummies 1}
             {baglet::respair r1 -dev rppd -segments 4 -pattern ABBA}
+            {baglet::mirror m1 -dev sg13_hv_nmos -ratio 1:4 -dummies 1}
+            {baglet::trimdac t1 -bits 5 -dev sg13_hv_nmos}
             {baglet::ring q1 -kind ptap}
         } {
             if {[catch $command message]} {
@@ -69,6 +71,8 @@ case kit-nokit {every command refuses a kit other than ihp-sg13g2 and draws noth
     } [file join $tests cases nokit.tech]
 } -match glob -result {0 {*REJECTED baglet: hbtpair: the loaded kit is nokit, and baglet draws only on ihp-sg13g2
 REJECTED baglet: respair: the loaded kit is nokit, and baglet draws only on ihp-sg13g2
+REJECTED baglet: mirror: the loaded kit is nokit, and baglet draws only on ihp-sg13g2
+REJECTED baglet: trimdac: the loaded kit is nokit, and baglet draws only on ihp-sg13g2
 REJECTED baglet: ring: the loaded kit is nokit, and baglet draws only on ihp-sg13g2
 CELLS (UNNAMED)*}}
 

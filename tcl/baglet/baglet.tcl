@@ -57,6 +57,15 @@ proc baglet::number {command key value low high} {
     return [expr {double($value)}]
 }
 
+# A drawn size in um, on the 0.01 um grid that the kit's generators keep.
+proc baglet::size {command key value low high} {
+    set size [number $command $key $value $low $high]
+    if {abs($size * 100 - round($size * 100)) > 1e-6} {
+        fail "$command: $key must be a multiple of 0.01 um, got $value"
+    }
+    return $size
+}
+
 # A pattern is a string of A and B, one letter per unit device, with as many
 # of each.
 proc baglet::pattern {command value} {
@@ -173,7 +182,7 @@ proc baglet::write {name} {
 }
 
 # PRIMITIVES
-foreach part {units hbtpair respair ring inspect} {
+foreach part {units hbtpair respair mirror trimdac ring inspect} {
     source [file join $baglet::home $part.tcl]
 }
 unset part

@@ -88,7 +88,9 @@ proc baglet::parse_devices {path} {
 # Active and dummy units of one device model, and the active units on each
 # first-terminal net (a collector for npn13g2, one end for rppd). A dummy has
 # every terminal that Magic connects on vss. Magic leaves the npn13G2 emitter
-# unconnected, so for npn13g2 only collector, base and substrate count.
+# unconnected, so for npn13g2 only collector, base and substrate count. A
+# MOS drain and source can come out either way round, so a MOS unit is
+# counted on whichever of the two is not vss.
 proc baglet::unit_count {devices model} {
     set active 0
     set dummy 0
@@ -103,10 +105,14 @@ proc baglet::unit_count {devices model} {
         }
         if {[lsort -unique $terminals] eq "vss"} {
             incr dummy
-        } else {
-            incr active
-            dict incr nets [lindex $terminals 0]
+            continue
         }
+        incr active
+        set net [lindex $terminals 0]
+        if {[string match sg13_*mos $model] && $net eq "vss"} {
+            set net [lindex $terminals 2]
+        }
+        dict incr nets $net
     }
     set sorted {}
     foreach net [lsort [dict keys $nets]] {

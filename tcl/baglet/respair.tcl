@@ -26,8 +26,8 @@ proc baglet::respair {name args} {
     if {$segments != [string length $pattern]} {
         fail "respair: -segments $segments disagrees with -pattern $pattern, which has [string length $pattern] letters"
     }
-    set width [respair_size -w [dict get $settings -w] 20]
-    set length [respair_size -l [dict get $settings -l] 50]
+    set width [size respair -w [dict get $settings -w] 0.5 20]
+    set length [size respair -l [dict get $settings -l] 0.5 50]
     new_name respair $name
     if {[cellname list exists ${name}_rppd] ne "0"} {
         fail "respair: cell ${name}_rppd already exists in this session"
@@ -67,14 +67,6 @@ proc baglet::respair {name args} {
     respair_route $unit $pitch $links $ports [expr {[string length $row] - 1}]
     select clear
     return $name
-}
-
-proc baglet::respair_size {key value high} {
-    set size [number respair $key $value 0.5 $high]
-    if {abs($size * 100 - round($size * 100)) > 1e-6} {
-        fail "respair: $key must be a multiple of 0.01 um, got $value"
-    }
-    return $size
 }
 
 # One rppd segment from the kit's generator, without guard ring, port labels

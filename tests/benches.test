@@ -1,0 +1,79 @@
+# BENCH FIGURES
+# A bench runs under signoff sim at one corner, without mismatch, on the
+# extracted cells, and its own "name = value" lines are read back from the
+# run's log. A figure line whose value is not a number stops the read.
+proc log_figures {path} {
+    if {![file readable $path]} {
+        error "no bench log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "unparsed figure in $path: $line"
+        }
+        dict set figures $name $value
+    }
+    if {![dict size $figures]} {
+        error "no figures in $path"
+    }
+    return $figures
+}
+
+proc bench_figures {bench corner} {
+    set here [pwd]
+    cd $::root
+    set status [catch {exec signoff sim signoff/prims.toml $bench --corner $corner --samples 0 2>@1} output]
+    cd $here
+    if {$status} {
+        error "signoff sim $bench failed: $output"
+    }
+    return [log_figures [file join $::root build signoff prims.sim.$bench spec $bench $corner run.log]]
+}
+
+proc within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+case log-missing {a bench log that is not there} -body {
+    catch {log_figures [file join $tests cases no_such.log]} message
+    set message
+} -match glob -result {no bench log *}
+
+case log-garbled {a figure line whose value is no number} -body {
+    catch {log_figures [file join $tests cases garbled_run.txt]} message
+    set message
+} -match glob -result {unparsed figure in * lsb_ua = 3.98uA}
+
+case log-empty {a log that holds no figure} -body {
+    catch {log_figures [file join $tests cases no_figures.txt]} message
+    set message
+} -match glob -result {no figures in *}
+
+# TRIM DAC AT DC
+# At tt the reference takes ibias / 25 = 4 uA into two units, so one unit
+# carries 2 uA. Code 3 turns on bits 0 and 1, three units, and leaves 28 on
+# outa's side: outb less outa is (2 * 3 - 31) * 2 uA = -50 uA. A swapped bit
+# order gives code 24, +34 uA, and a doubled unit -100 uA.
+case tos-dc-code3 {the current difference at code 3 against the unit current} -body {
+    set figures [bench_figures tos_dc tt]
+    list [within [dict get $figures diff_ua_3] -50.0 0.03] [dict get $figures diff_ua_3]
+} -match glob -result {1 *}
+
+case tos-dc-lsb {the LSB is two unit currents} -body {
+    set figures [bench_figures tos_dc tt]
+    list [within [dict get $figures lsb_ua] 4.0 0.03] [dict get $figures lsb_ua]
+} -match glob -result {1 *}
+
+# TAIL MIRROR AT DC
+# With the output held at the reference's own gate voltage, four units copy
+# 2.5 * ibias each: 1.0 mA at tt.
+case tail-dc-matched {the output at the reference's drain voltage against four times the reference} -body {
+    set figures [bench_figures tail_dc tt]
+    list [within [dict get $figures matched_ma] 1.0 0.01] [dict get $figures matched_ma]
+} -match glob -result {1 *}
