@@ -1,7 +1,8 @@
 tos output current difference over every code
 * Ideal 1.2 V loads on both outputs. The switch gates take the vcc level,
 * because at dvdd the switches leave the units too little drain voltage.
-iref vdd ref {ibias / 25}
+* diff_ua is the current sunk from outa less that sunk from outb.
+iref vdd ref {ibias / 27.5}
 vdd vdd 0 {vdd}
 va outa 0 1.2
 vb outb 0 1.2
@@ -35,6 +36,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let diff[$code] = value
   echo "diff_ua_$code = $&value"
 end
+let nodes = vector(5)
+let nodes[0] = v(x1.n0)
+let nodes[1] = v(x1.n1)
+let nodes[2] = v(x1.n2)
+let nodes[3] = v(x1.n3)
+let nodes[4] = v(x1.n4)
+let node_min_v = minimum(nodes)
+print node_min_v
 let lsb_ua = (diff[31] - diff[0]) / 31
 let dnl = vector(31)
 let step = 1

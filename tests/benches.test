@@ -56,18 +56,19 @@ case log-empty {a log that holds no figure} -body {
 } -match glob -result {no figures in *}
 
 # TRIM DAC AT DC
-# At tt the reference takes ibias / 25 = 4 uA into two units, so one unit
-# carries 2 uA. Code 3 turns on bits 0 and 1, three units, and leaves 28 on
-# outa's side: outb less outa is (2 * 3 - 31) * 2 uA = -50 uA. A swapped bit
-# order gives code 24, +34 uA, and a doubled unit -100 uA.
+# At tt the reference takes ibias / 27.5 = 3.636 uA into two units, so one
+# unit carries 1.818 uA. Code 3 steers bits 0 and 1, three units, into outa
+# and 28 into outb, so the current sunk from outa less that from outb is
+# (3 - 28) * 1.818 = -45.45 uA. A swapped bit order gives code 24, +30.9 uA,
+# and a doubled unit -90.9 uA.
 case tos-dc-code3 {the current difference at code 3 against the unit current} -body {
     set figures [bench_figures tos_dc tt]
-    list [within [dict get $figures diff_ua_3] -50.0 0.03] [dict get $figures diff_ua_3]
+    list [within [dict get $figures diff_ua_3] -45.45 0.03] [dict get $figures diff_ua_3]
 } -match glob -result {1 *}
 
 case tos-dc-lsb {the LSB is two unit currents} -body {
     set figures [bench_figures tos_dc tt]
-    list [within [dict get $figures lsb_ua] 4.0 0.03] [dict get $figures lsb_ua]
+    list [within [dict get $figures lsb_ua] 3.636 0.03] [dict get $figures lsb_ua]
 } -match glob -result {1 *}
 
 # TAIL MIRROR AT DC
