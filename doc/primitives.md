@@ -27,19 +27,55 @@ Magic writes rppd without EXTBlock (111/0). rules/fixup.py adds it to the cell t
 | b1, b2 | ends of side B |
 | vss | dummies and substrate (Metal1) |
 
+## Current mirror
+
+`baglet::mirror` places single-finger sg13_hv_nmos units from Magic's generator in one row, with the dummies at both ends. Reference units are spread evenly through the outputs, so that both keep their centroid at the middle of the row (1:4 gives O O R O O). Each unit has its drain strip on the left and its source strip on the right.
+
+The gates of the active units are contacted at the top and joined by a Metal1 bus over the row. The reference drains rise into that bus, and the output drains reach a Metal2 bus across the middle of the row through one via each. Sources drop to the vss rail below. A dummy has its gate contact at the bottom, so its gate, drain and source all run straight down into the rail.
+
+The rail runs 0.3 um past the outer diffusions. The GDS writer grows the thick-oxide marker 0.27 um round every hv diffusion, and the ring's lv diffusion must keep 0.27 um from that marker (TGO.b).
+
+| Port | Meaning |
+|---|---|
+| ref | reference input, gates and reference drains (Metal1) |
+| out | output drains (Metal2) |
+| vss | sources, dummies and substrate (Metal1) |
+
+## Trim DAC
+
+`baglet::trimdac` places 2^bits - 1 unit current sources and two diode-connected reference units in one row of sg13_hv_nmos units, turned so that the gate length runs up the row. Bit 0 is the middle unit. Every other bit, and the reference, takes pairs of units at equal distances on both sides of it, so each keeps its centroid at the middle. The pair at distance d belongs to the bit given by the trailing zeros of d, so the MSB takes every odd distance and the reference the outermost pair.
+
+The gates form one poly sheet with a contact tab beyond each outer unit, tied to the reference track. Drains rise on Metal1 stubs to one Metal2 track per bit, and the tracks run over the whole row, so every unit has the same metal over its gate. The dummies at each end share a sheet of their own, and a Metal1 bar on the outer side takes their gate and drains down to the vss rail.
+
+Each bit's switch pair stands in a block to the right of the row. Switch widths follow the bit weight (0.5 um per unit current, L 0.45 um), so every bit node sits at the same voltage and the units see the same drain voltage whatever the code. The switch drains drop to the output buses below, and the gates rise on Metal3 to the ports at the top. The switch gates must be driven from vcc, because at dvdd they leave the units too little drain voltage at slow_cold (tos_sizing.md).
+
+| Port | Meaning |
+|---|---|
+| outa, outb | outputs to the two preamp loads (Metal2) |
+| ref | reference current input, gates and reference drains (Metal2) |
+| b0 to b4 | bit inputs, high steers the bit into outa (Metal3) |
+| b0n to b4n | complements, high steers the bit into outb (Metal3) |
+| vss | sources, dummies and substrate (Metal1) |
+
+The netlist cells/tos.spice is typed out by cells/tos.tcl, and a test holds the two equal.
+
 ## Substrate ring
 
 `baglet::ring` draws a closed ring of psd with contacts and Metal1, 0.6 um wide and 0.5 um outside the cell's box, and labels it vss. Every primitive runs its vss rail to both sides of its box at the height of its vss label, and the ring is strapped to the rail there.
 
 ## Cells
 
-The areas come from `signoff run signoff/prims.toml` on the commit that added this note, where drc, lvs and pex passed on all three cells.
+The areas come from `signoff run signoff/prims.toml`, where drc, lvs and pex passed on all five cells. qin, qin_abba and rl were measured on the commit that added them, tail and tos on the commit that added this table.
 
 | Cell | Build script | Devices | Area |
 |---|---|---|---|
 | qin | `hbtpair qin -nx 2 -pattern ABBAABBA -dummies 1`, ring | 8 npn13G2 Nx 2 and 2 dummies | 895 um2 |
 | qin_abba | `hbtpair qin_abba -nx 2 -pattern ABBA -dummies 1`, ring | 4 npn13G2 Nx 2 and 2 dummies | 546 um2 |
 | rl | `respair rl -dev rppd -segments 8 -pattern ABBAABBA -w 4 -l 1.27`, ring | 8 rppd of 4 um by 1.27 um and 2 dummies | 861 um2 |
+| tail | `mirror tail -dev sg13_hv_nmos -ratio 1:4 -dummies 1 -w 20 -l 1`, ring | 5 sg13_hv_nmos of 20 um by 1 um and 2 dummies | 421 um2 |
+| tos | `trimdac tos -bits 5 -dev sg13_hv_nmos -dummies 1`, ring | 33 sg13_hv_nmos of 2 um by 10 um, 2 dummies and 10 switches | 1612 um2 |
+
+The sizing of tail is in tail_sizing.md and that of tos in tos_sizing.md.
 
 qin_abba is the form that engineers type. It is signed off beside qin so that it stays clean in DRC and LVS, although the comparator budget counts the four-unit qin.
 
