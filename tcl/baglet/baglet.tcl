@@ -173,7 +173,7 @@ proc baglet::write {name} {
 }
 
 # PRIMITIVES
-foreach part {units hbtpair respair ring inspect} {
+foreach part {units hbtpair respair ring inspect check} {
     source [file join $baglet::home $part.tcl]
 }
 unset part
