@@ -10,13 +10,14 @@ export BAGLET_PYTHON := $(PYTHON)
 export BAGLET_BUILD := $(CURDIR)/build
 
 CELLS := qin qin_abba rl
+CHECKED := qin qin_abba rl
 PACKAGE := $(wildcard tcl/baglet/*.tcl tcl/baglet/*.py)
 
 CELL ?= qin
 CORNER ?= all
 CONFIG ?= $(if $(wildcard signoff/$(CELL).toml),$(CELL),prims)
 
-.PHONY: all setup test signoff clean
+.PHONY: all setup test check-layout signoff clean
 .SECONDARY:
 
 all: $(CELLS:%=build/gds/%.gds)
@@ -44,6 +45,18 @@ build/gds/%.gds: build/magic/%.gds rules/fixup.py
 # TESTS
 test: all
 	BAGLET_SCRIPT=tests/all.tcl $(MAGIC) tcl/batch.tcl
+
+# LAYOUT CHECK
+# Only the result lines are printed. The end of the Magic log is shown
+# when the check stopped before its summary.
+check-layout: $(CHECKED:%=build/gds/%.gds)
+	@mkdir -p build/log
+	@BAGLET_CELLS="$(CHECKED)" BAGLET_SCRIPT=tcl/check_layout.tcl $(MAGIC) tcl/batch.tcl \
+		> build/log/check-layout.log 2>&1; status=$$?; \
+	grep -E '^[A-Za-z0-9_]+: (dummies|ring|vss): ' build/log/check-layout.log; \
+	grep '^layout check: ' build/log/check-layout.log \
+		|| { tail -n 20 build/log/check-layout.log; exit 1; }; \
+	exit $$status
 
 # SIGN-OFF
 signoff: all

@@ -4,12 +4,13 @@ baglet is a Tcl package for Magic 8.3 on ihp-sg13g2. It draws matched primitives
 
 ## Commands
 
-On a fresh machine these two commands do all the set-up and run everything:
+On a fresh machine these commands do all the set-up and run everything:
 
     make signoff        # builds every layout and runs signoff run signoff/prims.toml
     make test           # builds every layout and runs the unit tests
+    make check-layout   # checks dummies, ptap ring and vss tie of every built pair and array
 
-`make test` ends with a line `N passed, N failed`. `.ci/run` runs `make`, `make test` and `signoff run signoff/prims.toml`, prints signoff/pending and fails when any of them fails.
+`make test` ends with a line `N passed, N failed`. `.ci/run` runs `make`, `make test`, `make check-layout` and `signoff run signoff/prims.toml`, prints signoff/pending and fails when any of them fails.
 
 ## Tools
 
