@@ -31,6 +31,23 @@ Magic writes rppd without EXTBlock (111/0). rules/fixup.py adds it to the cell t
 
 `baglet::ring` draws a closed ring of psd with contacts and Metal1, 0.6 um wide and 0.5 um outside the cell's box, and labels it vss. Every primitive runs its vss rail to both sides of its box at the height of its vss label, and the ring is strapped to the rail there.
 
+## Layout check
+
+`make check-layout` reads the built GDS of every cell in CHECKED in the Makefile and prints one line per cell and check (`qin: dummies: pass, 1 at each end of a row of 10 npn13g2`). It works from shapes and connectivity only, and exits non-zero when any check fails or cannot run, for example on a missing or garbled GDS, a cell with no devices or no vss label, or a build script line that is not a plain baglet command.
+
+| Check | Passes when |
+|---|---|
+| dummies | the pair or array starts and ends with exactly the dummies that the build script asks for |
+| ring | one closed ptap ring with contacts encloses every device |
+| vss | the ring, every vss label and every dummy are on one net |
+
+The cell is flattened in Magic, every label is replaced by a probe label of its own and every ptap shape gets one too, so two probes share a net exactly when their shapes are connected. A dummy is a device with every connected terminal on vss. An unlabelled node that no other terminal uses (the npn13G2 emitter, the rppd body) does not count. The row is every device of the dummies' model and size, ordered along its longer spread. The ring must enclose all devices at once and hold contacts, because every npn13G2 unit carries a closed psubdiff loop of its own without contacts.
+
+| Command in layout/CELL.tcl | Dummies at each end |
+|---|---|
+| `hbtpair`, `mirror`, `trimdac` | `-dummies`, 1 when not given |
+| `respair` | always 1 |
+
 ## Cells
 
 The areas come from `signoff run signoff/prims.toml` on the commit that added this note, where drc, lvs and pex passed on all three cells.
