@@ -182,7 +182,7 @@ proc baglet::write {name} {
 }
 
 # PRIMITIVES
-foreach part {units hbtpair respair mirror trimdac ring inspect} {
+foreach part {units hbtpair respair mirror trimdac ring inspect check} {
     source [file join $baglet::home $part.tcl]
 }
 unset part

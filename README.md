@@ -7,9 +7,9 @@ baglet is a Tcl package for Magic 8.3 on ihp-sg13g2. It draws matched primitives
 On a fresh machine these two commands do all the set-up and run everything:
 
     make signoff        # builds every layout and runs signoff run signoff/prims.toml
-    make test           # builds every layout and runs the unit tests
+    make test           # builds every layout, runs the unit tests and the layout check
 
-`make test` ends with a line `N passed, N failed`. `.ci/run` runs `make`, `make test` and `signoff run signoff/prims.toml`, prints signoff/pending and fails when any of them fails.
+The unit tests end with a line `N passed, N failed`, and the layout check (`make check-layout` on its own) with `layout check: N cells, N failed checks`. `.ci/run` runs `make`, `make test` and `signoff run signoff/prims.toml`, prints signoff/pending and fails when any of them fails.
 
 ## Tools
 
@@ -46,6 +46,8 @@ npn13G2 units are made by KLayout from the kit's PCell on first use and kept und
 |---|---|
 | `baglet::hbtpair NAME -nx N -pattern P -dummies D` | one npn13G2 of Nx N per pattern letter, D dummy units at each end, ports ca ba ea cb bb eb vss |
 | `baglet::respair NAME -dev rppd -segments S -pattern P` | S rppd segments, each side's in series, one dummy at each end, ports a1 a2 b1 b2 vss |
+| `baglet::mirror NAME -dev sg13_hv_nmos -ratio A:B -dummies D` | A reference and B output units of sg13_hv_nmos (-w 20 -l 1 by default) spread through one row, D dummies at each end, ports ref out vss |
+| `baglet::trimdac NAME -bits N -dev sg13_hv_nmos` | 2^N - 1 unit current sources (-w 2 -l 10 by default) and two reference units in a common-centroid row, one dummy at each end (-dummies), a switch pair per bit sized with its weight, ports outa outb ref b0.. b0n.. vss |
 | `baglet::ring CELL -kind ptap` | a closed ptap ring around CELL, tied to its vss |
 | `baglet::write NAME` | the GDS of NAME |
 
@@ -57,7 +59,8 @@ Every argument is checked before anything is drawn. A bad value stops the comman
 |---|---|
 | tcl/baglet/ | the package |
 | layout/ | the build script of every cell |
-| cells/ | the netlist of every cell, the schematic for LVS |
+| cells/ | the netlist of every cell, the schematic for LVS, and the script that types out the regular tos netlist |
+| benches/ | ngspice decks run by `signoff sim` and `signoff run` on the extracted cells |
 | rules/ | KLayout scripts run on built GDS |
 | signoff/ | sign-off configurations, copies of the locked limits, and the pending list |
 | doc/ | design notes and the design review |
