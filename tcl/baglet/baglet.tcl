@@ -57,6 +57,14 @@ proc baglet::number {command key value low high} {
     return [expr {double($value)}]
 }
 
+# The device a primitive is drawn in, which must be the one it takes.
+proc baglet::device {command value allowed} {
+    if {$value ne $allowed} {
+        fail "$command: unknown -dev \"$value\" (only $allowed)"
+    }
+    return $value
+}
+
 # A drawn size in um, on the 0.01 um grid that the kit's generators keep.
 proc baglet::size {command key value low high} {
     set size [number $command $key $value $low $high]

@@ -614,15 +614,7 @@ proc baglet::ptap_parts {rects} {
             } elseif {$probe < 0} {
                 set probe $cell
             }
-            set i [expr {$cell % $width}]
-            set j [expr {$cell / $width}]
-            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-                set ni [expr {$i + $di}]
-                set nj [expr {$j + $dj}]
-                if {$ni < 0 || $nj < 0 || $ni >= $width || $nj >= $height} {
-                    continue
-                }
-                set next [expr {$nj * $width + $ni}]
+            foreach next [grid_neighbours $cell $width $height] {
                 if {[lindex $cells $next] ne "" && [lindex $owner $next] < 0} {
                     lset owner $next $count
                     lappend members $next
@@ -647,6 +639,21 @@ proc baglet::ptap_parts {rects} {
     return [dict create xs $xs ys $ys width $width height $height cells $cells parts $parts]
 }
 
+# The four neighbours of a grid cell that lie on the grid.
+proc baglet::grid_neighbours {cell width height} {
+    set i [expr {$cell % $width}]
+    set j [expr {$cell / $width}]
+    set result {}
+    foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        set ni [expr {$i + $di}]
+        set nj [expr {$j + $dj}]
+        if {$ni >= 0 && $nj >= 0 && $ni < $width && $nj < $height} {
+            lappend result [expr {$nj * $width + $ni}]
+        }
+    }
+    return $result
+}
+
 # Grid cells that can be reached from outside without crossing PART.
 proc baglet::outside {ptap part} {
     set width [dict get $ptap width]
@@ -660,15 +667,7 @@ proc baglet::outside {ptap part} {
     set queue {0}
     for {set position 0} {$position < [llength $queue]} {incr position} {
         set cell [lindex $queue $position]
-        set i [expr {$cell % $width}]
-        set j [expr {$cell / $width}]
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-            set ni [expr {$i + $di}]
-            set nj [expr {$j + $dj}]
-            if {$ni < 0 || $nj < 0 || $ni >= $width || $nj >= $height} {
-                continue
-            }
-            set next [expr {$nj * $width + $ni}]
+        foreach next [grid_neighbours $cell $width $height] {
             if {![lindex $wall $next] && ![lindex $reached $next]} {
                 lset reached $next 1
                 lappend queue $next

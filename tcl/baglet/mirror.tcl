@@ -21,10 +21,7 @@ proc baglet::mirror {name args} {
     check_kit mirror
     set defaults {-dev {} -ratio {} -dummies 1 -w 20 -l 1}
     set settings [options mirror $defaults $args]
-    set dev [dict get $settings -dev]
-    if {$dev ne "sg13_hv_nmos"} {
-        fail "mirror: unknown -dev \"$dev\" (only sg13_hv_nmos)"
-    }
+    device mirror [dict get $settings -dev] sg13_hv_nmos
     lassign [ratio mirror [dict get $settings -ratio]] references outputs
     set dummies [integer mirror -dummies [dict get $settings -dummies] 0 4]
     set width [size mirror -w [dict get $settings -w] 0.5 50]

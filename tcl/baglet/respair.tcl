@@ -17,10 +17,7 @@ proc baglet::respair {name args} {
     set defaults {-dev {} -segments {} -pattern {} -w 4 -l 1.27}
     set settings [options respair $defaults $args]
 
-    set dev [dict get $settings -dev]
-    if {$dev ne "rppd"} {
-        fail "respair: unknown -dev \"$dev\" (only rppd)"
-    }
+    device respair [dict get $settings -dev] rppd
     set pattern [pattern respair [dict get $settings -pattern]]
     set segments [integer respair -segments [dict get $settings -segments] 2 64]
     if {$segments != [string length $pattern]} {

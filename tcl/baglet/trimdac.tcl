@@ -29,10 +29,7 @@ proc baglet::trimdac {name args} {
     check_kit trimdac
     set defaults {-bits {} -dev {} -dummies 1 -w 2 -l 10}
     set settings [options trimdac $defaults $args]
-    set dev [dict get $settings -dev]
-    if {$dev ne "sg13_hv_nmos"} {
-        fail "trimdac: unknown -dev \"$dev\" (only sg13_hv_nmos)"
-    }
+    device trimdac [dict get $settings -dev] sg13_hv_nmos
     set bits [integer trimdac -bits [dict get $settings -bits] 1 6]
     set dummies [integer trimdac -dummies [dict get $settings -dummies] 0 4]
     set width [size trimdac -w [dict get $settings -w] 1 10]
