@@ -34,7 +34,7 @@ First review
      - The residual budget used the typical LSB. At fast_hot the LSB is widest, and half an LSB plus the allowed DNL left 0.02 mV for measuring the residual.
      - medium
      - The range is sized at 3.5 sigma per corner with a constant trim current, DNL is held to 0.15 LSB at 3 sigma (about 0.9% unit matching), the re-check ramp steps by 20 uV or less, and the table is worked at fast_hot.
-     - Open: comes with the trim DAC and the cal bench (dnl_max_lsb per sample, and a test of the residual measurement against a known offset source).
+     - Partly covered. tos is drawn with units matched to 0.77% at slow_cold, and the project's row trim_dnl holds the largest DNL of every sample of the extracted tos to 0.15 LSB at every corner (tos_dc bench, 8 samples a corner, worst 0.127 LSB). The cal bench and its test against a known offset source are open.
    * - DR5
      - With an offset beyond the trim range (the nx fault, about 18 mV) the calibration ends on a rail code, asks for a neighbour outside 0..31, finds no crossing in a short ramp and crashes. signoff counts a crash as no catch.
      - medium
@@ -95,5 +95,89 @@ These cases were found by reading the plan. None of the blocks they concern is b
    * - 4
      - lv_vmax_v is printed but no row holds it. If the hold on the node entering the dvdd domain is weak, the PMOS current pulls it towards vcc (1.575 V at fast_hot against dvdd 1.32 V) while decisions stay correct, and the block ships with overstressed lv gate oxide.
      - medium
-     - An own CI check reads lv_vmax_v from signoff's report at every corner and fails above that corner's dvdd or when the figure is missing. The supply crossings get the same check.
-     - Open: comes with the clocked bench.
+     - The own check was dropped for two locked rows, lv_stress and lv_settled (RC2 below).
+     - Open: comes with the clocked bench (cmp4g:spec:lv_settled and cmp4g:spec:lv_stress in signoff/pending).
+
+Review of the changed plan
+--------------------------
+
+One reviewer read the specification and the plan after the second round and worked these cases by arithmetic and two short ngspice runs on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1
+     - A kick through the master track pair's base-collector capacitance is still there at the next edge, so the threshold follows the previous decision. A preamp and latch stand-in gave 0.06 mV at tt, 0.11 mV at slow_cold and 0.03 mV at fast_hot, against about 0.05 mV that the residual budget leaves.
+     - high
+     - Dummy npn13G2 cross-coupled to the opposite preamp output neutralize the track pair (under 0.002 mV in the stand-in), and the preamp pole is kept fast. A third qin is held in reserve.
+     - Open: comes with the clocked bench (memory_mv at every corner, a stretch row) and the cal bench (hyst_mv).
+   * - RC2
+     - A peak limit of 1.32 V on sg13_lv devices cannot be met at fast_hot, where dvdd itself is 1.32 V and an lv inverter with 20 ps edges overshot to 1.386 V, and it would not catch a missing clamp.
+     - high
+     - Two locked rows, lv_stress (peak at most 1.6 V) and lv_settled (settled voltage over dvdd at most 1.01).
+     - Open: comes with the clocked bench (cmp4g:spec:lv_stress and cmp4g:spec:lv_settled in signoff/pending), and a case with the dvdd clamp removed must fail lv_settled.
+   * - RC3
+     - With the clock stopped at fast_hot and a 0.1 V input, the slave's off lv clock switch sees 1.34 V to 1.39 V.
+     - medium
+     - A bleed of a few microamperes from each pair's emitter node holds the switch nodes near 1.05 V.
+     - Open: comes with the clocked bench (the two operating points with the clock held feed lv_settled).
+   * - RC4
+     - Trials that restart from the operating point and read the retimed output take 56 ns to 59 ns a calibration, so 48 calibrations take over an hour on two cores.
+     - medium
+     - Trials continue one transient and read the master latch's nets, bisection starts from a one-LSB bracket, and only the neighbour on the residual's side is re-checked.
+     - Open: comes with the calibration (simulator rate and CI time in the closing notes).
+   * - RC5
+     - The trim table used 2.85 mV of sigma at 125 C where 60 samples gave 2.60 mV for the pair and about 3.0 mV in total, so 3.5 sigma is 10.5 mV.
+     - medium
+     - Trim table redone at +/-10.5 mV and an LSB of 0.68 mV at fast_hot, with 550 um2 of area held for a third qin.
+     - Partly covered. The extracted tos gives 61.9 uA of trim current at fast_hot, +/-10.5 mV through the budget's 169 Ohm (tos_sizing.md). The Monte Carlo study is open.
+
+Drawing the primitives
+----------------------
+
+The tail and tos cells changed the plan in one place. With the trim switches' gates at the dvdd level of trim[4:0] (1.08 V at slow_cold) the bit nodes of the extracted tos fall to 0.20 V, the units leave saturation, and the largest DNL is 0.60 LSB (``signoff sim signoff/prims.toml tos_dc --corner slow_cold --samples 0 --at vdd=1.08``). The switch gates are therefore driven from vcc, and the comparator must shift the static trim bits from dvdd to vcc.
+
+That change, the tail sizing and the trim current were then given with the specification and the plan to one reviewer who had no part in them. The reviewer worked cases by arithmetic and by ngspice runs on the kit's models, on the schematic cells and on a copy of the extracted tos, including the corner crossings of process, temperature, supplies and ibias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TS1
+     - Trim switches with their gates at dvdd. At slow_cold the bit nodes sit at 0.20 V, the LSB falls from 3.25 uA to 2.93 uA and the DNL rises to 0.60 LSB.
+     - high
+     - Switch gates at vcc, with five static hv level shifters on trim[4:0] in the comparator. The reviewer ran such shifters at every corner and supply crossing and found them switching, with at most 27 nA of static current.
+     - tos_dc at every corner in ``signoff run`` (row trim_dnl). The level shifters are open with the comparator.
+   * - PR1
+     - The trim current follows ibias and RE follows the resistor corner. On the preamp's own resistances the range is +/-10.17 mV at fast_hot and +/-9.04 mV at ff, 125 C and ibias 90 uA, against 10.5 mV (3.5 sigma), so 9% to 40% of 200-sample runs hold a sample beyond the range. At res wcs, 125 C and ibias 110 uA the LSB is 0.74 mV, and half an LSB plus 0.15 LSB of DNL leaves 22 uV for memory and measurement. A constant ratio of range to LSB (15.5) means no trim current from ibias meets both ends.
+     - high
+     - Not fixed yet. The trim current should come from a reference that tracks RE, for example a voltage across an rppd matched to RE, which removes both the ibias spread and the resistor spread from the product of current and RE. tos takes its reference at a port and does not change.
+     - Open: the cmp4g trim bench at every corner and the corner crossings study (cmp4g:spec:residual_offset in signoff/pending).
+   * - PR2
+     - The level shifters delay a code change. Kit-topology shifters driving tos settled to 5% of an LSB in 4 ns to 5.7 ns, with a glitch larger than full scale, while a calibration trial is three clock cycles (750 ps). The search would decide on the previous code.
+     - medium
+     - Not fixed yet. The calibration must wait for the code to settle, or change it between transients, and the CI time must be worked again.
+     - Open: comes with the calibration (cmp4g:spec:residual_offset in signoff/pending).
+   * - PR3
+     - The area budget does not close. Drawn with the same unit, master and slave tails of 473 um2 and 369 um2 with the preamp tail's 421 um2 make 1263 um2 against the 900 um2 line for every tail, bias and trim mirror, before the followers, bias and bleeds. The five level shifters have no line (about 475 um2, estimated from a kit cell), and tos is 112 um2 over its own.
+     - medium
+     - Not fixed yet. The budget is to be redone from drawn cells with a line for the level shifters, with the mirrors sharing one row and one ring, and the third qin's reserve decided.
+     - Open: cmp4g.area_um2 (cmp4g:spec:area in signoff/pending).
+   * - PR4
+     - The tail note sized the preamp tail against 0.25 V, which is the latch stack's headroom. The preamp tail sits at 0.31 V at slow_cold and 0.38 V at tt, carrying 0.81 mA and 0.91 mA.
+     - low
+     - tail_sizing.md now gives both, and the latch tails will be sized against 0.25 V on their own.
+     - tail_dc (ratio at 0.25 V and 0.42 V, and the drain voltages for 90% and 95%).
+
+Checked and held by the same reviewer: the PMOS source that feeds the trim reference copies within 3% with 0.30 V across it at slow_cold (for W/L of 1 or more); nothing else in the plan assumes dvdd-level switch gates; the trim line of the current budget stays near 64 uA at tt and 70 uA at fast_hot; the range at the cold corners stays at +/-7.21 mV or more; 100 mismatch samples on the extracted tos gave a largest DNL of 0.136 LSB at slow_cold.

@@ -54,7 +54,7 @@ Referred to the input through RE plus 1/gm of one preamp side (140 Ohm at slow_c
 | tt | 0.55 mV | +/-8.5 mV | 8.1 mV |
 | fast_hot | 0.67 mV | +/-10.5 mV | 10.5 mV |
 
-The range at fast_hot only just reaches 3.5 sigma. The trim current follows ibias, which is 10% high at fast_hot and 10% low at slow_cold, and that is what spreads the range from 7.0 mV to 10.5 mV.
+The range at fast_hot only just reaches 3.5 sigma on these numbers, and the review of the primitives found it short. The trim current follows ibias, which is 10% high at fast_hot and 10% low at slow_cold, and RE follows the resistor corner. In a review run with the preamp's own resistances (a schematic test circuit of qin, rl, tail and tos, a scratch deck that is not kept) the range was +/-10.17 mV at fast_hot and +/-9.04 mV at ff, 125 C and ibias 90 uA, while the LSB reached 0.74 mV at res wcs, 125 C and ibias 110 uA. No single trim current from ibias meets both ends, so the comparator must take it from a reference that tracks RE (design review, case PR1). tos itself does not change, because it takes its reference current at a port.
 
 ## Area
 
