@@ -86,13 +86,12 @@ proc baglet::trimdac {name args} {
     # Dummies stand clear of the tab, and the dummies of one end share a
     # sheet of their own, tied to vss through a tab on the outer side.
     set tab 1.0
-    set dummy_pitch $pitch
     set dummy_offset [expr {$p_right + $tab + 0.3 - $p_left}]
     set left_dummies {}
     set right_dummies {}
     for {set index 0} {$index < $dummies} {incr index} {
-        lappend left_dummies [expr {$first - $dummy_offset - $index * $dummy_pitch}]
-        lappend right_dummies [expr {$last + $dummy_offset + $index * $dummy_pitch}]
+        lappend left_dummies [expr {$first - $dummy_offset - $index * $pitch}]
+        lappend right_dummies [expr {$last + $dummy_offset + $index * $pitch}]
     }
 
     foreach x [concat $origins $left_dummies $right_dummies] {
@@ -107,7 +106,6 @@ proc baglet::trimdac {name args} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend tracks n$bit
     }
-    set band [expr {$bits * $trim_track_pitch + $trim_track}]
     foreach track $tracks {
         set low [expr {-$band / 2.0 + [lsearch $tracks $track] * $trim_track_pitch}]
         set track_low($track) $low
@@ -213,7 +211,7 @@ proc baglet::trimdac {name args} {
         place [dict get $switch cell] $x $y
         lassign [dict get $switch left] l0 l1 l2 -
         lassign [dict get $switch right] r0 r1 r2 r3
-        lassign [dict get $switch pad] g0 g1 g2 g3
+        lassign [dict get $switch pad] - g1 - -
 
         # Drain down to its output bus
         if {$index % 2 == 0} {
