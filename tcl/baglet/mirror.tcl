@@ -74,8 +74,8 @@ proc baglet::mirror {name args} {
     # UNITS
     foreach x $origins side $sides {
         if {$side eq "D"} {
-            lassign [dict get $dummy left] l0 - l1 -
-            lassign [dict get $dummy right] r0 d0 r1 -
+            lassign [dict get $dummy left] l0 - - -
+            lassign [dict get $dummy right] - d0 r1 -
             rect m1 [expr {$x + $l0}] $rail_top [expr {$x + $r1}] $d0
             continue
         }
