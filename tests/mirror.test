@@ -40,7 +40,11 @@ case mirror-pattern-2-4 {two reference units placed symmetrically} -body {
     baglet::mirror_pattern 2 4
 } -result {O R O O R O}
 
-case mirror-pattern-4-2 {more reference units than outputs, both kinds symmetric} -body {
+case mirror-pattern-4-2 {more reference units than outputs} -body {
+    baglet::mirror_pattern 4 2
+} -result {R R O O R R}
+
+case mirror-pattern-4-2-spread {more reference units than outputs, spread evenly and both kinds symmetric} -body {
     baglet::mirror_pattern 4 2
 } -result {R O R R O R}
 
