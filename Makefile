@@ -9,7 +9,7 @@ export TCLLIBPATH := $(CURDIR)/tcl
 export BAGLET_PYTHON := $(PYTHON)
 export BAGLET_BUILD := $(CURDIR)/build
 
-CELLS := qin qin_abba rl tail tos
+CELLS := qin qin_abba rl tail tos follower cascode nmos10
 CHECKED := qin qin_abba rl tail tos
 PACKAGE := $(wildcard tcl/baglet/*.tcl tcl/baglet/*.py)
 
