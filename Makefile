@@ -10,7 +10,7 @@ export BAGLET_PYTHON := $(PYTHON)
 export BAGLET_BUILD := $(CURDIR)/build
 
 CELLS := qin qin_abba rl tail tos follower cascode nmos10
-CHECKED := qin qin_abba rl tail tos
+CHECKED := qin qin_abba rl tail tos follower cascode nmos10
 PACKAGE := $(wildcard tcl/baglet/*.tcl tcl/baglet/*.py)
 
 CELL ?= qin

@@ -4,6 +4,7 @@ namespace eval baglet {
         hvpsubdiff hvpsubdiffcont hvptapdiff hvptapdiffcont}
     variable ptap_contacts {psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
     variable dummy_commands {hbtpair respair mirror trimdac}
+    variable plain_commands {npn cascode mos}   ;# test cells, drawn without dummies
     variable other_commands {ring write}
 }
 
@@ -25,6 +26,8 @@ proc baglet::check_cell {cell gds script} {
         set dummies [list FAIL [check_message $asked]]
     } elseif {[dict get $layout vss] eq ""} {
         set dummies [list FAIL "no vss label"]
+    } elseif {$asked eq "none"} {
+        set dummies [no_dummies [dict get $layout row] [file tail $script]]
     } else {
         set dummies [dummy_row [dict get $layout row] $asked [file tail $script]]
     }
@@ -40,11 +43,12 @@ proc baglet::check_message {message} {
 }
 
 # BUILD SCRIPT
-# The dummy count that the build script asks for. Every command of the
-# script must be one that is known here, so a script that cannot be read
-# never passes.
+# The dummy count that the build script asks for, or none for a test cell.
+# Every command of the script must be one that is known here, so a script
+# that cannot be read never passes.
 proc baglet::asked_dummies {cell script} {
     variable dummy_commands
+    variable plain_commands
     variable other_commands
 
     if {![file isfile $script] || ![file readable $script]} {
@@ -79,10 +83,10 @@ proc baglet::asked_dummies {cell script} {
             continue
         }
         set verb [regsub {^(::)?baglet::} [lindex $words 0] {}]
-        if {$verb eq [lindex $words 0] || $verb ni [concat $dummy_commands $other_commands]} {
+        if {$verb eq [lindex $words 0] || $verb ni [concat $dummy_commands $plain_commands $other_commands]} {
             fail "check: $name line $first is not a baglet command known to the check: [string trim [lindex [split $text \n] $first-1]]"
         }
-        if {$verb in $dummy_commands && [lindex $words 1] eq $cell} {
+        if {$verb in [concat $dummy_commands $plain_commands] && [lindex $words 1] eq $cell} {
             lappend found [list $first $verb [lrange $words 2 end]]
         }
     }
@@ -100,6 +104,12 @@ proc baglet::asked_dummies {cell script} {
     lassign [lindex $found 0] line verb options
     if {[llength $options] % 2} {
         fail "check: $name line $line: $verb $cell has an option without its value"
+    }
+    if {$verb in $plain_commands} {
+        if {[dict exists $options -dummies]} {
+            fail "check: $name line $line: $verb takes no -dummies, it draws none"
+        }
+        return none
     }
     if {$verb eq "respair"} {
         if {[dict exists $options -dummies]} {
@@ -535,6 +545,16 @@ proc baglet::dummy_row {row asked script} {
     }
     lassign $ends first last
     return [list FAIL "$lead at the $first end and $trail at the $last end of $units, $script asks for $asked"]
+}
+
+# A test cell asks for no dummies, so no device of it may be one.
+proc baglet::no_dummies {row script} {
+    set found [llength [lsearch -all -exact -index 4 $row 1]]
+    set devices [plural [llength $row] device]
+    if {$found} {
+        return [list FAIL "[plural $found dummy dummies] found among $devices, $script asks for none"]
+    }
+    return [list pass "none asked and none found among $devices"]
 }
 
 # RING
