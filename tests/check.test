@@ -148,6 +148,68 @@ qin: ring: pass, *
 qin: vss: FAIL, no vss label
 layout check: 1 cells, 2 failed checks}}
 
+# TEST CELLS
+case check-test-cells {the built test cells pass every check, with no dummies asked or found} -body {
+    check_layout {follower cascode nmos10}
+} -result {0 {follower: dummies: pass, none asked and none found among 1 device
+follower: ring: pass, closed ptap ring (-4.45, -5.33) to (4.45, 4.81) um around all 1 devices
+follower: vss: pass, ring, 2 vss labels and 0 dummies on one net
+cascode: dummies: pass, none asked and none found among 2 devices
+cascode: ring: pass, closed ptap ring (-4.45, -5.33) to (4.45, 11.92) um around all 2 devices
+cascode: vss: pass, ring, 2 vss labels and 0 dummies on one net
+nmos10: dummies: pass, none asked and none found among 1 device
+nmos10: ring: pass, closed ptap ring (-2.24, -7.395) to (2.24, 6.375) um around all 1 devices
+nmos10: vss: pass, ring, 2 vss labels and 0 dummies on one net
+layout check: 3 cells, 0 failed checks}}
+
+case check-test-cells-no-tie {the test cells with the straps between ring and vss rail erased} -body {
+    set dir [damaged no-tie follower]
+    damaged no-tie cascode
+    damaged no-tie nmos10
+    check_layout {follower cascode nmos10} $dir
+} -match glob -result {1 {follower: dummies: pass, *
+follower: ring: pass, *
+follower: vss: FAIL, the ring is not connected to the vss label at *
+cascode: dummies: pass, *
+cascode: ring: pass, *
+cascode: vss: FAIL, the ring is not connected to the vss label at *
+nmos10: dummies: pass, *
+nmos10: ring: pass, *
+nmos10: vss: FAIL, the ring is not connected to the vss label at *
+layout check: 3 cells, 3 failed checks}}
+
+case check-test-cells-no-ring {the test cells with the ring removed} -body {
+    set dir [damaged no-ring follower]
+    damaged no-ring cascode
+    damaged no-ring nmos10
+    check_layout {follower cascode nmos10} $dir
+} -match glob -result {1 {follower: dummies: pass, *
+follower: ring: FAIL, no ptap ring around all 1 devices
+follower: vss: FAIL, no closed ptap ring to tie to vss
+cascode: dummies: pass, *
+cascode: ring: FAIL, no ptap ring around all 2 devices
+cascode: vss: FAIL, no closed ptap ring to tie to vss
+nmos10: dummies: pass, *
+nmos10: ring: FAIL, no ptap ring around all 1 devices
+nmos10: vss: FAIL, no closed ptap ring to tie to vss
+layout check: 3 cells, 6 failed checks}}
+
+case check-test-cells-no-ring-unit-loop {the test cells with the ring removed, where the follower's own unit loop encloses its one device} -body {
+    set dir [damaged no-ring follower]
+    damaged no-ring cascode
+    damaged no-ring nmos10
+    check_layout {follower cascode nmos10} $dir
+} -match glob -result {1 {follower: dummies: pass, *
+follower: ring: FAIL, the ptap ring (-3.15, -3.13) to (3.15, 3.58) um has no contacts
+follower: vss: FAIL, no closed ptap ring to tie to vss
+cascode: dummies: pass, *
+cascode: ring: FAIL, no ptap ring around all 2 devices
+cascode: vss: FAIL, no closed ptap ring to tie to vss
+nmos10: dummies: pass, *
+nmos10: ring: FAIL, no ptap ring around all 1 devices
+nmos10: vss: FAIL, no closed ptap ring to tie to vss
+layout check: 3 cells, 6 failed checks}}
+
 # FILES THAT CANNOT BE READ
 # MOS CELLS
 # tos has its switch block at the right end of the cell, so only its left
@@ -375,6 +437,20 @@ case asked-odd-options {an option without its value} -body {
 case asked-respair-dummies {respair given -dummies} -body {
     asked "baglet::respair qin -dev rppd -segments 4 -pattern ABBA -dummies 2\n"
 } -result {baglet: check: qin.tcl line 1: respair takes no -dummies, it always draws one at each end}
+
+case asked-test-cell {a test cell asks for no dummies} -body {
+    list [asked_count "baglet::npn qin -nx 1\n"] [asked_count "baglet::cascode qin -nx 1\n"] \
+        [asked_count "baglet::mos qin -dev sg13_hv_nmos -w 10 -l 1\n"]
+} -result {none none none}
+
+case asked-test-cell-dummies {a test cell given -dummies} -body {
+    asked "baglet::npn qin -nx 1 -dummies 1\n"
+} -result {baglet: check: qin.tcl line 1: npn takes no -dummies, it draws none}
+
+case check-test-cell-with-dummies {qin checked against a build script for a test cell} -body {
+    set layout [build_script test_cell qin "package require baglet\n\nbaglet::npn qin -nx 2\nbaglet::ring qin -kind ptap\n"]
+    lrange [split [lindex [check_layout qin "" $layout] 1] \n] 0 0
+} -result {{qin: dummies: FAIL, 2 dummies found among 10 devices, qin.tcl asks for none}}
 
 # ORDER ALONG THE ROW
 # A row of {model size x y dummy} entries, one unit a micron apart along x,
