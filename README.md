@@ -48,6 +48,9 @@ npn13G2 units are made by KLayout from the kit's PCell on first use and kept und
 | `baglet::respair NAME -dev rppd -segments S -pattern P` | S rppd segments, each side's in series, one dummy at each end, ports a1 a2 b1 b2 vss |
 | `baglet::mirror NAME -dev sg13_hv_nmos -ratio A:B -dummies D` | A reference and B output units of sg13_hv_nmos (-w 20 -l 1 by default) spread through one row, D dummies at each end, ports ref out vss |
 | `baglet::trimdac NAME -bits N -dev sg13_hv_nmos` | 2^N - 1 unit current sources (-w 2 -l 10 by default) and two reference units in a common-centroid row, one dummy at each end (-dummies), a switch pair per bit sized with its weight, ports outa outb ref b0.. b0n.. vss |
+| `baglet::npn NAME -nx N` | one npn13G2 of Nx N for a test cell, no dummies, ports c b e vss |
+| `baglet::cascode NAME -nx N` | two npn13G2 of Nx N stacked as a cascode, no dummies, ports c2 b2 x b1 e1 vss |
+| `baglet::mos NAME -dev sg13_hv_nmos -w W -l L` | one single-finger sg13_hv_nmos, no dummies, ports d g s vss |
 | `baglet::ring CELL -kind ptap` | a closed ptap ring around CELL, tied to its vss |
 | `baglet::write NAME` | the GDS of NAME |
 

@@ -59,6 +59,31 @@ Each bit's switch pair stands in a block to the right of the row. Switch widths 
 
 The netlist cells/tos.spice is typed out by cells/tos.tcl, and a test holds the two equal.
 
+## Test cells
+
+The hybrid-pi benches run on cells that hold only the device under test, with no dummies, so the extracted netlist has exactly one or two devices. Each cell is drawn by one command, ringed and written like the primitives.
+
+`baglet::npn` places one npn13G2 unit from the kit's PCell. The collector and base leave their pads on Metal1 stubs, up and down, and their ports sit at the stub ends. The emitter is labelled on Metal2 at the left edge of the unit's own emitter pad, where the unit has no Via1. The vss rail runs under the unit across its box.
+
+`baglet::cascode` stacks two such units box to box, the upper one (Q2) directly on the lower one (Q1). The lower collector rises on a Metal1 stub to a Via1 above its pad, and a Metal2 strap runs from there across the upper base pad to the upper emitter pad. The strap carries the port x, so the bench can probe the node between the two devices on the extracted netlist. The upper base stub leaves the right end of its pad, clear of the strap. As on the pair, no via is placed on a collector or base pad.
+
+`baglet::mos` places one sg13_hv_nmos finger from Magic's generator with its gate contact at the top. Drain (left strip), source (right strip) and gate pad are labelled where they are drawn. The source is a port of its own, and the body is the substrate, tied to vss through the ring. The vss rail runs 0.6 um below the diffusion and 0.3 um past it on both sides, for the same TGO.b margin as the mirror.
+
+| Port | Meaning |
+|---|---|
+| c, b | collector and base of the `npn` unit (Metal1) |
+| e | emitter of the `npn` unit (Metal2) |
+| c2, b2 | collector and base of the upper `cascode` unit (Metal1) |
+| x | upper emitter and lower collector (Metal2) |
+| b1 | base of the lower unit (Metal1) |
+| e1 | emitter of the lower unit (Metal2) |
+| d, g, s | drain, gate and source of the `mos` finger (Metal1) |
+| vss | substrate (Metal1) |
+
+The port order of each cell is that of its netlist in cells/ (follower c b e vss, cascode c2 b2 x b1 e1 vss, nmos10 d g s vss).
+
+Magic's own extraction leaves the npn13G2 emitter apart. The unit tests therefore find every other terminal of the built cells on its port, and e, e1 and the upper emitter's tie to x are matched only by LVS in signoff.
+
 ## Substrate ring
 
 `baglet::ring` draws a closed ring of psd with contacts and Metal1, 0.6 um wide and 0.5 um outside the cell's box, and labels it vss. Every primitive runs its vss rail to both sides of its box at the height of its vss label, and the ring is strapped to the rail there.
@@ -69,7 +94,7 @@ The netlist cells/tos.spice is typed out by cells/tos.tcl, and a test holds the 
 
 | Check | Passes when |
 |---|---|
-| dummies | the pair or array starts and ends with exactly the dummies that the build script asks for |
+| dummies | the pair or array starts and ends with exactly the dummies that the build script asks for, and a test cell has none |
 | ring | one closed ptap ring with contacts encloses every device |
 | vss | the ring, every vss label and every dummy are on one net |
 
@@ -79,10 +104,11 @@ The cell is flattened in Magic, every label is replaced by a probe label of its 
 |---|---|
 | `hbtpair`, `mirror`, `trimdac` | `-dummies`, 1 when not given |
 | `respair` | always 1 |
+| `npn`, `cascode`, `mos` | none, and no device of the cell may be a dummy |
 
 ## Cells
 
-The areas come from `signoff run signoff/prims.toml`, where drc, lvs and pex passed on all five cells. qin, qin_abba and rl were measured on the commit that added them, tail and tos on the commit that added this table.
+The areas come from `signoff run signoff/prims.toml`, where drc, lvs and pex passed on all five cells. qin, qin_abba and rl were measured on the commit that added them, tail and tos on the commit that added this table. follower, cascode and nmos10 were measured with `--only drc,lvs,pex` on the commit that added them, where the three checks passed on all eight cells.
 
 | Cell | Build script | Devices | Area |
 |---|---|---|---|
@@ -91,6 +117,9 @@ The areas come from `signoff run signoff/prims.toml`, where drc, lvs and pex pas
 | rl | `respair rl -dev rppd -segments 8 -pattern ABBAABBA -w 4 -l 1.27`, ring | 8 rppd of 4 um by 1.27 um and 2 dummies | 861 um2 |
 | tail | `mirror tail -dev sg13_hv_nmos -ratio 1:4 -dummies 1 -w 20 -l 1`, ring | 5 sg13_hv_nmos of 20 um by 1 um and 2 dummies | 421 um2 |
 | tos | `trimdac tos -bits 5 -dev sg13_hv_nmos -dummies 1`, ring | 33 sg13_hv_nmos of 2 um by 10 um, 2 dummies and 10 switches | 1612 um2 |
+| follower | `npn follower -nx 1`, ring | 1 npn13G2 Nx 1 | 91 um2 |
+| cascode | `cascode cascode -nx 1`, ring | 2 npn13G2 Nx 1, stacked | 155 um2 |
+| nmos10 | `mos nmos10 -dev sg13_hv_nmos -w 10 -l 1`, ring | 1 sg13_hv_nmos of 10 um by 1 um | 63 um2 |
 
 The sizing of tail is in tail_sizing.md and that of tos in tos_sizing.md.
 
