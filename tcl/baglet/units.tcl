@@ -10,8 +10,14 @@ proc baglet::npn_unit {nx} {
     set generator [file join $home npn_unit.py]
     if {![file exists $file] || ![file exists $shapes]
             || [file mtime $generator] > [file mtime $file]} {
+        # Each build writes its own pair of files and renames them into
+        # place, shapes first, so that parallel builds never read a half
+        # written unit.
         file mkdir [file dirname $file]
-        klayout $generator nx $nx out $file
+        set own [file rootname $file].[pid]
+        klayout $generator nx $nx out $own.gds
+        file rename -force $own.tcl $shapes
+        file rename -force $own.gds $file
     }
     foreach path [list $file $shapes] {
         if {![file exists $path]} {
