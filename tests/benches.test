@@ -78,3 +78,36 @@ case tail-dc-matched {the output at the reference's drain voltage against four t
     set figures [bench_figures tail_dc tt]
     list [within [dict get $figures matched_ma] 1.0 0.01] [dict get $figures matched_ma]
 } -match glob -result {1 *}
+
+# HEADROOM SWEEP
+# The resistive-load stage on nmos10 at its first point, RD = 1 kOhm, where
+# the drain sits near the supply: the gain is gm RD, less only gds RD (about
+# 0.5 %). At tt, gm is about 0.47 mS at 0.10 mA, so the gain is about 0.47;
+# a difference over one step's width in place of two, or a gm read at the
+# wrong device, is off by far more than 10 %.
+case headroom-first-gain {the gain at RD = 1 kOhm against gm times 1 kOhm} -body {
+    set figures [bench_figures headroom tt]
+    set hand [expr {[dict get $figures gm] * 1e3}]
+    list [within [dict get $figures gain_0] $hand 0.1] [dict get $figures gain_0] $hand
+} -match glob -result {1 *}
+
+# The gain peaks where RD drops all the supply but the saturation voltage:
+# RD = (VDD - Vdsat) / ID, with Vdsat the square law's overdrive 2 ID / gm.
+# At tt that is (1.5 - 0.43) V / 0.10 mA, about 10.5 kOhm. The log points
+# lie 12 % apart and the knee is soft, hence 25 %, which still catches a
+# factor of 2 or a peak taken at the first or last point.
+case headroom-collapse {the RD of the peak gain against (VDD - Vdsat) / ID} -body {
+    set figures [bench_figures headroom tt]
+    set gm [dict get $figures gm]
+    set id [dict get $figures id]
+    set hand [expr {([dict get $figures vdd_v] - 2.0 * $id / $gm) / $id}]
+    set peak {}
+    for {set point 0} {[dict exists $figures gain_$point]} {incr point} {
+        set gain [dict get $figures gain_$point]
+        if {$peak eq "" || $gain > [lindex $peak 0]} {
+            set peak [list $gain [dict get $figures rd_$point]]
+        }
+    }
+    set load [lindex $peak 1]
+    list [within $load $hand 0.25] $load $hand
+} -match glob -result {1 *}
