@@ -17,14 +17,23 @@ CELL ?= qin
 CORNER ?= all
 CONFIG ?= $(if $(wildcard signoff/$(CELL).toml),$(CELL),prims)
 
-.PHONY: all setup test check-layout signoff clean
+# model benches of each test cell
+BENCHES_qin := degen
+BENCHES_rl := degen
+BENCHES_follower := follower cb
+BENCHES_cascode := cascode
+BENCHES_tail := tail_dc cascode
+BENCHES_tos := tos_dc
+BENCHES_nmos10 := headroom
+
+.PHONY: all setup test check-layout bench signoff clean
 .SECONDARY:
 
 all: $(CELLS:%=build/gds/%.gds)
 
 # TOOLS
 setup:
-	@for tool in magic klayout ngspice signoff; do \
+	@for tool in magic klayout ngspice tclsh signoff; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
 	done
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
@@ -58,6 +67,19 @@ check-layout: $(CHECKED:%=build/gds/%.gds)
 	grep '^layout check: ' build/log/check-layout.log \
 		|| { tail -n 20 build/log/check-layout.log; exit 1; }; \
 	exit $$status
+
+# BENCHES
+# signoff sim extracts the cells itself. Without --corner it runs every
+# corner of the limits file.
+bench: all
+	@test -n "$(BENCHES_$(CELL))" || { echo "bench: no model bench for CELL=$(CELL); cells with one: qin rl follower cascode tail tos nmos10"; exit 1; }
+	@case "$(CORNER)" in all|tt|slow_cold|fast_hot) ;; \
+		*) echo "bench: CORNER must be all, tt, slow_cold or fast_hot, not $(CORNER)"; exit 1;; esac
+	@for name in $(BENCHES_$(CELL)); do \
+		signoff sim signoff/prims.toml $$name --samples 0 \
+			$(if $(filter all,$(CORNER)),,--corner $(CORNER)) $(if $(SCHEMATIC),--schematic) || exit 1; \
+		cat build/signoff/prims.sim.$$name/spec/table.md || exit 1; \
+	done
 
 # SIGN-OFF
 signoff: all

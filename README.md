@@ -9,6 +9,13 @@ On a fresh machine these two commands do all the set-up and run everything:
     make signoff        # builds every layout and runs signoff run signoff/prims.toml
     make test           # builds every layout, runs the unit tests and the layout check
 
+The model benches of one cell run through `signoff sim` at every corner, or at one:
+
+    make bench CELL=qin CORNER=all      # qin, rl, follower, cascode, tail, tos or nmos10
+    make bench CELL=follower CORNER=tt SCHEMATIC=1
+
+Each prints the table of its rows (also in build/signoff/prims.sim.BENCH/spec/table.md). SCHEMATIC=1 runs on the schematic netlists in cells/ in place of the extracted ones.
+
 The unit tests end with a line `N passed, N failed`, and the layout check (`make check-layout` on its own) with `layout check: N cells, N failed checks`. `.ci/run` runs `make`, `make test` and `signoff run signoff/prims.toml`, prints signoff/pending and fails when any of them fails.
 
 ## Tools
@@ -22,7 +29,7 @@ The unit tests end with a line `N passed, N failed`, and the layout check (`make
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending, and is not a sign-off.
 
-`make setup` checks that Magic, KLayout, ngspice and `signoff` are on the path and installs the KLayout Python module from PyPI when it is missing. PDK_ROOT defaults to /opt/pdk.
+`make setup` checks that Magic, KLayout, ngspice, tclsh and `signoff` are on the path and installs the KLayout Python module from PyPI when it is missing. PDK_ROOT defaults to /opt/pdk.
 
 ## Loading the package
 
