@@ -1,29 +1,8 @@
 # BENCH FIGURES
 # A bench runs under signoff sim at one corner, without mismatch, on the
-# extracted cells, and its own "name = value" lines are read back from the
-# run's log. A figure line whose value is not a number stops the read.
-proc log_figures {path} {
-    if {![file readable $path]} {
-        error "no bench log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set figures {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            error "unparsed figure in $path: $line"
-        }
-        dict set figures $name $value
-    }
-    if {![dict size $figures]} {
-        error "no figures in $path"
-    }
-    return $figures
-}
+# extracted cells, and its figures are read back from the run's log by the
+# model script's own reader.
+source [file join $::root benches model.tcl]
 
 proc bench_figures {bench corner} {
     set here [pwd]
@@ -33,7 +12,7 @@ proc bench_figures {bench corner} {
     if {$status} {
         error "signoff sim $bench failed: $output"
     }
-    return [log_figures [file join $::root build signoff prims.sim.$bench spec $bench $corner run.log]]
+    return [model::read_figures [file join $::root build signoff prims.sim.$bench spec $bench $corner run.log]]
 }
 
 proc within {value expected tolerance} {
@@ -41,17 +20,17 @@ proc within {value expected tolerance} {
 }
 
 case log-missing {a bench log that is not there} -body {
-    catch {log_figures [file join $tests cases no_such.log]} message
+    catch {model::read_figures [file join $tests cases no_such.log]} message
     set message
-} -match glob -result {no bench log *}
+} -match glob -result {no deck log *}
 
 case log-garbled {a figure line whose value is no number} -body {
-    catch {log_figures [file join $tests cases garbled_run.txt]} message
+    catch {model::read_figures [file join $tests cases garbled_run.txt]} message
     set message
 } -match glob -result {unparsed figure in * lsb_ua = 3.98uA}
 
 case log-empty {a log that holds no figure} -body {
-    catch {log_figures [file join $tests cases no_figures.txt]} message
+    catch {model::read_figures [file join $tests cases no_figures.txt]} message
     set message
 } -match glob -result {no figures in *}
 
@@ -111,3 +90,62 @@ case headroom-collapse {the RD of the peak gain against (VDD - Vdsat) / ID} -bod
     set load [lindex $peak 1]
     list [within $load $hand 0.25] $load $hand
 } -match glob -result {1 *}
+
+# MODEL BENCHES
+# Hand forms with r_pi and ro left out, on the parameters each bench prints.
+# At tt they fall within 1 % of ngspice, so 3 % still catches a factor of 2
+# or a parameter read at the wrong pin.
+case degen-plain-gain {the undegenerated qin gain against gm RD} -body {
+    set figures [bench_figures degen tt]
+    set hand [expr {[dict get $figures gm_a_0] * [dict get $figures rd_a_0]}]
+    list [within [dict get $figures gain_sim_0] $hand 0.03] [dict get $figures gain_sim_0] $hand
+} -match glob -result {1 *}
+
+case degen-degenerated-gain {the qin gain with RS against gm RD / (1 + gm RS)} -body {
+    set figures [bench_figures degen tt]
+    set gm [dict get $figures gm_a_2]
+    set hand [expr {$gm * [dict get $figures rd_a_2] / (1.0 + $gm * [dict get $figures rs_a_2])}]
+    list [within [dict get $figures gain_sim_2] $hand 0.03] [dict get $figures gain_sim_2] $hand
+} -match glob -result {1 *}
+
+# gm at 0.46 mA is about 8 % under Ic / VT, from the emitter and base
+# resistances and self-heating, so this one only bounds gm within 15 %.
+case degen-gm-thermal {qin gm against Ic / VT} -body {
+    set figures [bench_figures degen tt]
+    set hand [expr {[dict get $figures ic_ma_0] * 1e-3 / (1.380649e-23 * 300.15 / 1.602176634e-19)}]
+    list [within [dict get $figures gm_a_0] $hand 0.15] [dict get $figures gm_a_0] $hand
+} -match glob -result {1 *}
+
+case follower-gain-hand {the follower gain against RL / (RL + 1/gm + RS / (beta + 1))} -body {
+    set figures [bench_figures follower tt]
+    set gm [dict get $figures gain_gm_0]
+    set beta [expr {$gm * [dict get $figures gain_rpi_0]}]
+    set load [dict get $figures gain_load_0]
+    set hand [expr {$load / ($load + 1.0 / $gm + [dict get $figures gain_rs_0] / ($beta + 1.0))}]
+    list [within [dict get $figures gain_sim_0] $hand 0.03] [dict get $figures gain_sim_0] $hand
+} -match glob -result {1 *}
+
+case follower-rout-hand {the follower output resistance against 1/gm + RS / (beta + 1) beside the bias} -body {
+    set figures [bench_figures follower tt]
+    set gm [dict get $figures rout_gm_0]
+    set beta [expr {$gm * [dict get $figures rout_rpi_0]}]
+    set follower [expr {1.0 / $gm + [dict get $figures rout_rs_0] / ($beta + 1.0)}]
+    set bias [dict get $figures rout_bias_0]
+    set hand [expr {1.0 / (1.0 / $follower + 1.0 / $bias)}]
+    list [within [dict get $figures rout_sim_0] $hand 0.03] [dict get $figures rout_sim_0] $hand
+} -match glob -result {1 *}
+
+# At RL = 1 kOhm the emitter looks like 1/gm. At 10 MOhm it has risen by
+# more than a decade and stays under r_pi.
+case cb-rin-low-load {the common-base input resistance at 1 kOhm against 1/gm} -body {
+    set figures [bench_figures cb tt]
+    set hand [expr {1.0 / [dict get $figures gm_0]}]
+    list [within [dict get $figures rin_sim_0] $hand 0.03] [dict get $figures rin_sim_0] $hand
+} -match glob -result {1 *}
+
+case cb-rin-high-load {the common-base input resistance at 10 MOhm between 10/gm and r_pi} -body {
+    set figures [bench_figures cb tt]
+    set rin [dict get $figures rin_sim_8]
+    list [expr {[dict get $figures rl_8] == 1e7}] \
+        [expr {$rin > 10.0 / [dict get $figures gm_8] && $rin < [dict get $figures rpi_8]}] $rin
+} -match glob -result {1 1 *}
