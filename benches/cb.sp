@@ -6,9 +6,9 @@ cb npn13G2 in common base with RL from 1 kOhm to 10 MOhm, against the hybrid-pi 
 * central differences of DC steps, because ac gives the npn13G2's
 * self-heating the wrong sign. The emitter step shrinks as RL grows, so the
 * collector moves by 10 mV at most.
-* The first plain Newton step on an npn13G2 gives NaN in its self-heating
-* node above about 75 C, and the NaN spoils the gmin stepping that follows,
-* so the operating point starts with gmin stepping (noopiter).
+* The first plain Newton step can leave NaN in an npn13G2's self-heating
+* node (on a lone device from about 75 C up), and the NaN spoils the gmin
+* stepping that follows, so the operating point starts with gmin stepping.
 .option reltol=1e-9 abstol=1e-16 vntol=1e-10 noopiter
 vcc vcc 0 {vdd}
 vbase b 0 {vcm}

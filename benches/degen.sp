@@ -36,9 +36,9 @@ xm qca qba qea qcb qbb qeb vss qin
 .ends stage
 
 * RE of 0, 1, 2 and 4 segments of 4 um by 1.27 um per side
-* The first plain Newton step on an npn13G2 gives NaN in its self-heating
-* node above about 75 C, and the NaN spoils the gmin stepping that follows,
-* so the operating point starts with gmin stepping (noopiter).
+* The first plain Newton step can leave NaN in an npn13G2's self-heating
+* node (on a lone device from about 75 C up), and the NaN spoils the gmin
+* stepping that follows, so the operating point starts with gmin stepping.
 .option reltol=1e-7 abstol=1e-15 vntol=1e-9 noopiter
 vcc vcc 0 {vdd}
 vcm cm 0 {vcm}

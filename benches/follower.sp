@@ -5,9 +5,9 @@ follower npn13G2 emitter follower on the tail mirror, against the hybrid-pi mode
 * ac gives the npn13G2's self-heating the wrong sign. The external load
 * returns to a level held at the emitter's own voltage, so it carries no
 * current and every load point keeps the same bias.
-* The first plain Newton step on an npn13G2 gives NaN in its self-heating
-* node above about 75 C, and the NaN spoils the gmin stepping that follows,
-* so the operating point starts with gmin stepping (noopiter).
+* The first plain Newton step can leave NaN in an npn13G2's self-heating
+* node (on a lone device from about 75 C up), and the NaN spoils the gmin
+* stepping that follows, so the operating point starts with gmin stepping.
 .option reltol=1e-7 abstol=1e-15 vntol=1e-9 noopiter
 vcc vcc 0 {vdd}
 vin in 0 {vcm}
