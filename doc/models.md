@@ -1,0 +1,108 @@
+# Hybrid-pi models against ngspice
+
+The single-stage models of the amplifier chapter (Chapter 4, Single-Stage Amplifiers) are written in hybrid-pi form as procedures of the package (tcl/baglet/models.tcl). Each takes gm, r_pi and ro of one device and the resistances around it, and returns a magnitude. An r_pi or ro of Inf stands for a device without base current or output conductance, which is how the chapter writes its MOS hand calculations.
+
+| Procedure | Form |
+|---|---|
+| `baglet::degenerated_gain -gm -rd -rs -rpi -ro` | gm RD / (1 + gm RS), with r_pi and ro kept |
+| `baglet::follower_gain -gm -rpi -rl -rs -ro` | (gm + 1/r_pi)(RL \|\| ro) / (1 + RS/r_pi + (gm + 1/r_pi)(RL \|\| ro)) |
+| `baglet::follower_rout -gm -rpi -rs -ro` | 1/gm plus RS over beta + 1, beside ro |
+| `baglet::common_base_rin -gm -ro -rl -rpi -rmu` | (RL + ro) / (1 + gm ro) beside r_pi, with an optional r_mu |
+| `baglet::cascode_rout -gm2 -ro2 -ro1 -rpi2` | ro2 (1 + gm2 (r_pi2 \|\| ro1)) + (r_pi2 \|\| ro1) |
+| `baglet::cascode_ceiling -gm2 -ro2 -rpi2` | (beta2 + 1) ro2 + r_pi2 |
+| `baglet::headroom_bound -gm -id -vdd -vmin` | (gm / ID)(VDD - Vmin), with Vmin = 2 ID / gm by default |
+
+The unit tests hold every procedure to the chapter's own hand calculations, which come from another process and are test values for the algebra only.
+
+## How the benches measure
+
+Every bench drives a test cell, or a primitive, and places beside it a copy of the same cell whose pins follow the first one's node voltages through E sources. The copy sits at the same operating point, and one pin at a time is stepped on it alone, so gm, r_pi, ro and beta are read at the cell's pins through sense sources. No value is read from a device name, because the extracted netlist renumbers devices. The post script benches/model.tcl evaluates the procedure on those parameters and prints the model, the ngspice value and the error as the limits name them.
+
+Every small-signal value is a central difference of DC steps, not an ac result. With self-heating on, the npn13G2 has a thermal pole in the tens of MHz, and below it ngspice ac gives the output conductance the opposite sign to the slope of the DC curve (see the header of benches/degen.sp). The models describe the DC slope, which is what a bias loop or a slow signal sees.
+
+| Bench | Cell | Points |
+|---|---|---|
+| degen | qin with rl loads, tail mirror | RS of 0, 1, 2 and 4 rppd segments a side |
+| follower | follower (one npn13G2, Nx 1) on the tail mirror | six loads from 100 Ohm to 100 kOhm at a 1 kOhm source, and four source resistances from 0 to 100 kOhm without load |
+| cb | follower in common base | RL of 1 k, 3 k, 10 k ... 3 M, 10 MOhm |
+| headroom | nmos10 (sg13_hv_nmos 10/1 um) with RD from the supply | 60 log points, 1 kOhm to 1 MOhm |
+
+## Results
+
+All figures below come from one run of each bench at every corner on the extracted netlists:
+
+    make bench CELL=qin CORNER=all         # degen
+    make bench CELL=follower CORNER=all    # follower and cb
+    make bench CELL=nmos10 CORNER=all      # headroom
+
+which call `signoff sim signoff/prims.toml BENCH --samples 0`. The figures are in build/signoff/prims.sim.BENCH/spec/table.md.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| degen.err_pct | at most 10 | 0.054 | 0.081 | 0.033 |
+| follower.gain_err_pct | at most 5 | 0.010 | 0.013 | 0.0072 |
+| follower.rout_err_pct | at most 20 | 0.049 | 0.053 | 0.29 |
+| cb.rin_err_pct | at most 20 | 0.073 | 0.079 | 0.065 |
+| headroom.gain_to_bound | 0.3 to 1.0 | 0.791 | 0.791 | 0.802 |
+| headroom.points | at least 60 | 60 | 60 | 60 |
+| headroom.collapse_kohm | none | 10.40 | 11.69 | 9.25 |
+
+The errors are all below 0.3 %, so the procedures keep every term that matters at these biases. The parameters behind them, at tt, are:
+
+| Bench | Bias | gm | r_pi | ro |
+|---|---|---|---|---|
+| degen (one unit of qin, RS = 0) | 0.465 mA | 16.5 mS | 48.9 kOhm | 71.5 kOhm |
+| follower | about 0.2 mA | 5.98 mS | 126.7 kOhm | 79.5 kOhm |
+| cb | 0.2 mA | 6.14 mS | 123.7 kOhm | 74.2 kOhm |
+| headroom (nmos10) | 101.7 uA | 0.472 mS | | |
+
+The qin gm is about 8 % under Ic / VT (17.98 mS at 0.465 mA), from the emitter and base resistances and self-heating. The bench tests in tests/benches.test hold each bench to a hand form on these parameters (gm RD, gm RD / (1 + gm RS), RL / (RL + 1/gm + RS / (beta + 1)), 1/gm at 1 kOhm).
+
+## Extracted and schematic netlists
+
+The same benches were run with `--schematic`, on the netlists in cells/:
+
+    make bench CELL=follower CORNER=all SCHEMATIC=1
+    signoff sim signoff/prims.toml degen --samples 0 --schematic
+
+| Figure | Corner | Extracted | Schematic |
+|---|---|---|---|
+| degen.err_pct | tt | 0.0544609 | 0.0544609 |
+| follower.gain_err_pct | tt | 0.010164 | 0.010164 |
+| follower.rout_err_pct | fast_hot | 0.289489 | 0.289489 |
+| cb.rin_err_pct | tt | 0.0727388 | 0.0727388 |
+| headroom.gain_to_bound | tt | 0.791107 | 0.791107 |
+| headroom.collapse_kohm | slow_cold | 11.6895 | 11.6895 |
+
+At all three corners the judged figures agree to every printed digit, and the parameters behind them differ at most in the sixth digit (the follower at tt), which is the Newton tolerance. Magic extracts the wiring as capacitance only, and every one of these benches is a DC run, so the extracted capacitors carry no current. The benches that will tell the two netlists apart are the clocked ones of cmp4g.
+
+## Common base at high load
+
+The input resistance rises from 1/gm at 1 kOhm (164.7 Ohm at tt) toward r_pi, and reaches 22.7 kOhm at 10 MOhm. The chapter's form, without r_mu, drifts away from ngspice as RL grows:
+
+| RL | 300 k | 1 M | 3 M | 10 M |
+|---|---|---|---|---|
+| error of the chapter's form at tt, % | 0.62 | 2.0 | 5.9 | 17.6 |
+
+The cause is self-heating. A higher collector voltage dissipates more, which raises the base current, so r_mu is negative (about -48 MOhm at tt). With RL in megaohms the collector swings, and this base current moves the emitter current by a share that the chapter's form leaves out. The procedure takes r_mu as an option, and with the measured r_mu the error stays under 0.08 % over the whole sweep at every corner. The judged figure, cb.rin_err_pct, uses r_mu. The chapter's form is printed beside it as rin_chapter_err_pct (17.6 % at tt, 15.9 % at slow_cold, 16.3 % at fast_hot) and judges nothing.
+
+Two measures keep the 10 MOhm point converging:
+
+- The collector current is supplied by an ideal source set to the current of a first operating point with the collector held, so RL carries no bias current and every load point keeps the same bias. The collector step is scaled to 10 mV at every load.
+- The emitter is biased by an ideal source and not by the drawn tail. With the tail's diode node in the circuit the operating point at 10 MOhm failed with NaN in the self-heating node. Rin is read through the sense source at the emitter, so the tail's output resistance is outside it anyway.
+
+Every npn13G2 bench also starts its operating point with gmin stepping (`.option noopiter`). The first plain Newton step leaves NaN in the self-heating node of a lone npn13G2 at 75 C and above, and on the schematic netlists the fast_hot runs of cb and degen then failed outright.
+
+## Resistive-load sweep
+
+The nmos10 stage is biased by a diode-connected nmos10 fed with ibias, and RD runs from 1 kOhm to 1 MOhm in 60 log points. The gain peaks where RD leaves the device just its saturation voltage, and collapses beyond:
+
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| peak gain | 3.93 | 4.49 | 3.09 |
+| at RD, kOhm | 10.40 | 11.69 | 9.25 |
+| bound (gm / ID)(VDD - 2 ID / gm) | 4.96 | 5.68 | 3.85 |
+| gain to bound | 0.791 | 0.791 | 0.802 |
+| chapter's AB180 sweep, for comparison | peak near 11 at 22 kOhm | | |
+
+At tt the hand estimate of the knee, (VDD - 2 ID / gm) / ID, is 10.5 kOhm against 10.4 kOhm from the sweep. Our peak is well below the chapter's because the 10/1 um hv device at 100 uA is in strong inversion (gm / ID of 4.6 /V, an overdrive of about 0.43 V) on a 1.5 V supply, while the chapter's device runs at 9.4 /V (580 uS at 62 uA) on 1.8 V. The peak stays at 0.79 to 0.80 of the bound, because gm falls and the output conductance rises as the drain nears the edge of saturation, before it reaches the square law's knee.
