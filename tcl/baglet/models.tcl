@@ -81,9 +81,8 @@ proc baglet::follower_gain {args} {
     set rs [nonnegative $command -rs [dict get $settings -rs]]
     set go [conductance [positive $command -ro [dict get $settings -ro] yes]]
 
-    set load [expr {1.0 / ([conductance $rl] + $go)}]
-    set forward [expr {($gm + $gpi) * $load}]
-    return [expr {$forward / (1.0 + $rs * $gpi + $forward)}]
+    set forward [expr {$gm + $gpi}]
+    return [expr {$forward / ((1.0 + $rs * $gpi) * ([conductance $rl] + $go) + $forward)}]
 }
 
 # Output resistance at the emitter without the load: 1/gm plus RS over
