@@ -1,3 +1,5 @@
+source [file join $root benches model.tcl]
+
 # The error message of SCRIPT, or "accepted" and its result when it returns.
 proc model_try {script} {
     if {[catch {uplevel 1 $script} message]} {
@@ -13,6 +15,46 @@ proc model_near {value expected {tolerance 0.005}} {
         return ok
     }
     return "got $value, expected $expected within [expr {100.0 * $tolerance}] %"
+}
+
+# The printed figures of a bench as a dict, checked name by name.
+proc model_figures {printed expected {tolerance 1e-4}} {
+    set result {}
+    foreach {name value} $expected {
+        if {![dict exists $printed $name]} {
+            lappend result "$name missing"
+        } elseif {[model_near [dict get $printed $name] $value $tolerance] ne "ok"} {
+            lappend result "$name [model_near [dict get $printed $name] $value $tolerance]"
+        }
+    }
+    if {![llength $result]} {
+        return ok
+    }
+    return $result
+}
+
+proc model_case_figures {name} {
+    return [model::read_figures [file join $::tests cases $name.txt]]
+}
+
+# Runs benches/model.tcl in its own tclsh, with SIGNOFF_DIR set to DIR or
+# unset when DIR is empty. Returns the exit status and what it printed.
+proc model_script {dir args} {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    if {$dir ne ""} {
+        set ::env(SIGNOFF_DIR) $dir
+    }
+    set status [catch {exec tclsh [file join $::root benches model.tcl] {*}$args 2>@1} output options]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        }
+    }
+    return [list $status $output]
 }
 
 # CHAPTER HAND CALCULATIONS
@@ -288,3 +330,183 @@ case models-headroom-square-vdd {a square-law Vmin equal to -vdd} -body {
 case models-headroom-vmin-square-word {-vmin given as square} -body {
     model_near [baglet::headroom_bound -gm 1e-3 -id 1e-4 -vdd 1.8 -vmin square] 16.0 1e-12
 } -result ok
+
+# DECK LOGS
+case model-read-missing {a deck log that is not there} -body {
+    model_try {model::read_figures [file join $tests cases model_no_such.txt]}
+} -match glob -result {no deck log *model_no_such.txt}
+
+case model-read-unit {a figure with a unit on its value} -body {
+    model_try {model::read_figures [file join $tests cases garbled_run.txt]}
+} -match glob -result {unparsed figure in *garbled_run.txt: lsb_ua = 3.98uA}
+
+case model-read-nan {a figure of nan} -body {
+    model_try {model::read_figures [file join $tests cases model_nan.txt]}
+} -match glob -result {unparsed figure in *model_nan.txt: gain_sim_1 = nan}
+
+case model-read-blank {a figure without its value} -body {
+    model_try {model::read_figures [file join $tests cases model_blank.txt]}
+} -match glob -result {unparsed figure in *model_blank.txt: gain_sim_1 =}
+
+case model-read-empty {a log without figures} -body {
+    model_try {model::read_figures [file join $tests cases no_figures.txt]}
+} -match glob -result {no figures in *no_figures.txt}
+
+case model-read-log {every figure of a log, in the order printed} -body {
+    set figures [model_case_figures model_degen]
+    list [dict size $figures] [lrange [dict keys $figures] 0 2] [dict get $figures ro_b_1]
+} -result {28 {gain_sim_0 rd_a_0 rd_b_0} 4.1e4}
+
+# ERRORS AND WORST CASE
+case model-worst-last {the largest value last} -body {
+    model::worst {2.5 0.1 7.25}
+} -result 7.25
+
+case model-worst-first {the largest value first} -body {
+    model::worst {7.25 0.1 2.5}
+} -result 7.25
+
+case model-worst-empty {no values} -body {
+    model_try {model::worst {}}
+} -result {no values to take the worst of}
+
+# 100 * |1.1 - 1.0| / 1.0 = 10
+case model-error-over {model 1.1 against 1.0} -body {
+    model_near [model::error_pct 1.1 1.0] 10.0 1e-9
+} -result ok
+
+# 100 * |0.9 - 1.0| / 1.0 = 10
+case model-error-under {model 0.9 against 1.0} -body {
+    model_near [model::error_pct 0.9 1.0] 10.0 1e-9
+} -result ok
+
+# 100 * |-1.1 + 1.0| / 1.0 = 10
+case model-error-negative {model -1.1 against -1.0} -body {
+    model_near [model::error_pct -1.1 -1.0] 10.0 1e-9
+} -result ok
+
+case model-error-zero {a simulated value of 0} -body {
+    model_try {model::error_pct 1.0 0.0}
+} -result {the simulated value is 0, so the error has no scale}
+
+# HEADROOM
+# 1m / 0.1m * (1.8 - 2 * 0.1m / 1m) = 16, and 12 / 16 = 0.75
+case model-headroom-peak-first {the peak gain first in the sweep} -body {
+    set printed [model::headroom [model_case_figures model_headroom_first]]
+    list [dict get $printed points] [model_figures $printed {peak_gain 12 collapse_kohm 50 bound 16 gain_to_bound 0.75}]
+} -result {3 ok}
+
+case model-headroom-peak-last {the peak gain last in the sweep} -body {
+    set printed [model::headroom [model_case_figures model_headroom_last]]
+    list [dict get $printed points] [model_figures $printed {peak_gain 12 collapse_kohm 50 bound 16 gain_to_bound 0.75}]
+} -result {3 ok}
+
+case model-headroom-chapter {the chapter's figures are printed beside ours} -body {
+    set printed [model::headroom [model_case_figures model_headroom_first]]
+    list [dict get $printed ab180_peak_gain] [dict get $printed ab180_collapse_kohm]
+} -result {11 22}
+
+case model-headroom-no-id {a sweep without the drain current} -body {
+    model_try {model::headroom [dict remove [model_case_figures model_headroom_first] id]}
+} -result {the deck printed no id}
+
+case model-headroom-no-load {a gain without its RD} -body {
+    model_try {model::headroom [dict remove [model_case_figures model_headroom_last] rd_2]}
+} -result {the deck printed no rd_2}
+
+# DEGENERATED GAIN
+# stage 0, RS 0: a 40m * (400 || 40k) = 15.842, b 42m * (410 || 41k) = 17.050, mean 16.446, |16.446 - 16| / 16 = 2.785 %
+# stage 1, (gm - RS / (rpi ro)) / (1 + RS (gm + 1/rpi + 1/ro)) * (RD || (ro (1 + gm (RS || rpi)) + RS || rpi)):
+# a 40m, 400, 100, 17.5k, 40k gives 3.1883, b 42m, 410, 105, 16k, 41k gives 3.1717, mean 3.1800, |3.1800 - 3.3| / 3.3 = 3.635 %
+case model-degen-log {a two-stage log against the mean of both sides} -body {
+    model_figures [model::degen [model_case_figures model_degen]] {
+        gain_model_0 16.44554 err_pct_0 2.784653 gain_model_1 3.180035 err_pct_1 3.635307 err_pct 3.635307
+    }
+} -result ok
+
+case model-degen-no-rpi {a side without its rpi} -body {
+    model_try {model::degen [dict remove [model_case_figures model_degen] rpi_b_1]}
+} -result {the deck printed no rpi_b_1}
+
+case model-degen-no-stage {a log without a simulated gain} -body {
+    model_try {model::degen [dict remove [model_case_figures model_degen] gain_sim_0 gain_sim_1]}
+} -result {the deck printed no gain_sim_ figures}
+
+# EMITTER FOLLOWER
+# gain 0: 40.4m * (1k || 100k) / (1 + 1k / 2500 + 40) = 40 / 41.4 = 0.96618, |0.96618 - 0.95| / 0.95 = 1.7035 %
+# gain 1: 40.4m * (100 || 100k) = 4.0360, 4.0360 / 5.4360 = 0.74246, |0.74246 - 0.75| / 0.75 = 1.0059 %
+# rout 0: 1 / (40.4m / 1.4 + 10u + 20u) = 34.617, |34.617 - 36| / 36 = 3.8403 %
+# rout 1: 1 / (40.4m / 5 + 10u + 20u) = 123.30, |123.30 - 120| / 120 = 2.7538 %
+case model-follower-log {gain over two loads and output resistance over two sources} -body {
+    model_figures [model::follower [model_case_figures model_follower]] {
+        gain_model_0 0.9661836 gain_err_pct_0 1.703534 gain_model_1 0.7424560 gain_err_pct_1 1.005869
+        gain_err_pct 1.703534 rout_model_0 34.61748 rout_err_pct_0 3.840342
+        rout_model_1 123.3046 rout_err_pct_1 2.753802 rout_err_pct 3.840342
+    }
+} -result ok
+
+case model-follower-no-bias {an output resistance point without the bias source} -body {
+    model_try {model::follower [dict remove [model_case_figures model_follower] rout_bias_1]}
+} -result {the deck printed no rout_bias_1}
+
+case model-follower-no-rout {a log without output resistance points} -body {
+    set figures [model_case_figures model_follower]
+    model_try {model::follower [dict remove $figures rout_sim_0 rout_sim_1]}
+} -result {the deck printed no rout_sim_ figures}
+
+# COMMON BASE
+# 0: 1 / (50u - 0.2u + 40.02m * (1 + 1k / 5M) / (1 + 1k / 50k)) = 25.450 against 26, 2.1159 %; without rmu 25.455, 2.0969 %
+# 1: 1 / (50u + 50n + 40.02m * 0.95 / 21) = 537.50 against 540, 0.4637 %; without rmu 1 / (50u + 40.02m / 21) = 511.32, 5.3107 %
+case model-cb-log {input resistance with and without rmu at two loads} -body {
+    model_figures [model::cb [model_case_figures model_cb]] {
+        rin_model_0 25.44986 rin_err_pct_0 2.115909 rin_chapter_0 25.45482 rin_chapter_err_pct_0 2.096855
+        rin_model_1 537.4961 rin_err_pct_1 0.4636828 rin_chapter_1 511.3221 rin_chapter_err_pct_1 5.310716
+        rin_err_pct 2.115909 rin_chapter_err_pct 5.310716
+    }
+} -result ok
+
+case model-cb-no-rmu {a point without rmu} -body {
+    model_try {model::cb [dict remove [model_case_figures model_cb] rmu_1]}
+} -result {the deck printed no rmu_1}
+
+# CASCODE
+# 0: 50k * (1 + 40m * (20k || 50k)) + 20k || 50k = 28.636M against 27M, 6.0582 %; ceiling 50k * 801 + 20k = 40.07M, 27 / 40.07 = 0.67382
+# 1: 50k * (1 + 40m * (20k || 10M)) + 20k || 10M = 39.990M against 35M, 14.257 %; 35 / 40.07 = 0.87347
+case model-cascode-log {output resistance at two lower ro against the ceiling} -body {
+    model_figures [model::cascode [model_case_figures model_cascode]] {
+        rout_model_0 28.63571e6 ceiling_0 40.07e6 to_ceiling_0 0.6738208 rout_err_pct_0 6.058201
+        rout_model_1 39.99012e6 ceiling_1 40.07e6 to_ceiling_1 0.8734714 rout_err_pct_1 14.25749
+        rout_err_pct 14.25749
+    }
+} -result ok
+
+case model-cascode-no-ro1 {a point without the lower device's ro} -body {
+    model_try {model::cascode [dict remove [model_case_figures model_cascode] ro1_1]}
+} -result {the deck printed no ro1_1}
+
+# SCRIPT
+case model-script-bench-unknown {a bench the script does not judge} -body {
+    model_script [file join $tests cases] nosuch
+} -match glob -result {1 {model.tcl: usage: tclsh benches/model.tcl degen|follower|cb|cascode|headroom*}}
+
+case model-script-bench-none {no bench named} -body {
+    model_script [file join $tests cases]
+} -match glob -result {1 {model.tcl: usage: *}}
+
+case model-script-no-dir {SIGNOFF_DIR not set} -body {
+    model_script "" degen
+} -match glob -result {1 {model.tcl: SIGNOFF_DIR is not set*}}
+
+case model-script-no-log {a run folder without run.log} -body {
+    model_script [file join $tests cases] degen
+} -match glob -result {1 {model.tcl: no deck log *run.log*}}
+
+case model-script-degen {the degen log as a run's run.log} -body {
+    set dir [file join [baglet::build_dir] tests model_run]
+    file mkdir $dir
+    file copy -force [file join $tests cases model_degen.txt] [file join $dir run.log]
+    model_script $dir degen
+} -result [list 0 [join {
+    {gain_model_0 = 16.4455} {err_pct_0 = 2.78465}
+    {gain_model_1 = 3.18003} {err_pct_1 = 3.63531} {err_pct = 3.63531}
+} \n]]
