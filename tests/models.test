@@ -510,3 +510,12 @@ case model-script-degen {the degen log as a run's run.log} -body {
     {gain_model_0 = 16.4455} {err_pct_0 = 2.78465}
     {gain_model_1 = 3.18003} {err_pct_1 = 3.63531} {err_pct = 3.63531}
 } \n]]
+
+# gm 1 pS, RS 1k, r_pi 1k, ro 1k: the Norton transconductance is
+# (1e-12 - 1k * 1m * 1m) / (1 + 1k * 2m) = -3.333e-4 S, the emitter sees
+# 1k || 1k = 500 Ohm, and the output conductance is 1m / (1 + 500 * 1m)
+# = 6.667e-4 S, so the gain is 3.333e-4 / (1 / 15k + 6.667e-4) = 0.4545,
+# in phase with the input.
+case models-degen-feedforward {degenerated gain when the feedforward outweighs gm} -body {
+    model_near [baglet::degenerated_gain -gm 1e-12 -rd 15e3 -rs 1e3 -rpi 1e3 -ro 1e3] 0.4545
+} -result ok

@@ -52,7 +52,9 @@ proc baglet::conductance {resistance} {
 # |vout / vin| of a common-emitter stage with RS in the emitter and RD in the
 # collector: the Norton current gm / (1 + gm RS) of the chapter, with r_pi and
 # ro kept, into RD beside the degenerated output resistance. With r_pi and ro
-# infinite it is gm RD / (1 + gm RS).
+# infinite it is gm RD / (1 + gm RS). When gm is so small that the current
+# fed through r_pi and ro outweighs it, the output turns in phase with the
+# input, and the magnitude is still returned.
 proc baglet::degenerated_gain {args} {
     set command degenerated_gain
     set settings [options $command {-gm {} -rd {} -rs 0 -rpi Inf -ro Inf} $args]
@@ -65,7 +67,7 @@ proc baglet::degenerated_gain {args} {
     set transconductance [expr {($gm - $rs * $gpi * $go) / (1.0 + ($gm + $gpi + $go) * $rs)}]
     set emitter [expr {$rs / (1.0 + $rs * $gpi)}]
     set output [expr {$go / (1.0 + $gm * $emitter + $go * $emitter)}]
-    return [expr {$transconductance / (1.0 / $rd + $output)}]
+    return [expr {abs($transconductance) / (1.0 / $rd + $output)}]
 }
 
 # EMITTER FOLLOWER
