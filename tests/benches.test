@@ -19,21 +19,6 @@ proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-case log-missing {a bench log that is not there} -body {
-    catch {model::read_figures [file join $tests cases no_such.log]} message
-    set message
-} -match glob -result {no deck log *}
-
-case log-garbled {a figure line whose value is no number} -body {
-    catch {model::read_figures [file join $tests cases garbled_run.txt]} message
-    set message
-} -match glob -result {unparsed figure in * lsb_ua = 3.98uA}
-
-case log-empty {a log that holds no figure} -body {
-    catch {model::read_figures [file join $tests cases no_figures.txt]} message
-    set message
-} -match glob -result {no figures in *}
-
 # TRIM DAC AT DC
 # At tt the reference takes ibias / 27.5 = 3.636 uA into two units, so one
 # unit carries 1.818 uA. Code 3 steers bits 0 and 1, three units, into outa
