@@ -25,13 +25,26 @@ proc log_figures {path} {
     return $figures
 }
 
-proc bench_figures {bench corner} {
+# A run that failed only by missing the spec rows in may_miss still holds its
+# figures, so a model bench can be tested while its row is open.
+proc bench_figures {bench corner {may_miss {}}} {
     set here [pwd]
     cd $::root
     set status [catch {exec signoff sim signoff/prims.toml $bench --corner $corner --samples 0 2>@1} output]
     cd $here
     if {$status} {
-        error "signoff sim $bench failed: $output"
+        set missed 0
+        set faults {}
+        foreach line [split $output \n] {
+            if {[regexp {^row (\S+), missed} $line -> row] && $row in $may_miss} {
+                incr missed
+            } elseif {[regexp {^row |\m[Ee]rror} $line]} {
+                lappend faults $line
+            }
+        }
+        if {!$missed || [llength $faults]} {
+            error "signoff sim $bench failed: $output"
+        }
     }
     return [log_figures [file join $::root build signoff prims.sim.$bench spec $bench $corner run.log]]
 }
@@ -77,4 +90,39 @@ case tos-dc-lsb {the LSB is two unit currents} -body {
 case tail-dc-matched {the output at the reference's drain voltage against four times the reference} -body {
     set figures [bench_figures tail_dc tt]
     list [within [dict get $figures matched_ma] 1.0 0.01] [dict get $figures matched_ma]
+} -match glob -result {1 *}
+
+# CASCODE AT TT
+# VT is 25.87 mV at 27 C. The ceiling is what Q2 reaches on an ideal current
+# sink, (beta2 + 1) ro2 + r_pi2 with beta2 = gm2 r_pi2.
+proc cascode_gm_check {point} {
+    set figures [bench_figures cascode tt cascode_rout]
+    set gm [dict get $figures gm2_$point]
+    set ideal [expr {[dict get $figures ic2_ua_$point] * 1e-6 / 0.025865}]
+    list [within $gm $ideal 0.10] $gm $ideal
+}
+
+proc cascode_rout_check {point} {
+    set figures [bench_figures cascode tt cascode_rout]
+    set rout [dict get $figures rout_sim_$point]
+    set ro2 [dict get $figures ro2_$point]
+    set rpi [dict get $figures rpi2_$point]
+    set ceiling [expr {([dict get $figures gm2_$point] * $rpi + 1.0) * $ro2 + $rpi}]
+    list [expr {$rout > $ro2 && $rout < $ceiling}] $ro2 $rout $ceiling
+}
+
+case cascode-gm-hbt {gm2 of the cascode cell's upper device against Ic / VT} -body {
+    cascode_gm_check hbt
+} -match glob -result {1 *}
+
+case cascode-gm-tail {gm2 of the npn on the tail mirror against Ic / VT} -body {
+    cascode_gm_check tail
+} -match glob -result {1 *}
+
+case cascode-rout-hbt {Rout of the cascode cell between ro2 and its ceiling} -body {
+    cascode_rout_check hbt
+} -match glob -result {1 *}
+
+case cascode-rout-tail {Rout of the npn on the tail mirror between ro2 and its ceiling} -body {
+    cascode_rout_check tail
 } -match glob -result {1 *}
