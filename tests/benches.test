@@ -134,3 +134,37 @@ case cb-rin-high-load {the common-base input resistance at 10 MOhm between 10/gm
     list [expr {[dict get $figures rl_8] == 1e7}] \
         [expr {$rin > 10.0 / [dict get $figures gm_8] && $rin < [dict get $figures rpi_8]}] $rin
 } -match glob -result {1 1 *}
+# CASCODE AT TT
+# VT is 25.87 mV at 27 C. The ceiling is what Q2 reaches on an ideal current
+# sink, (beta2 + 1) ro2 + r_pi2 with beta2 = gm2 r_pi2.
+proc cascode_gm_check {point} {
+    set figures [bench_figures cascode tt]
+    set gm [dict get $figures gm2_$point]
+    set ideal [expr {[dict get $figures ic2_ua_$point] * 1e-6 / 0.025865}]
+    list [within $gm $ideal 0.10] $gm $ideal
+}
+
+proc cascode_rout_check {point} {
+    set figures [bench_figures cascode tt]
+    set rout [dict get $figures rout_sim_$point]
+    set ro2 [dict get $figures ro2_$point]
+    set rpi [dict get $figures rpi2_$point]
+    set ceiling [expr {([dict get $figures gm2_$point] * $rpi + 1.0) * $ro2 + $rpi}]
+    list [expr {$rout > $ro2 && $rout < $ceiling}] $ro2 $rout $ceiling
+}
+
+case cascode-gm-hbt {gm2 of the cascode cell's upper device against Ic / VT} -body {
+    cascode_gm_check hbt
+} -match glob -result {1 *}
+
+case cascode-gm-tail {gm2 of the npn on the tail mirror against Ic / VT} -body {
+    cascode_gm_check tail
+} -match glob -result {1 *}
+
+case cascode-rout-hbt {Rout of the cascode cell between ro2 and its ceiling} -body {
+    cascode_rout_check hbt
+} -match glob -result {1 *}
+
+case cascode-rout-tail {Rout of the npn on the tail mirror between ro2 and its ceiling} -body {
+    cascode_rout_check tail
+} -match glob -result {1 *}
