@@ -7,11 +7,12 @@ cascode npn13G2 cascode and the tail mirror under an npn13G2, against the hybrid
 * the npn13G2's self-heating the wrong sign. A 20 mV step moves the hbt
 * point's 100 uA by about 100 pA, so the tolerances are two decades tighter
 * than in the other benches, and Rout is also taken at half and twice its
-* step. The NaN warning of the temperature limiting function comes from a
-* Newton attempt that fails before gmin stepping, and the figures are the
-* same to 0.1 % from reltol 1e-7 to 1e-10.
+* step. The figures are the same to 0.1 % from reltol 1e-7 to 1e-10.
+* The first plain Newton step can leave NaN in an npn13G2's self-heating
+* node (on a lone device from about 75 C up), and the NaN spoils the gmin
+* stepping that follows, so the operating point starts with gmin stepping.
 
-.option reltol=1e-9 abstol=1e-16 vntol=1e-12 gmin=1e-15
+.option reltol=1e-9 abstol=1e-16 vntol=1e-12 gmin=1e-15 noopiter
 vcc vcc 0 {vdd}
 vstepo stepo 0 0
 vstepb stepb 0 0

@@ -150,22 +150,30 @@ proc model::cb {figures} {
     return $printed
 }
 
+# As for the common base, the chapter's form without r_mu2 is printed beside
+# and judges nothing. So is the chapter's ceiling, which a negative r_mu2
+# can pass.
 proc model::cascode {figures} {
     set printed {}
     set errors {}
+    set chapter_errors {}
     foreach point [points $figures rout_sim] {
-        set gm [figure $figures gm2_$point]
-        set rpi [figure $figures rpi2_$point]
-        set ro2 [figure $figures ro2_$point]
-        set model [baglet::cascode_rout -gm2 $gm -rpi2 $rpi -ro2 $ro2 -ro1 [figure $figures ro1_$point]]
-        set ceiling [baglet::cascode_ceiling -gm2 $gm -rpi2 $rpi -ro2 $ro2]
+        set device [list -gm2 [figure $figures gm2_$point] -rpi2 [figure $figures rpi2_$point] \
+            -ro2 [figure $figures ro2_$point]]
+        set rmu [figure $figures rmu2_$point]
+        set model [baglet::cascode_rout {*}$device -ro1 [figure $figures ro1_$point] -rmu2 $rmu]
+        set chapter [baglet::cascode_rout {*}$device -ro1 [figure $figures ro1_$point]]
+        set ceiling [baglet::cascode_ceiling {*}$device]
         set simulated [figure $figures rout_sim_$point]
         set error [error_pct $model $simulated]
+        set chapter_error [error_pct $chapter $simulated]
         lappend printed rout_model_$point $model ceiling_$point $ceiling \
-            to_ceiling_$point [expr {$simulated / $ceiling}] rout_err_pct_$point $error
+            to_ceiling_$point [expr {$simulated / $ceiling}] rout_err_pct_$point $error \
+            rout_chapter_$point $chapter rout_chapter_err_pct_$point $chapter_error
         lappend errors $error
+        lappend chapter_errors $chapter_error
     }
-    lappend printed rout_err_pct [worst $errors]
+    lappend printed rout_err_pct [worst $errors] rout_chapter_err_pct [worst $chapter_errors]
     return $printed
 }
 

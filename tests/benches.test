@@ -153,6 +153,25 @@ proc cascode_rout_check {point} {
     list [expr {$rout > $ro2 && $rout < $ceiling}] $ro2 $rout $ceiling
 }
 
+# The Nx 1 npn13G2 card at tt has nf 1.018 and re 7.13 * 4 = 28.52 Ohm, so
+# gm is (Ic / nf VT) / (1 + re Ic / nf VT): 3.391 mS at 98.85 uA and
+# 5.978 mS at 189.7 uA.
+proc cascode_gm_re_check {point} {
+    set figures [bench_figures cascode tt]
+    set gm [dict get $figures gm2_$point]
+    set intrinsic [expr {[dict get $figures ic2_ua_$point] * 1e-6 / (1.018 * 0.025865)}]
+    set hand [expr {$intrinsic / (1.0 + 28.52 * $intrinsic)}]
+    list [within $gm $hand 0.03] $gm $hand
+}
+
+case cascode-gm-re-hbt {gm2 of the cascode cell's upper device against Ic / nf VT with re} -body {
+    cascode_gm_re_check hbt
+} -match glob -result {1 *}
+
+case cascode-gm-re-tail {gm2 of the npn on the tail mirror against Ic / nf VT with re} -body {
+    cascode_gm_re_check tail
+} -match glob -result {1 *}
+
 case cascode-gm-hbt {gm2 of the cascode cell's upper device against Ic / VT} -body {
     cascode_gm_check hbt
 } -match glob -result {1 *}

@@ -179,6 +179,40 @@ case models-cascode-below-ceiling {a finite ro1 stays below the ceiling and near
     list [expr {$low < $high && $high < $ceiling}] [model_near $high $ceiling 1e-6]
 } -result {1 ok}
 
+# gm2 3.3659m, rpi2 237.39k, ro2 244.07k, ro1 244.50k and rmu2 -199.62M, the
+# cascode cell at tt: go2 (g1 + gpi) = 4.0972u * 8.3025u = 3.4017e-11 and
+# gm gmu = 3.3659m * 5.0095n = 1.6862e-11, so the denominator is 1.7155e-11.
+# The numerator is 3.3659m + 8.3025u + 4.0972u + 5.0n = 3.3783m, and
+# Rout = 3.3783m / 1.7155e-11 = 196.93M.
+case models-cascode-rmu {output resistance with a negative rmu2 from self-heating} -body {
+    model_near [baglet::cascode_rout -gm2 3.3659e-3 -rpi2 2.3739e5 -ro2 2.4407e5 -ro1 2.445e5 -rmu2 -1.9962e8] 196.93e6 1e-4
+} -result ok
+
+# With gm2 580u, ro2 = ro1 = 216k and rpi2 100k, go2 (g1 + gpi) = 6.7730e-11,
+# so a negative rmu2 above -6.7730e-11 / 580u = -8.5634M leaves no positive
+# resistance, and the numerator g1 + gpi + gm + go2 = 599.26u closes a
+# positive rmu2 below 1 / 599.26u = 1668.7 Ohm.
+case models-cascode-rmu-negative-past {rmu2 just past the negative edge} -body {
+    model_try {baglet::cascode_rout -gm2 580e-6 -ro2 216e3 -ro1 216e3 -rpi2 100e3 -rmu2 -8.5e6}
+} -result {baglet: cascode_rout: no finite positive output resistance with -rmu2 -8500000.0}
+
+case models-cascode-rmu-negative-inside {rmu2 just inside the negative edge} -body {
+    model_try {baglet::cascode_rout -gm2 580e-6 -ro2 216e3 -ro1 216e3 -rpi2 100e3 -rmu2 -8.6e6}
+} -match regexp -result {^accepted [0-9.e+]+$}
+
+case models-cascode-rmu-positive-past {rmu2 just past the positive edge} -body {
+    model_try {baglet::cascode_rout -gm2 580e-6 -ro2 216e3 -ro1 216e3 -rpi2 100e3 -rmu2 1600}
+} -result {baglet: cascode_rout: no finite positive output resistance with -rmu2 1600.0}
+
+case models-cascode-rmu-positive-inside {rmu2 just inside the positive edge} -body {
+    model_try {baglet::cascode_rout -gm2 580e-6 -ro2 216e3 -ro1 216e3 -rpi2 100e3 -rmu2 1700}
+} -match regexp -result {^accepted [0-9.e+]+$}
+
+# Both r_pi2 and ro1 infinite leave the emitter open, and Rout has no bound.
+case models-cascode-open-emitter {rpi2 and ro1 both infinite} -body {
+    model_try {baglet::cascode_rout -gm2 580e-6 -ro2 216e3 -ro1 Inf -rpi2 Inf}
+} -result {baglet: cascode_rout: no finite positive output resistance with -rmu2 Inf}
+
 # 2 (1.8 - 0.2) / 0.2 = 16, the chapter's 2 (VDD - Vov) / Vov
 case models-headroom-square {the square-law Vmin gives 2 (VDD - Vov) / Vov} -body {
     model_near [baglet::headroom_bound -gm 1e-3 -id 1e-4 -vdd 1.8 -vmin square] [expr {2 * (1.8 - 0.2) / 0.2}] 1e-12
@@ -208,7 +242,7 @@ set model_calls {
     fgain follower_gain {-gm 40e-3 -rpi 2500 -rl 1e3 -rs 1e3 -ro 100e3} {-gm -rpi -rl}
     frout follower_rout {-gm 40e-3 -rpi 2500 -rs 1e3 -ro 100e3} {-gm -rpi}
     cb common_base_rin {-gm 620e-6 -ro 216e3 -rl 10e3 -rpi 100e3 -rmu 1e8} {-gm -ro -rl}
-    cascode cascode_rout {-gm2 580e-6 -ro2 216e3 -ro1 216e3 -rpi2 100e3} {-gm2 -ro2 -ro1}
+    cascode cascode_rout {-gm2 580e-6 -ro2 216e3 -ro1 216e3 -rpi2 100e3 -rmu2 1e8} {-gm2 -ro2 -ro1}
     ceiling cascode_ceiling {-gm2 580e-6 -ro2 216e3 -rpi2 100e3} {-gm2 -ro2 -rpi2}
     headroom headroom_bound {-gm 1e-3 -id 1e-4 -vdd 1.8 -vmin 0.87} {-gm -id -vdd}
 }
@@ -217,7 +251,7 @@ set model_ranges {
     fgain {{-gm finite} {-rpi infinite} {-rl infinite} {-rs zero} {-ro infinite}}
     frout {{-gm finite} {-rpi infinite} {-rs zero} {-ro infinite}}
     cb {{-gm finite} {-ro infinite} {-rl zero} {-rpi infinite} {-rmu signed}}
-    cascode {{-gm2 finite} {-ro2 finite} {-ro1 infinite} {-rpi2 infinite}}
+    cascode {{-gm2 finite} {-ro2 finite} {-ro1 infinite} {-rpi2 infinite} {-rmu2 signed 1e4}}
     ceiling {{-gm2 finite} {-ro2 finite} {-rpi2 finite}}
     headroom {{-gm finite} {-id finite} {-vdd finite 0.8701} {-vmin zero 0 1.7999}}
 }
@@ -268,7 +302,7 @@ foreach {short command base required} $model_calls {
                 set accepted [list inside $small inside-inf Inf]
             }
             signed {
-                set accepted {inside 1e-12 inside-negative -1e8 inside-inf Inf inside-minus-inf -Inf}
+                set accepted [list inside $small inside-negative -1e8 inside-inf Inf inside-minus-inf -Inf]
             }
         }
         foreach {label value} $accepted {
@@ -470,15 +504,26 @@ case model-cb-no-rmu {a point without rmu} -body {
 } -result {the deck printed no rmu_1}
 
 # CASCODE
-# 0: 50k * (1 + 40m * (20k || 50k)) + 20k || 50k = 28.636M against 27M, 6.0582 %; ceiling 50k * 801 + 20k = 40.07M, 27 / 40.07 = 0.67382
-# 1: 50k * (1 + 40m * (20k || 10M)) + 20k || 10M = 39.990M against 35M, 14.257 %; 35 / 40.07 = 0.87347
-case model-cascode-log {output resistance at two lower ro against the ceiling} -body {
+# With gmu = -1 / rmu2, Rout = (g1 + gpi + gm + go2 + gmu) / (go2 (g1 + gpi) - gm gmu).
+# 0: rmu2 1G gives 27.840M against 27M, 3.1121 %; the chapter's
+#    50k * (1 + 40m * (20k || 50k)) + 20k || 50k = 28.636M, 6.0582 %;
+#    ceiling 50k * 801 + 20k = 40.07M, 27 / 40.07 = 0.67382
+# 1: rmu2 -200M gives 49.963M against 35M, 42.751 %; the chapter's
+#    50k * (1 + 40m * (20k || 10M)) + 20k || 10M = 39.990M, 14.257 %;
+#    35 / 40.07 = 0.87347
+case model-cascode-log {output resistance at two lower ro, with and without rmu2} -body {
     model_figures [model::cascode [model_case_figures model_cascode]] {
-        rout_model_0 28.63571e6 ceiling_0 40.07e6 to_ceiling_0 0.6738208 rout_err_pct_0 6.058201
-        rout_model_1 39.99012e6 ceiling_1 40.07e6 to_ceiling_1 0.8734714 rout_err_pct_1 14.25749
-        rout_err_pct 14.25749
+        rout_model_0 27.84028e6 rout_err_pct_0 3.112137 rout_chapter_0 28.63571e6 rout_chapter_err_pct_0 6.058201
+        ceiling_0 40.07e6 to_ceiling_0 0.6738208
+        rout_model_1 49.96272e6 rout_err_pct_1 42.75064 rout_chapter_1 39.99012e6 rout_chapter_err_pct_1 14.25749
+        ceiling_1 40.07e6 to_ceiling_1 0.8734714
+        rout_err_pct 42.75064 rout_chapter_err_pct 14.25749
     }
 } -result ok
+
+case model-cascode-no-rmu2 {a point without rmu2} -body {
+    model_try {model::cascode [dict remove [model_case_figures model_cascode] rmu2_0]}
+} -result {the deck printed no rmu2_0}
 
 case model-cascode-no-ro1 {a point without the lower device's ro} -body {
     model_try {model::cascode [dict remove [model_case_figures model_cascode] ro1_1]}

@@ -124,18 +124,33 @@ proc baglet::common_base_rin {args} {
 
 # CASCODE
 # Resistance into the collector of the upper device, whose emitter sees ro1
-# of the lower one: ro2 (1 + gm2 (r_pi2 || ro1)) + (r_pi2 || ro1). It cannot
-# pass the ceiling (beta2 + 1) ro2 + r_pi2, reached as ro1 grows.
+# of the lower one: ro2 (1 + gm2 (r_pi2 || ro1)) + (r_pi2 || ro1). The
+# ceiling (beta2 + 1) ro2 + r_pi2 is reached as ro1 grows. r_mu2 is the base
+# current's share of the collector voltage, as in common_base_rin. When
+# self-heating makes it negative, the base current rises with Vce, returns
+# through the emitter node and lifts both the resistance and the ceiling, at
+# 100 uA by a factor of about two.
+proc baglet::cascode_terms {command gm ro2 go1 gpi rmu} {
+    set go2 [conductance $ro2]
+    set gmu [conductance $rmu]
+    set across [expr {$gpi + $go1}]
+    set numerator [expr {$across + $gm + $go2 - $gmu}]
+    set denominator [expr {$go2 * $across + $gm * $gmu}]
+    if {$numerator <= 0 || $denominator <= 0} {
+        fail "$command: no finite positive output resistance with -rmu2 $rmu"
+    }
+    return [expr {$numerator / $denominator}]
+}
+
 proc baglet::cascode_rout {args} {
     set command cascode_rout
-    set settings [options $command {-gm2 {} -ro2 {} -ro1 {} -rpi2 Inf} $args]
+    set settings [options $command {-gm2 {} -ro2 {} -ro1 {} -rpi2 Inf -rmu2 Inf} $args]
     set gm [positive $command -gm2 [dict get $settings -gm2]]
     set ro2 [positive $command -ro2 [dict get $settings -ro2]]
     set go1 [conductance [positive $command -ro1 [dict get $settings -ro1] yes]]
     set gpi [conductance [positive $command -rpi2 [dict get $settings -rpi2] yes]]
-
-    set emitter [expr {1.0 / ($gpi + $go1)}]
-    return [expr {$ro2 * (1.0 + $gm * $emitter) + $emitter}]
+    set rmu [signed $command -rmu2 [dict get $settings -rmu2]]
+    return [cascode_terms $command $gm $ro2 $go1 $gpi $rmu]
 }
 
 proc baglet::cascode_ceiling {args} {
@@ -143,8 +158,8 @@ proc baglet::cascode_ceiling {args} {
     set settings [options $command {-gm2 {} -ro2 {} -rpi2 {}} $args]
     set gm [positive $command -gm2 [dict get $settings -gm2]]
     set ro2 [positive $command -ro2 [dict get $settings -ro2]]
-    set rpi [positive $command -rpi2 [dict get $settings -rpi2]]
-    return [expr {$ro2 * (1.0 + $gm * $rpi) + $rpi}]
+    set gpi [conductance [positive $command -rpi2 [dict get $settings -rpi2]]]
+    return [cascode_terms $command $gm $ro2 0.0 $gpi Inf]
 }
 
 # HEADROOM BOUND
