@@ -8,7 +8,7 @@ The single-stage models of the amplifier chapter (Chapter 4, Single-Stage Amplif
 | `baglet::follower_gain -gm -rpi -rl -rs -ro` | (gm + 1/r_pi)(RL \|\| ro) / (1 + RS/r_pi + (gm + 1/r_pi)(RL \|\| ro)) |
 | `baglet::follower_rout -gm -rpi -rs -ro` | 1/gm plus RS over beta + 1, beside ro |
 | `baglet::common_base_rin -gm -ro -rl -rpi -rmu` | (RL + ro) / (1 + gm ro) beside r_pi, with an optional r_mu |
-| `baglet::cascode_rout -gm2 -ro2 -ro1 -rpi2` | ro2 (1 + gm2 (r_pi2 \|\| ro1)) + (r_pi2 \|\| ro1) |
+| `baglet::cascode_rout -gm2 -ro2 -ro1 -rpi2 -rmu2` | ro2 (1 + gm2 (r_pi2 \|\| ro1)) + (r_pi2 \|\| ro1), with an optional r_mu2 |
 | `baglet::cascode_ceiling -gm2 -ro2 -rpi2` | (beta2 + 1) ro2 + r_pi2 |
 | `baglet::headroom_bound -gm -id -vdd -vmin` | (gm / ID)(VDD - Vmin), with Vmin = 2 ID / gm by default |
 
@@ -25,6 +25,7 @@ Every small-signal value is a central difference of DC steps, not an ac result. 
 | degen | qin with rl loads, tail mirror | RS of 0, 1, 2 and 4 rppd segments a side |
 | follower | follower (one npn13G2, Nx 1) on the tail mirror | six loads from 100 Ohm to 100 kOhm at a 1 kOhm source, and four source resistances from 0 to 100 kOhm without load |
 | cb | follower in common base | RL of 1 k, 3 k, 10 k ... 3 M, 10 MOhm |
+| cascode | cascode (two npn13G2, Nx 1) on a mirror from a diode-connected follower, and a follower on the tail mirror | Q1 at Vce of 0.6 V and 100 uA, and the tail at 2 ibias |
 | headroom | nmos10 (sg13_hv_nmos 10/1 um) with RD from the supply | 60 log points, 1 kOhm to 1 MOhm |
 
 ## Results
@@ -33,6 +34,7 @@ All figures below come from one run of each bench at every corner on the extract
 
     make bench CELL=qin CORNER=all         # degen
     make bench CELL=follower CORNER=all    # follower and cb
+    make bench CELL=cascode CORNER=all     # cascode
     make bench CELL=nmos10 CORNER=all      # headroom
 
 which call `signoff sim signoff/prims.toml BENCH --samples 0`. The figures are in build/signoff/prims.sim.BENCH/spec/table.md.
@@ -43,6 +45,7 @@ which call `signoff sim signoff/prims.toml BENCH --samples 0`. The figures are i
 | follower.gain_err_pct | at most 5 | 0.010 | 0.013 | 0.0072 |
 | follower.rout_err_pct | at most 20 | 0.049 | 0.053 | 0.29 |
 | cb.rin_err_pct | at most 20 | 0.073 | 0.079 | 0.065 |
+| cascode.rout_err_pct | at most 25 | 0.12 | 0.14 | 0.033 |
 | headroom.gain_to_bound | 0.3 to 1.0 | 0.791 | 0.791 | 0.802 |
 | headroom.points | at least 60 | 60 | 60 | 60 |
 | headroom.collapse_kohm | none | 10.40 | 11.69 | 9.25 |
@@ -54,6 +57,7 @@ The errors are all below 0.3 %, so the procedures keep every term that matters a
 | degen (one unit of qin, RS = 0) | 0.465 mA | 16.5 mS | 48.9 kOhm | 71.5 kOhm |
 | follower | about 0.2 mA | 5.98 mS | 126.7 kOhm | 79.5 kOhm |
 | cb | 0.2 mA | 6.14 mS | 123.7 kOhm | 74.2 kOhm |
+| cascode, upper device of the cell | 98.8 uA | 3.37 mS | 237.4 kOhm | 244.1 kOhm |
 | headroom (nmos10) | 101.7 uA | 0.472 mS | | |
 
 The qin gm is about 8 % under Ic / VT (17.98 mS at 0.465 mA), from the emitter and base resistances and self-heating. The bench tests in tests/benches.test hold each bench to a hand form on these parameters (gm RD, gm RD / (1 + gm RS), RL / (RL + 1/gm + RS / (beta + 1)), 1/gm at 1 kOhm).
@@ -71,6 +75,7 @@ The same benches were run with `--schematic`, on the netlists in cells/:
 | follower.gain_err_pct | tt | 0.010164 | 0.010164 |
 | follower.rout_err_pct | fast_hot | 0.289489 | 0.289489 |
 | cb.rin_err_pct | tt | 0.0727388 | 0.0727388 |
+| cascode.rout_err_pct | slow_cold | 0.136831 | 0.136831 |
 | headroom.gain_to_bound | tt | 0.791107 | 0.791107 |
 | headroom.collapse_kohm | slow_cold | 11.6895 | 11.6895 |
 
@@ -92,6 +97,22 @@ Two measures keep the 10 MOhm point converging:
 - The emitter is biased by an ideal source and not by the drawn tail. With the tail's diode node in the circuit the operating point at 10 MOhm failed with NaN in the self-heating node. Rin is read through the sense source at the emitter, so the tail's output resistance is outside it anyway.
 
 Every npn13G2 bench also starts its operating point with gmin stepping (`.option noopiter`). The first plain Newton step leaves NaN in the self-heating node of a lone npn13G2 at 75 C and above, and on the schematic netlists the fast_hot runs of cb and degen then failed outright.
+
+## Cascode
+
+The upper device of the cascode cell sits on a lower one at Vce of 0.6 V, with ro1 of 244.5 kOhm at tt, and its output resistance is 197 MOhm. The chapter's form gives 99 MOhm, half of it. The same self-heating as in the common base is at work. The base current of the upper device rises with its Vce (r_mu2 of -200 MOhm at tt and slow_cold), and that current returns through the emitter node, where it cancels about half of the feedback that sets Rout. The procedure takes r_mu2 in the same sense as common_base_rin, and with it the error is at most 0.14 %:
+
+| Point | Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| cascode cell | error with r_mu2, % | 0.12 | 0.14 | 0.033 |
+| cascode cell | error of the chapter's form, % | 49.6 | 59.0 | 6.8 |
+| cascode cell | Rout over the chapter's ceiling (beta2 + 1) ro2 + r_pi2 | 1.008 | 1.294 | 0.415 |
+| follower on the tail | error with r_mu2, % | 0.052 | 0.089 | 0.0057 |
+| follower on the tail | error of the chapter's form, % | 0.91 | 9.3 | 18.4 |
+
+At fast_hot r_mu2 turns positive (1.37 GOhm), and the chapter's form errs the other way. On the tail the mirror's own ro (26 kOhm to 35 kOhm) dominates the emitter node, so r_mu2 matters less. With self-heating the cascode cell passes the chapter's ceiling at tt and slow_cold, and the test that holds it below the ceiling stays in as a listed miss. The ceiling printed by the bench is the chapter's and judges nothing.
+
+The deck checks its own step: Rout taken at half and at twice the 20 mV step differs from the judged one by at most 0.61 % (rout_step_pct, fast_hot). The tail mirror copies 3.71 to 3.90 times its reference rather than 4, because its output sits at 0.33 V to 0.49 V against 0.75 V to 0.90 V on the reference.
 
 ## Resistive-load sweep
 
