@@ -11,7 +11,10 @@ namespace eval model {
 
 # DECK FIGURES
 # Every "name = number" line of the deck's log. A figure line whose value is
-# not a number stops the read, and so does a log without figures.
+# not a number stops the read, and so does a log without figures. So do an
+# ngspice error and a name printed twice, because a failed let leaves the
+# vector of the step before, and its value would be printed under the new
+# name.
 proc model::read_figures {path} {
     if {![file readable $path]} {
         error "no deck log $path"
@@ -21,11 +24,17 @@ proc model::read_figures {path} {
     close $channel
     set figures {}
     foreach line [split $text \n] {
+        if {[regexp {^\s*Error\M} $line]} {
+            error "ngspice error in $path: $line"
+        }
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s*(.*?)\s*$} $line -> name value]} {
             continue
         }
         if {![string is double -strict $value] || $value != $value} {
             error "unparsed figure in $path: $line"
+        }
+        if {[dict exists $figures $name]} {
+            error "figure $name printed twice in $path"
         }
         dict set figures $name $value
     }

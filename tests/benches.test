@@ -172,6 +172,13 @@ case cascode-gm-re-tail {gm2 of the npn on the tail mirror against Ic / nf VT wi
     cascode_gm_re_check tail
 } -match glob -result {1 *}
 
+# Rout at half and at twice the 20 mV step, against Rout at 20 mV
+case cascode-rout-step {the cascode Rout moves by less than 1 % with its step} -body {
+    set figures [bench_figures cascode tt]
+    list [expr {[dict get $figures rout_step_pct_hbt] < 1.0 && [dict get $figures rout_step_pct_tail] < 1.0}] \
+        [dict get $figures rout_step_pct_hbt] [dict get $figures rout_step_pct_tail]
+} -match glob -result {1 *}
+
 case cascode-gm-hbt {gm2 of the cascode cell's upper device against Ic / VT} -body {
     cascode_gm_check hbt
 } -match glob -result {1 *}

@@ -386,6 +386,14 @@ case model-read-empty {a log without figures} -body {
     model_try {model::read_figures [file join $tests cases no_figures.txt]}
 } -match glob -result {no figures in *no_figures.txt}
 
+case model-read-error {a log with an ngspice error before a figure} -body {
+    model_try {model::read_figures [file join $tests cases model_error.txt]}
+} -match glob -result {ngspice error in *model_error.txt: Error: RHS "i(vmc1)" invalid}
+
+case model-read-twice {a figure name printed twice} -body {
+    model_try {model::read_figures [file join $tests cases model_twice.txt]}
+} -match glob -result {figure gm2_hbt printed twice in *model_twice.txt}
+
 case model-read-log {every figure of a log, in the order printed} -body {
     set figures [model_case_figures model_degen]
     list [dict size $figures] [lrange [dict keys $figures] 0 2] [dict get $figures ro_b_1]

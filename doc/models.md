@@ -112,7 +112,7 @@ The upper device of the cascode cell sits on a lower one at Vce of 0.6 V, with r
 
 At fast_hot r_mu2 turns positive (1.37 GOhm), and the chapter's form errs the other way. On the tail the mirror's own ro (26 kOhm to 35 kOhm) dominates the emitter node, so r_mu2 matters less. With self-heating the cascode cell passes the chapter's ceiling at tt and slow_cold, and the test that holds it below the ceiling stays in as a listed miss. The ceiling printed by the bench is the chapter's and judges nothing.
 
-The deck checks its own step: Rout taken at half and at twice the 20 mV step differs from the judged one by at most 0.61 % (rout_step_pct, fast_hot). The tail mirror copies 3.71 to 3.90 times its reference rather than 4, because its output sits at 0.33 V to 0.49 V against 0.75 V to 0.90 V on the reference.
+The deck also takes Rout at half and at twice its 20 mV step and prints the larger change as rout_step_pct. It is at most 0.61 % (fast_hot), and the test cascode-rout-step holds it under 1 % at tt. The tail mirror copies 3.71 to 3.90 times its reference rather than 4, because its output sits at 0.33 V to 0.49 V against 0.75 V to 0.90 V on the reference.
 
 ## Resistive-load sweep
 
