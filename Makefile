@@ -9,8 +9,8 @@ export TCLLIBPATH := $(CURDIR)/tcl
 export BAGLET_PYTHON := $(PYTHON)
 export BAGLET_BUILD := $(CURDIR)/build
 
-CELLS := qin qin_abba rl tail tos follower cascode nmos10
-CHECKED := qin qin_abba rl tail tos follower cascode nmos10
+CELLS := qin rl tail tos follower cascode nmos10
+CHECKED := qin rl tail tos follower cascode nmos10
 PACKAGE := $(wildcard tcl/baglet/*.tcl tcl/baglet/*.py)
 
 CELL ?= qin

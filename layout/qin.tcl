@@ -1,5 +1,5 @@
 package require baglet
 
-baglet::hbtpair qin -nx 2 -pattern ABBAABBA -dummies 1
+baglet::hbtpair qin -nx 2 -pattern ABBA -dummies 1
 baglet::ring qin -kind ptap
 baglet::write qin
