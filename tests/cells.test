@@ -15,9 +15,9 @@ proc built_units {cell model} {
     return $units
 }
 
-case qin-built-units {qin has four Nx 2 units a side and one dummy at each end} -body {
+case qin-built-units {qin has two Nx 2 units a side and one dummy at each end} -body {
     built_units qin npn13g2
-} -result {active 8 dummy 2 nets {ca 4 cb 4}}
+} -result {active 4 dummy 2 nets {ca 2 cb 2}}
 
 case rl-built-units {rl has eight rppd segments and one dummy at each end} -body {
     built_units rl rppd
@@ -35,10 +35,6 @@ case rl-built-chains {each side of rl is four segments in series between its por
     regexp -line {^CHAINS .*$} $output line
     list $status $line
 } -result {0 {CHAINS 4 4}}
-
-case qin-abba-built-units {the typed ABBA form has two Nx 2 units a side and one dummy at each end} -body {
-    built_units qin_abba npn13g2
-} -result {active 4 dummy 2 nets {ca 2 cb 2}}
 
 case tail-built-units {tail has four output units, one reference unit and one dummy at each end} -body {
     built_units tail sg13_hv_nmos

@@ -60,23 +60,20 @@ proc check_layout {cells {gds_dir ""} {layout_dir ""}} {
 # BUILT CELLS
 case check-qin {the built qin passes every check} -body {
     check_layout qin
-} -result {0 {qin: dummies: pass, 1 at each end of a row of 10 npn13g2
-qin: ring: pass, closed ptap ring (-4.45, -5.33) to (83.25, 4.81) um around all 10 devices
+} -result {0 {qin: dummies: pass, 1 at each end of a row of 6 npn13g2
+qin: ring: pass, closed ptap ring (-4.45, -5.33) to (49.05, 4.81) um around all 6 devices
 qin: vss: pass, ring, 2 vss labels and 2 dummies on one net
 layout check: 1 cells, 0 failed checks}}
 
-case check-all-in-one-session {three cells in one Magic session, each read on its own} -body {
-    check_layout {qin qin_abba rl}
-} -match glob -result {0 {qin: dummies: pass, 1 at each end of a row of 10 npn13g2
-qin: ring: pass, *
+case check-all-in-one-session {two cells in one Magic session, each read on its own} -body {
+    check_layout {qin rl}
+} -match glob -result {0 {qin: dummies: pass, 1 at each end of a row of 6 npn13g2
+qin: ring: pass, *around all 6 devices
 qin: vss: pass, *
-qin_abba: dummies: pass, 1 at each end of a row of 6 npn13g2
-qin_abba: ring: pass, *around all 6 devices
-qin_abba: vss: pass, *
 rl: dummies: pass, 1 at each end of a row of 10 rppd
 rl: ring: pass, *around all 10 devices
 rl: vss: pass, ring, 2 vss labels and 2 dummies on one net
-layout check: 3 cells, 0 failed checks}}
+layout check: 2 cells, 0 failed checks}}
 
 # DAMAGED COPIES
 case check-no-ring {qin and rl with the ring removed} -body {
@@ -84,7 +81,7 @@ case check-no-ring {qin and rl with the ring removed} -body {
     damaged no-ring rl
     check_layout {qin rl} $dir
 } -match glob -result {1 {qin: dummies: pass, *
-qin: ring: FAIL, no ptap ring around all 10 devices
+qin: ring: FAIL, no ptap ring around all 6 devices
 qin: vss: FAIL, no closed ptap ring to tie to vss
 rl: dummies: pass, *
 rl: ring: FAIL, no ptap ring around all 10 devices
@@ -96,7 +93,7 @@ case check-ring-gap {qin and rl with a 2 um gap cut in the top side of the ring}
     damaged ring-gap rl
     check_layout {qin rl} $dir
 } -match glob -result {1 {qin: dummies: pass, *
-qin: ring: FAIL, the ptap ring (-4.45, -5.33) to (83.25, 4.81) um is open, 10 of 10 devices can be reached from outside
+qin: ring: FAIL, the ptap ring (-4.45, -5.33) to (49.05, 4.81) um is open, 6 of 6 devices can be reached from outside
 qin: vss: FAIL, no closed ptap ring to tie to vss
 rl: dummies: pass, *
 rl: ring: FAIL, the ptap ring * um is open, 10 of 10 devices can be reached from outside
@@ -105,8 +102,8 @@ layout check: 2 cells, 4 failed checks}}
 
 case check-no-ring-contacts {qin with the contacts of its ring removed} -body {
     check_layout qin [damaged no-ring-contacts qin]
-} -result {1 {qin: dummies: pass, 1 at each end of a row of 10 npn13g2
-qin: ring: FAIL, the ptap ring (-4.45, -5.33) to (83.25, 4.81) um has no contacts
+} -result {1 {qin: dummies: pass, 1 at each end of a row of 6 npn13g2
+qin: ring: FAIL, the ptap ring (-4.45, -5.33) to (49.05, 4.81) um has no contacts
 qin: vss: FAIL, no closed ptap ring to tie to vss
 layout check: 1 cells, 2 failed checks}}
 
@@ -126,7 +123,7 @@ case check-no-left-dummy {qin and rl with the leftmost dummy unit deleted} -body
     set dir [damaged no-left-dummy qin]
     damaged no-left-dummy rl
     check_layout {qin rl} $dir
-} -match glob -result {1 {qin: dummies: FAIL, 0 at the left end and 1 at the right end of a row of 9 npn13g2, qin.tcl asks for 1
+} -match glob -result {1 {qin: dummies: FAIL, 0 at the left end and 1 at the right end of a row of 5 npn13g2, qin.tcl asks for 1
 qin: ring: pass, *
 qin: vss: pass, ring, 2 vss labels and 1 dummy on one net
 rl: dummies: FAIL, 0 at the left end and 1 at the right end of a row of 9 rppd, rl.tcl asks for 1
@@ -136,7 +133,7 @@ layout check: 2 cells, 2 failed checks}}
 
 case check-no-right-dummy {qin with the rightmost dummy unit deleted} -body {
     check_layout qin [damaged no-right-dummy qin]
-} -match glob -result {1 {qin: dummies: FAIL, 1 at the left end and 0 at the right end of a row of 9 npn13g2, qin.tcl asks for 1
+} -match glob -result {1 {qin: dummies: FAIL, 1 at the left end and 0 at the right end of a row of 5 npn13g2, qin.tcl asks for 1
 qin: ring: pass, *
 qin: vss: pass, *
 layout check: 1 cells, 1 failed checks}}
@@ -351,14 +348,14 @@ case mag-lambda {a cell without magscale is in lambda, two internal units each} 
 
 # COUNTS FROM THE BUILD SCRIPT
 case check-asks-two {a build script asking for 2 dummies when 1 is drawn} -body {
-    set layout [build_script asks_two qin "package require baglet\n\nbaglet::hbtpair qin -nx 2 -pattern ABBAABBA -dummies 2\nbaglet::ring qin -kind ptap\nbaglet::write qin\n"]
+    set layout [build_script asks_two qin "package require baglet\n\nbaglet::hbtpair qin -nx 2 -pattern ABBA -dummies 2\nbaglet::ring qin -kind ptap\nbaglet::write qin\n"]
     lrange [split [lindex [check_layout qin "" $layout] 1] \n] 0 0
-} -result {{qin: dummies: FAIL, 1 at the left end and 1 at the right end of a row of 10 npn13g2, qin.tcl asks for 2}}
+} -result {{qin: dummies: FAIL, 1 at the left end and 1 at the right end of a row of 6 npn13g2, qin.tcl asks for 2}}
 
 case check-asks-none {a build script asking for no dummies when 1 is drawn} -body {
-    set layout [build_script asks_none qin "baglet::hbtpair qin -nx 2 -pattern ABBAABBA -dummies 0\n"]
+    set layout [build_script asks_none qin "baglet::hbtpair qin -nx 2 -pattern ABBA -dummies 0\n"]
     lrange [split [lindex [check_layout qin "" $layout] 1] \n] 0 0
-} -result {{qin: dummies: FAIL, 1 at the left end and 1 at the right end of a row of 10 npn13g2, qin.tcl asks for 0}}
+} -result {{qin: dummies: FAIL, 1 at the left end and 1 at the right end of a row of 6 npn13g2, qin.tcl asks for 0}}
 
 case check-script-missing {a cell with no build script} -body {
     check_layout qin "" [check_dir no_script]
@@ -450,7 +447,7 @@ case asked-test-cell-dummies {a test cell given -dummies} -body {
 case check-test-cell-with-dummies {qin checked against a build script for a test cell} -body {
     set layout [build_script test_cell qin "package require baglet\n\nbaglet::npn qin -nx 2\nbaglet::ring qin -kind ptap\n"]
     lrange [split [lindex [check_layout qin "" $layout] 1] \n] 0 0
-} -result {{qin: dummies: FAIL, 2 dummies found among 10 devices, qin.tcl asks for none}}
+} -result {{qin: dummies: FAIL, 2 dummies found among 6 devices, qin.tcl asks for none}}
 
 # ORDER ALONG THE ROW
 # A row of {model size x y dummy} entries, one unit a micron apart along x,
