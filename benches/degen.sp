@@ -47,10 +47,12 @@ einp inp cm d 0 0.5
 einn inn cm d 0 -0.5
 vstepb stepb 0 0
 vstepc stepc 0 0
-iref0 vcc ref0 {2.5 * ibias}
-iref1 vcc ref1 {2.5 * ibias}
-iref2 vcc ref2 {2.5 * ibias}
-iref4 vcc ref4 {2.5 * ibias}
+* Each tail gets half the preamp's reference, because the comparator will
+* place two qin on one tail and a lone qin should carry its share.
+iref0 vcc ref0 {1.25 * ibias}
+iref1 vcc ref1 {1.25 * ibias}
+iref2 vcc ref2 {1.25 * ibias}
+iref4 vcc ref4 {1.25 * ibias}
 x0 inp inn vcc 0 stepb stepc ref0 t0 t0 t0 stage
 x1 inp inn vcc 0 stepb stepc ref1 ra1 rb1 t1 stage
 xe1a ra1 t1 0 rppd w=4u l=1.27u b=0 ps=0.18u

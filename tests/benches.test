@@ -93,7 +93,7 @@ case degen-degenerated-gain {the qin gain with RS against gm RD / (1 + gm RS)} -
     list [within [dict get $figures gain_sim_2] $hand 0.03] [dict get $figures gain_sim_2] $hand
 } -match glob -result {1 *}
 
-# gm at 0.46 mA is about 8 % under Ic / VT, from the emitter and base
+# gm at 0.24 mA is about 8 % under Ic / VT, from the emitter and base
 # resistances and self-heating, so this one only bounds gm within 15 %.
 case degen-gm-thermal {qin gm against Ic / VT} -body {
     set figures [bench_figures degen tt]
