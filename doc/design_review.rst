@@ -24,7 +24,7 @@ First review
      - The offset budget counted four input units a side while qin was written with two. One unit pair gives 0.1 VT, so the input sigma was 2.8 mV at 27 C and 3.7 mV at 125 C, beyond the trim.
      - high
      - qin is drawn as four Nx 2 units a side (ABBAABBA, one dummy at each end), and the budget was recounted to 2.15 mV at 27 C and 2.85 mV at 125 C.
-     - qin is built, signed off in signoff/prims.toml, and its unit count (eight active, two dummies) is read from the extracted layout by the test qin-built-units. The Monte Carlo sigma of the untrimmed offset is open and comes with the trimdac bench.
+     - qin is the typed ABBA form with two Nx 2 units a side, built and signed off in signoff/prims.toml, and its unit count (four active, two dummies) is read from the extracted layout by the test qin-built-units. The comparator will place qin twice to reach the four units a side of the budget. The Monte Carlo sigma of the untrimmed offset is open and comes with the trimdac bench.
    * - DR3
      - The CMOS output cannot finish within the latch phase at slow_cold. The plan used an lv stage delay at 1.425 V (33 ps), but dvdd is 1.08 V there (59 ps to 95 ps a stage), so a read at 125 ps sees the previous decision.
      - high
@@ -86,7 +86,7 @@ These cases were found by reading the plan. None of the blocks they concern is b
      - The commands engineers type draw qin as ABBA, two units a side, while the signed-off qin is ABBAABBA. With two units the input sigma is 3.4 mV at 125 C and the total near 3.7 mV, so 3.5 sigma is 13 mV against a trim range of +/-10 mV. The typed cell would also fail LVS against the four-unit netlist, and sign-off never builds it.
      - high
      - The signed-off cmp4g is built from the typed commands, for example with baglet::comparator placing two ABBA qin cells in parallel.
-     - Open: comes with baglet::comparator. The ABBA form is built and counted today by the test hbtpair-abba-builds.
+     - Partly covered. qin is the typed ABBA form with two units a side, signed off in signoff/prims.toml and counted by the test qin-built-units. The comparator will place it twice, and its LVS against the typed commands comes with baglet::comparator. The Monte Carlo sigma of the untrimmed offset comes with the trimdac bench.
    * - 3
      - A one-way ramp sees only one threshold. If the comparator remembers its last decision (0.65 mV at the preamp output 125 ps after a 15 mV kick, or about 0.25 mV at the input), thresholds of -0.30 mV rising and -0.80 mV falling print 0.30 mV and pass, while the true offset is 0.55 mV.
      - medium

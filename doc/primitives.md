@@ -90,7 +90,7 @@ Magic's own extraction leaves the npn13G2 emitter apart. The unit tests therefor
 
 ## Layout check
 
-`make check-layout`, which `make test` runs after the unit tests, reads the built GDS of every cell in CHECKED in the Makefile and prints one line per cell and check (`qin: dummies: pass, 1 at each end of a row of 10 npn13g2`). It works from shapes and connectivity only, and exits non-zero when any check fails or cannot run, for example on a missing or garbled GDS, a cell with no devices or no vss label, or a build script line that is not a plain baglet command.
+`make check-layout`, which `make test` runs after the unit tests, reads the built GDS of every cell in CHECKED in the Makefile and prints one line per cell and check (`qin: dummies: pass, 1 at each end of a row of 6 npn13g2`). It works from shapes and connectivity only, and exits non-zero when any check fails or cannot run, for example on a missing or garbled GDS, a cell with no devices or no vss label, or a build script line that is not a plain baglet command.
 
 | Check | Passes when |
 |---|---|
@@ -108,12 +108,11 @@ The cell is flattened in Magic, every label is replaced by a probe label of its 
 
 ## Cells
 
-The areas come from `signoff run signoff/prims.toml`, where drc, lvs and pex passed on all five cells. qin, qin_abba and rl were measured on the commit that added them, tail and tos on the commit that added this table. follower, cascode and nmos10 were measured with `--only drc,lvs,pex` on the commit that added them, where the three checks passed on all eight cells.
+Each area is the figure CELL.area_um2 of a signoff run in which drc, lvs and pex passed on every cell. qin was measured with `signoff run signoff/prims.toml --only drc,lvs,pex` on the commit that made it the ABBA form. rl was measured with `signoff run signoff/prims.toml` on the commit that added it, and tail and tos with the same command on the commit that added this table. follower, cascode and nmos10 were measured with `--only drc,lvs,pex` on the commit that added them.
 
 | Cell | Build script | Devices | Area |
 |---|---|---|---|
-| qin | `hbtpair qin -nx 2 -pattern ABBAABBA -dummies 1`, ring | 8 npn13G2 Nx 2 and 2 dummies | 895 um2 |
-| qin_abba | `hbtpair qin_abba -nx 2 -pattern ABBA -dummies 1`, ring | 4 npn13G2 Nx 2 and 2 dummies | 546 um2 |
+| qin | `hbtpair qin -nx 2 -pattern ABBA -dummies 1`, ring | 4 npn13G2 Nx 2 and 2 dummies | 546 um2 |
 | rl | `respair rl -dev rppd -segments 8 -pattern ABBAABBA -w 4 -l 1.27`, ring | 8 rppd of 4 um by 1.27 um and 2 dummies | 861 um2 |
 | tail | `mirror tail -dev sg13_hv_nmos -ratio 1:4 -dummies 1 -w 20 -l 1`, ring | 5 sg13_hv_nmos of 20 um by 1 um and 2 dummies | 421 um2 |
 | tos | `trimdac tos -bits 5 -dev sg13_hv_nmos -dummies 1`, ring | 33 sg13_hv_nmos of 2 um by 10 um, 2 dummies and 10 switches | 1612 um2 |
@@ -123,6 +122,6 @@ The areas come from `signoff run signoff/prims.toml`, where drc, lvs and pex pas
 
 The sizing of tail is in tail_sizing.md and that of tos in tos_sizing.md.
 
-qin_abba is the form that engineers type. It is signed off beside qin so that it stays clean in DRC and LVS, although the comparator budget counts the four-unit qin.
+qin is the form that engineers type, with two units a side. The offset budget counts four units a side, which the comparator will get by placing qin twice.
 
 The tests count the units of every built cell from Magic's extraction of its GDS, never from the generators, and follow each side of rl from port to port as a series chain.
