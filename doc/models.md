@@ -22,7 +22,7 @@ Every small-signal value is a central difference of DC steps, not an ac result. 
 
 | Bench | Cell | Points |
 |---|---|---|
-| degen | qin with rl loads, tail mirror | RS of 0, 1, 2 and 4 rppd segments a side |
+| degen | qin with rl loads, tail mirror fed with 1.25 ibias | RS of 0, 1, 2 and 4 rppd segments a side |
 | follower | follower (one npn13G2, Nx 1) on the tail mirror | six loads from 100 Ohm to 100 kOhm at a 1 kOhm source, and four source resistances from 0 to 100 kOhm without load |
 | cb | follower in common base | RL of 1 k, 3 k, 10 k ... 3 M, 10 MOhm |
 | cascode | cascode (two npn13G2, Nx 1) on a mirror from a diode-connected follower, and a follower on the tail mirror | Q1 at Vce of 0.6 V and 100 uA, and the tail at 2 ibias |
@@ -32,16 +32,16 @@ Every small-signal value is a central difference of DC steps, not an ac result. 
 
 All figures below come from one run of each bench at every corner on the extracted netlists:
 
-    make bench CELL=qin CORNER=all         # degen
+    signoff sim signoff/prims.toml degen --samples 0
     make bench CELL=follower CORNER=all    # follower and cb
     make bench CELL=cascode CORNER=all     # cascode
     make bench CELL=nmos10 CORNER=all      # headroom
 
-which call `signoff sim signoff/prims.toml BENCH --samples 0`. The figures are in build/signoff/prims.sim.BENCH/spec/table.md.
+The make targets call `signoff sim signoff/prims.toml BENCH --samples 0`. The figures are in build/signoff/prims.sim.BENCH/spec/table.md.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| degen.err_pct | at most 10 | 0.054 | 0.081 | 0.033 |
+| degen.err_pct | at most 10 | 0.055 | 0.083 | 0.033 |
 | follower.gain_err_pct | at most 5 | 0.010 | 0.013 | 0.0072 |
 | follower.rout_err_pct | at most 20 | 0.049 | 0.053 | 0.29 |
 | cb.rin_err_pct | at most 20 | 0.073 | 0.079 | 0.065 |
@@ -54,13 +54,13 @@ The errors are all below 0.3 %, so the procedures keep every term that matters a
 
 | Bench | Bias | gm | r_pi | ro |
 |---|---|---|---|---|
-| degen (one unit of qin, RS = 0) | 0.465 mA | 16.5 mS | 48.9 kOhm | 71.5 kOhm |
+| degen (one side of qin, RS = 0) | 0.237 mA | 8.43 mS | 96.0 kOhm | 138.4 kOhm |
 | follower | about 0.2 mA | 5.98 mS | 126.7 kOhm | 79.5 kOhm |
 | cb | 0.2 mA | 6.14 mS | 123.7 kOhm | 74.2 kOhm |
 | cascode, upper device of the cell | 98.8 uA | 3.37 mS | 237.4 kOhm | 244.1 kOhm |
 | headroom (nmos10) | 101.7 uA | 0.472 mS | | |
 
-The qin gm is about 8 % under Ic / VT (17.98 mS at 0.465 mA), from the emitter and base resistances and self-heating. The bench tests in tests/benches.test hold each bench to a hand form on these parameters (gm RD, gm RD / (1 + gm RS), RL / (RL + 1/gm + RS / (beta + 1)), 1/gm at 1 kOhm).
+The qin gm is about 8 % under Ic / VT (9.16 mS at 0.237 mA), from the emitter and base resistances and self-heating. The degen tail is fed half the preamp's reference, because the comparator will place two qin cells on one tail, and one qin then carries half of it. With the full 2.5 ibias a lone qin runs its units at twice that density, and gm falls to 13 % under Ic / VT (15.5 mS at 0.462 mA, from `signoff sim signoff/prims.toml degen --corner tt --samples 0` on the commit that made qin the ABBA form). The bench tests in tests/benches.test hold each bench to a hand form on these parameters (gm RD, gm RD / (1 + gm RS), RL / (RL + 1/gm + RS / (beta + 1)), 1/gm at 1 kOhm).
 
 ## Extracted and schematic netlists
 
@@ -71,7 +71,7 @@ The same benches were run with `--schematic`, on the netlists in cells/:
 
 | Figure | Corner | Extracted | Schematic |
 |---|---|---|---|
-| degen.err_pct | tt | 0.0544609 | 0.0544609 |
+| degen.err_pct | tt | 0.0554667 | 0.0554667 |
 | follower.gain_err_pct | tt | 0.010164 | 0.010164 |
 | follower.rout_err_pct | fast_hot | 0.289489 | 0.289489 |
 | cb.rin_err_pct | tt | 0.0727388 | 0.0727388 |
