@@ -9,10 +9,14 @@ XD2 vss vss vss rppd w=4u l=1.27u b=0 ps=0.18u
 .ends degen
 
 * MASTER LATCH
+* A half-width device with drain and source tied sits on each switched
+* emitter node, driven by the opposite clock, to cancel the switch's clock
+* feedthrough, which otherwise kicks the off pair's emitters up by 0.35 V
+* and the preamp outputs and inputs with them.
 * Each neutralization device has the track device's size. Its collector
 * sits on the same latch output and its base and emitter on the other
 * preamp output, so the latch swing reaches both preamp outputs equally.
-.subckt master inp inn outp outn clkp clkn tail vcc vss
+.subckt master inp inn outp outn clkp clkn tail bias vcc vss
 XRP vcc outp vss rppd w=2u l=1.7u b=0 ps=0.18u
 XRN vcc outn vss rppd w=2u l=1.7u b=0 ps=0.18u
 XTP outn inp track vss npn13G2 Nx=2
@@ -23,6 +27,10 @@ XNP outn inn inn vss npn13G2 Nx=2
 XNN outp inp inp vss npn13G2 Nx=2
 XST track clkn tail vss sg13_lv_nmos w=20u l=0.13u ng=4
 XSX cross clkp tail vss sg13_lv_nmos w=20u l=0.13u ng=4
+XCT track clkp track vss sg13_lv_nmos w=10u l=0.13u ng=2
+XCX cross clkn cross vss sg13_lv_nmos w=10u l=0.13u ng=2
+XBT track bias vss vss sg13_hv_nmos w=2.4u l=1u ng=1
+XBX cross bias vss vss sg13_hv_nmos w=2.4u l=1u ng=1
 .ends master
 
 * SLAVE LATCH
@@ -42,6 +50,8 @@ XNP outn inn inn vss npn13G2 Nx=2
 XNN outp inp inp vss npn13G2 Nx=2
 XST track clkp tail vss sg13_lv_nmos w=12u l=0.13u ng=2
 XSX cross clkn tail vss sg13_lv_nmos w=12u l=0.13u ng=2
+XCT track clkn track vss sg13_lv_nmos w=6u l=0.13u ng=1
+XCX cross clkp cross vss sg13_lv_nmos w=6u l=0.13u ng=1
 XBT track bias vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 XBX cross bias vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 .ends slave
@@ -165,7 +175,7 @@ XLS2 trim2 b2 b2n dvdd vcc vss shifter
 XLS3 trim3 b3 b3n dvdd vcc vss shifter
 XLS4 trim4 b4 b4n dvdd vcc vss shifter
 * latches
-XML pre_p pre_n mst_p mst_n clkp clkn mtail vcc vss master
+XML pre_p pre_n mst_p mst_n clkp clkn mtail bias vcc vss master
 XSL mst_p mst_n slv_p slv_n clkp clkn stail bias vcc vss slave
 XLT bias mtail stail vss latchtail
 * output

@@ -1,0 +1,251 @@
+# Clocked bench of cmp4g, run by signoff once per corner and sample:
+# tclsh benches/clocked.tcl
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require baglet
+
+namespace eval clocked {
+    variable period 250e-12
+    variable periods 20
+    variable skipped 4
+    variable source_ohm 200
+    variable read_after 200e-12
+    variable code 16
+    variable ports {vcc dvdd 0 inp inn clkp clkn ibias trim0 trim1 trim2 trim3 trim4 outp outn}
+    variable probes {mst_p mst_n ff_d bias}
+}
+
+proc clocked::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        error "clocked: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc clocked::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# DECK
+proc clocked::deck {header netlist nets dvdd vcm} {
+    variable period
+    variable periods
+    variable source_ohm
+    variable code
+    variable ports
+    variable probes
+    set half [expr {$period / 2}]
+    set stop [expr {($periods + 1) * $period}]
+    set saved {}
+    foreach probe $probes {
+        lappend saved v(xdut.$probe)
+    }
+    foreach net $nets {
+        if {"v($net)" ni $saved} {
+            lappend saved v($net)
+        }
+    }
+    set trims {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{dvdd}" : "0"}]
+        append trims "vtrim$bit trim$bit 0 $level\n"
+    }
+
+    # Held points: clock low (master tracks) and high (master latched), each
+    # with +100 mV and -100 mV at the input.
+    set held {}
+    set index 1
+    foreach clock [list 0 $dvdd] {
+        foreach input {0.1 -0.1} {
+            incr index
+            set inp [expr {$vcm + $input / 2}]
+            set inn [expr {$vcm - $input / 2}]
+            append held "alter @vclkp\[pulse\] = \[ $clock $clock 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+            append held "alter @vclkn\[pulse\] = \[ [expr {$dvdd - $clock}] [expr {$dvdd - $clock}] 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+            append held "alter @vsp\[pulse\] = \[ $inp $inp 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+            append held "alter @vsn\[pulse\] = \[ $inn $inn 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+            append held "op\nprint [join $saved] > op$index.txt\n"
+        }
+    }
+
+    return "cmp4g clocked bench
+.include $header
+.include $netlist
+.param period=$period
+vvcc vcc 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iref 0 ibias {ibias}
+vclkp clkp 0 pulse(0 {dvdd} [expr {$half - 10e-12}] 20p 20p [expr {$half - 20e-12}] $period)
+vclkn clkn 0 pulse({dvdd} 0 [expr {$half - 10e-12}] 20p 20p [expr {$half - 20e-12}] $period)
+vsp srcp 0 pulse({vcm-0.5m} {vcm+0.5m} [expr {$half + 10e-12}] 10p 10p [expr {$period - 10e-12}] [expr {2 * $period}])
+vsn srcn 0 pulse({vcm+0.5m} {vcm-0.5m} [expr {$half + 10e-12}] 10p 10p [expr {$period - 10e-12}] [expr {2 * $period}])
+rsp srcp inp $source_ohm
+rsn srcn inn $source_ohm
+$trims
+coutp outp 0 5f
+coutn outn 0 5f
+xdut [join $ports] cmp4g
+.option noopiter
+.control
+op
+print [join $saved] > op1.txt
+tran 1p $stop
+let input = v(srcp) - v(srcn)
+let output = v(outp) - v(outn)
+let supply = -i(vvcc) - i(vdvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata run.txt input output supply v(clkp) v(inp) v(inn) v(srcp) v(srcn) [join $saved]
+$held
+.endc
+.end
+"
+}
+
+# FIGURES
+proc clocked::figures {devices table points dvdd} {
+    variable period
+    variable skipped
+    variable source_ohm
+    variable read_after
+    set times [baglet::clocked::column $table time]
+    set start [expr {$skipped * $period}]
+
+    set kick 0.0
+    set difference {}
+    foreach pin {inp inn} source {srcp srcn} {
+        set d {}
+        foreach a [baglet::clocked::column $table $pin] b [baglet::clocked::column $table $source] {
+            lappend d [expr {$a - $b}]
+        }
+        lappend difference $d
+        set kick [expr {max($kick, [baglet::clocked::kick $times $d $period $start])}]
+    }
+    set d {}
+    foreach a [lindex $difference 0] b [lindex $difference 1] {
+        lappend d [expr {$a - $b}]
+    }
+    set kick [expr {max($kick, [baglet::clocked::kick $times $d $period $start])}]
+
+    set supply [baglet::clocked::supply $times [baglet::clocked::column $table supply] $period $start]
+
+    set edges [baglet::clocked::rising $times [baglet::clocked::column $table clkp] [expr {$dvdd / 2}]]
+    if {[llength $edges] < $skipped + 3} {
+        error "clocked: only [llength $edges] rising clock edges in the run"
+    }
+    set clock [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    set first 0
+    while {[lindex $edges $first] < $start} {
+        incr first
+    }
+
+    set vce [baglet::clocked::vce_max $devices $table $points]
+    set lv [baglet::clocked::lv_max $devices $table $points]
+
+    set bias {}
+    foreach t $times v [baglet::clocked::column $table xdut.bias] {
+        if {$t >= $start && ($bias eq {} || $v < $bias)} {
+            set bias $v
+        }
+    }
+
+    set dv {}
+    foreach a [baglet::clocked::column $table xdut.mst_p] b [baglet::clocked::column $table xdut.mst_n] {
+        lappend dv [expr {$a - $b}]
+    }
+    set ffd [baglet::clocked::column $table xdut.ff_d]
+    set tau {}
+    set margin {}
+    for {set index $first} {$index + 1 < [llength $edges]} {incr index} {
+        set edge [lindex $edges $index]
+        set next [lindex $edges [expr {$index + 1}]]
+        set value [baglet::clocked::tau $times $dv $edge]
+        if {$tau eq {} || $value > $tau} {
+            set tau $value
+        }
+        set value [baglet::clocked::setup $times $ffd $edge $next [expr {0.1 * $dvdd}]]
+        if {$margin eq {} || $value < $margin} {
+            set margin $value
+        }
+    }
+
+    set wrong 0
+    set read [baglet::clocked::decisions $table $edges $first $read_after]
+    foreach decision $read {
+        lassign $decision edge expected seen
+        if {$expected == 0 || $seen != $expected} {
+            incr wrong
+        }
+    }
+
+    return [list \
+        kick_mv [expr {1e3 * $kick}] \
+        source_ohm $source_ohm \
+        supply_ma [expr {1e3 * $supply}] \
+        clock_ghz [expr {1e-9 * $clock}] \
+        vce_max_v [lindex $vce 0] \
+        lv_vmax_v [lindex $lv 0] \
+        bias_min_v $bias \
+        tau_ps [expr {1e12 * $tau}] \
+        setup_margin_ps [expr {1e12 * $margin}] \
+        wrong $wrong \
+        decisions_read [llength $read] \
+        vce_device [lrange $vce 1 end] \
+        lv_device [lrange $lv 1 end]]
+}
+
+# RUN
+proc clocked::main {} {
+    variable ports
+    set dir [env SIGNOFF_DIR]
+    set header [env SIGNOFF_HEADER]
+    set netlist [env SIGNOFF_NETLIST]
+    set dvdd [env SIGNOFF_DVDD]
+    set vcm [env SIGNOFF_VCM]
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+
+    set devices [baglet::clocked::devices [read_file $netlist] cmp4g xdut $ports]
+    set nets [baglet::clocked::nets $devices]
+    set channel [open [file join $dir run.sp] w]
+    puts $channel [deck $header $netlist $nets $dvdd $vcm]
+    close $channel
+    file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    foreach old [glob -nocomplain -directory $dir run.txt op*.txt] {
+        file delete $old
+    }
+
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set log [file join $dir run.log]
+    cd $dir
+    if {[catch {exec ngspice -b run.sp > $log 2>@1} message]} {
+        error "clocked: ngspice failed, see $log: $message"
+    }
+    foreach line [split [read_file $log] \n] {
+        if {[regexp -nocase {^\s*error\M|simulation\(s\) aborted|timestep too small} $line]} {
+            error "clocked: ngspice reported \"[string trim $line]\", see $log"
+        }
+    }
+
+    set table [baglet::clocked::read_table run.txt]
+    set points {}
+    foreach index {1 2 3 4 5} {
+        lappend points [baglet::clocked::read_point op$index.txt]
+    }
+    set figures [figures $devices $table $points $dvdd]
+    foreach name {kick_mv source_ohm supply_ma clock_ghz vce_max_v lv_vmax_v bias_min_v tau_ps setup_margin_ps wrong} {
+        puts "$name = [format %.6g [dict get $figures $name]]"
+    }
+    puts "# decisions read: [dict get $figures decisions_read]"
+    puts "# largest vce on [dict get $figures vce_device]"
+    puts "# largest lv voltage on [dict get $figures lv_device]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch clocked::main message]} {
+        puts stderr $message
+        exit 1
+    }
+}
