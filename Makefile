@@ -25,6 +25,7 @@ BENCHES_cascode := cascode
 BENCHES_tail := tail_dc cascode
 BENCHES_tos := tos_dc
 BENCHES_nmos10 := headroom
+BENCHES_cmp4g := clocked
 
 .PHONY: all setup test check-layout bench signoff clean
 .SECONDARY:
@@ -72,14 +73,14 @@ check-layout: $(CHECKED:%=build/gds/%.gds)
 # signoff sim extracts the cells itself. Without --corner it runs every
 # corner of the limits file.
 bench: all
-	@test -n "$(BENCHES_$(CELL))" || { echo "bench: no model bench for CELL=$(CELL); cells with one: qin rl follower cascode tail tos nmos10"; exit 1; }
+	@test -n "$(BENCHES_$(CELL))" || { echo "bench: no bench for CELL=$(CELL); cells with one: qin rl follower cascode tail tos nmos10 cmp4g"; exit 1; }
 	@case "$(CORNER)" in all|tt|slow_cold|fast_hot) ;; \
 		*) echo "bench: CORNER must be all, tt, slow_cold or fast_hot, not $(CORNER)"; exit 1;; esac
-	@for name in $(BENCHES_$(CELL)); do \
-		signoff sim signoff/prims.toml $$name --samples 0 \
-			$(if $(filter all,$(CORNER)),,--corner $(CORNER)) $(if $(SCHEMATIC),--schematic) || exit 1; \
-		cat build/signoff/prims.sim.$$name/spec/table.md || exit 1; \
-	done
+	@status=0; for name in $(BENCHES_$(CELL)); do \
+		signoff sim signoff/$(CONFIG).toml $$name --samples 0 \
+			$(if $(filter all,$(CORNER)),,--corner $(CORNER)) $(if $(SCHEMATIC),--schematic) || status=1; \
+		cat build/signoff/$(CONFIG).sim.$$name/spec/table.md || exit 1; \
+	done; exit $$status
 
 # SIGN-OFF
 signoff: all
