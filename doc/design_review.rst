@@ -19,17 +19,17 @@ First review
      - Latch tails switched at their gates. Each hv tail gate holds about 132 fC to 156 fC, so charging two of them every 250 ps draws 1.06 mA to 1.25 mA from a bias line fed with 90 uA at slow_cold. The line settled near 0.1 V with every tail off. A buffer would cost about 1.1 mA and break the 6 mA row at fast_hot.
      - high
      - The tail is a static hv mirror, and an lv NMOS pair in triode (about 50 mV) steers its current between the track and latch pairs. The headroom table was redone, leaving 0.25 V for the hv tail at slow_cold.
-     - Open: comes with the cmp4g schematic (clocked bench prints bias_min_v, with a unit test of that measurement, and the slow_cold headroom table from a named run).
+     - The clocked bench prints bias_min_v on the cmp4g schematic (1.114 V at slow_cold, 1.088 V at tt, 1.071 V at fast_hot, from ``signoff run signoff/cmp4g.toml``), the test clocked-bias-min holds the measurement, and the slow_cold headroom table is in the cmp4g design notes.
    * - DR2
      - The offset budget counted four input units a side while qin was written with two. One unit pair gives 0.1 VT, so the input sigma was 2.8 mV at 27 C and 3.7 mV at 125 C, beyond the trim.
      - high
-     - qin is drawn as four Nx 2 units a side (ABBAABBA, one dummy at each end), and the budget was recounted to 2.15 mV at 27 C and 2.85 mV at 125 C.
+     - The input pair has four Nx 2 units a side, and the budget was recounted to 2.15 mV at 27 C and 2.85 mV at 125 C. After the second review (SR2) the four units come from the typed ABBA qin placed twice.
      - qin is the typed ABBA form with two Nx 2 units a side, built and signed off in signoff/prims.toml, and its unit count (four active, two dummies) is read from the extracted layout by the test qin-built-units. The comparator will place qin twice to reach the four units a side of the budget. The Monte Carlo sigma of the untrimmed offset is open and comes with the trimdac bench.
    * - DR3
      - The CMOS output cannot finish within the latch phase at slow_cold. The plan used an lv stage delay at 1.425 V (33 ps), but dvdd is 1.08 V there (59 ps to 95 ps a stage), so a read at 125 ps sees the previous decision.
      - high
      - A retiming latch in the dvdd domain. outp and outn are valid one period after the latching edge, and the timing budget is worked at ss, -40 C and dvdd 1.08 V.
-     - Open: comes with the cmp4g schematic (cal and clocked benches read the retimed output at slow_cold with an input that alternates sign). See also case 1 of the second review.
+     - The clocked bench reads the retimed outputs 200 ps after the next edge with an input that alternates in sign, and prints wrong = 0 at slow_cold, tt and fast_hot on the cmp4g schematic. The cal bench comes later. See also SR1.
    * - DR4
      - The residual budget used the typical LSB. At fast_hot the LSB is widest, and half an LSB plus the allowed DNL left 0.02 mV for measuring the residual.
      - medium
@@ -49,54 +49,59 @@ First review
      - Hybrid-pi parameters read by device name (such as @m...[gm]) fail on the extracted netlist, whose devices are renumbered, so every model row would void.
      - medium
      - Small-signal parameters are measured at the test cell's pins with small steps or AC.
-     - Open: comes with the primitive benches (every prims bench on the extracted netlist in CI, and one also run with --schematic beside it).
+     - Every prims bench runs on the extracted netlists in ``signoff run signoff/prims.toml``, and each was also run with --schematic, with the same figures (model report).
    * - DR8
      - The regeneration time constant was fitted to the CMOS output difference, which shows an inverter edge or the previous state. An Nx 1 latch device at 0.72 mA gives only 42% of Ic/VT at -40 C, so tau there is near 7 ps.
      - medium
      - tau is fitted on the latch's own labelled nets from 10 mV to 100 mV, and the latch devices are Nx 2 or more.
-     - Open: comes with the clocked bench (a unit test of the fit on a synthetic exponential of known tau, and one of reversed sign).
+     - The clocked bench fits tau_ps on mst_p and mst_n, and tests/clocked.test holds the fit on a synthetic exponential and on its mirror image. The latch devices are Nx 2, and tau is 5.5 ps at slow_cold on the schematic.
    * - DR9
      - The converter's input levels follow vcc while its tail hung from dvdd. At vcc 1.575 V with dvdd 1.08 V the tail kept 0.10 V and the pair current fell to 54 uA to 80 uA, making the converter 2.5 to 3.7 times slower.
      - medium
      - The converter's tail takes current from vcc, and the node that enters the dvdd domain is held within dvdd.
-     - Open: comes with the cmp4g schematic (supply crossings outside CI, and lv_vmax_v from the clocked bench). See also case 4 of the second review.
+     - The converter's tail takes its current from vcc (cmp4g design notes), and the clocked bench prints lv_vmax_v at every corner. The supply crossings outside CI are not run yet. See also SR4.
 
 One risk was raised without a failing case and stays open: the CI time. A 150-device stand-in ran at 0.9 s to 2.8 s per simulated ns, so 48 calibrations could take 30 minutes on two cores. The rate will be measured on the extracted cmp4g netlist as soon as it exists.
 
 Second review
 -------------
 
-These cases were found by reading the plan. None of the blocks they concern is built yet, so none could be simulated. Each holds for the plan as written, and each stands in signoff/pending with the rule it sets.
+These cases were found by reading the plan and the specification after the first primitives were built. Each held for the plan as written, and the plan now carries each fix.
 
 .. list-table::
    :header-rows: 1
    :widths: 6 40 8 26 20
 
-   * - Case
+   * - ID
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 1
+   * - SR1
      - The latch holds its decision only in the latch phase, from about 35 ps to 135 ps after the edge, and the retimer captures at 250 ps. The output path must then take between about 115 ps and 215 ps. Three lv stages fit at slow_cold (59 ps or more each) but give under 100 ps at fast_hot, where the retimer captures the next tracked input. With alternating inputs that is a wrong decision.
      - high
      - A CML slave latch, transparent while clkp is high and holding while it is low, is placed before the followers, and the retimer becomes an edge-triggered flip-flop. Both are counted in the current and timing budgets.
-     - Open: comes with the cmp4g schematic (decisions_wrong at fast_hot with alternating input sign).
-   * - 2
-     - The commands engineers type draw qin as ABBA, two units a side, while the signed-off qin is ABBAABBA. With two units the input sigma is 3.4 mV at 125 C and the total near 3.7 mV, so 3.5 sigma is 13 mV against a trim range of +/-10 mV. The typed cell would also fail LVS against the four-unit netlist, and sign-off never builds it.
+     - The clocked bench on the cmp4g schematic, whose input alternates in sign every period, prints wrong = 0 and setup_margin_ps of 99.5 (slow_cold), 122.5 (tt) and 124.5 (fast_hot) in ``signoff run signoff/cmp4g.toml``. The timing of the slave output and the flip-flop input at slow_cold and fast_hot is in the cmp4g design notes (Timing). The cal bench's decisions rows come later.
+   * - SR2
+     - Engineers type ``hbtpair qin -nx 2 -pattern ABBA``, two units a side, while the budget and the signed-off cell had four. With two units, 3.5 sigma at 125 C is about 13 mV against a trim range of +/-10 mV, and the typed cell fails LVS against the four-unit netlist.
      - high
-     - The signed-off cmp4g is built from the typed commands, for example with baglet::comparator placing two ABBA qin cells in parallel.
-     - Partly covered. qin is the typed ABBA form with two units a side, signed off in signoff/prims.toml and counted by the test qin-built-units. The comparator will place it twice, and its LVS against the typed commands comes with baglet::comparator. The Monte Carlo sigma of the untrimmed offset comes with the trimdac bench.
-   * - 3
-     - A one-way ramp sees only one threshold. If the comparator remembers its last decision (0.65 mV at the preamp output 125 ps after a 15 mV kick, or about 0.25 mV at the input), thresholds of -0.30 mV rising and -0.80 mV falling print 0.30 mV and pass, while the true offset is 0.55 mV.
+     - qin is the typed ABBA cell, and the comparator places it twice in parallel, so the signed-off cmp4g is built by the typed commands.
+     - qin is the typed ABBA cell (test qin-built-units), and cells/cmp4g.spice places it twice. LVS of cmp4g comes with its layout, and the untrimmed offset sigma with the trimdac bench.
+   * - SR3
+     - A one-way ramp sees only one threshold. If the comparator remembers its last decision, thresholds of -0.30 mV rising and -0.80 mV falling print 0.30 mV and pass, while a falling input sees 0.80 mV.
+     - high
+     - The re-check finds each code's threshold after two decisions high and after two decisions low, residual_mv is the larger magnitude and hyst_mv half the difference, and memory is budgeted near 0.05 mV.
+     - Open: comes with the cal bench (the two-threshold test on a stand-in with known hysteresis of both signs, and hyst_mv at every corner).
+   * - SR4
+     - lv overvoltage was printed by the clocked bench but held by no row, so a missing clamp where the converter enters the dvdd domain could ship with lv gates near 1.5 V at fast_hot.
      - medium
-     - The re-check ramps both up and down at the found code and prints the larger threshold magnitude as residual_mv.
-     - Open: comes with the cal bench.
-   * - 4
-     - lv_vmax_v is printed but no row holds it. If the hold on the node entering the dvdd domain is weak, the PMOS current pulls it towards vcc (1.575 V at fast_hot against dvdd 1.32 V) while decisions stay correct, and the block ships with overstressed lv gate oxide.
+     - Locked rows hold it, replaced by lv_stress and lv_settled after RC2.
+     - lv_stress is held on the schematic at every corner (lv_vmax_v of 1.425 V at tt, 1.274 V at slow_cold and 1.477 V at fast_hot). lv_settled comes with the next part of the clocked bench.
+   * - SR5
+     - Area. The built qin (ABBA) is 546 um2 and rl 861 um2 with their rings. Scaled to every stage with the same density, the sum is near 11000 um2 before the comparator's own wiring, against the 10000 um2 limit.
      - medium
-     - The own check was dropped for two locked rows, lv_stress and lv_settled (RC2 below).
-     - Open: comes with the clocked bench (cmp4g:spec:lv_settled and cmp4g:spec:lv_stress in signoff/pending).
+     - An area budget per part (9450 um2 in all), and every cell drawn to its line.
+     - Partly covered. The cmp4g design notes estimate each part from the drawn cells' unit areas (9327 um2 with wiring). cmp4g.area_um2 comes with the layout.
 
 Review of the changed plan
 --------------------------
@@ -116,27 +121,27 @@ One reviewer read the specification and the plan after the second round and work
      - A kick through the master track pair's base-collector capacitance is still there at the next edge, so the threshold follows the previous decision. A preamp and latch stand-in gave 0.06 mV at tt, 0.11 mV at slow_cold and 0.03 mV at fast_hot, against about 0.05 mV that the residual budget leaves.
      - high
      - Dummy npn13G2 cross-coupled to the opposite preamp output neutralize the track pair (under 0.002 mV in the stand-in), and the preamp pole is kept fast. A third qin is held in reserve.
-     - Open: comes with the clocked bench (memory_mv at every corner, a stretch row) and the cal bench (hyst_mv).
+     - The neutralization devices are in the cmp4g schematic, and the slave carries its own, because its track pair kicked the master outputs at the latching edge. memory_mv comes with the next part of the clocked bench, and hyst_mv with the cal bench.
    * - RC2
      - A peak limit of 1.32 V on sg13_lv devices cannot be met at fast_hot, where dvdd itself is 1.32 V and an lv inverter with 20 ps edges overshot to 1.386 V, and it would not catch a missing clamp.
      - high
      - Two locked rows, lv_stress (peak at most 1.6 V) and lv_settled (settled voltage over dvdd at most 1.01).
-     - Open: comes with the clocked bench (cmp4g:spec:lv_stress and cmp4g:spec:lv_settled in signoff/pending), and a case with the dvdd clamp removed must fail lv_settled.
+     - lv_stress is held on the schematic at every corner. lv_settled and the fault with the dvdd clamp removed come with the next part of the clocked bench.
    * - RC3
      - With the clock stopped at fast_hot and a 0.1 V input, the slave's off lv clock switch sees 1.34 V to 1.39 V.
      - medium
      - A bleed of a few microamperes from each pair's emitter node holds the switch nodes near 1.05 V.
-     - Open: comes with the clocked bench (the two operating points with the clock held feed lv_settled).
+     - The bleeds are in the slave, and the master carries 30 uA ones. The clocked bench already runs the four operating points with the clock held and +/-100 mV inputs, and vce_max_v and lv_vmax_v include them. lv_settled, which holds them to dvdd, comes with the next part of the bench.
    * - RC4
      - Trials that restart from the operating point and read the retimed output take 56 ns to 59 ns a calibration, so 48 calibrations take over an hour on two cores.
      - medium
      - Trials continue one transient and read the master latch's nets, bisection starts from a one-LSB bracket, and only the neighbour on the residual's side is re-checked.
-     - Open: comes with the calibration (simulator rate and CI time in the closing notes).
+     - Partly covered. The simulator rate on the cmp4g schematic is 1.1 s per simulated ns at tt (cmp4g design notes). The calibration and its CI time come later.
    * - RC5
      - The trim table used 2.85 mV of sigma at 125 C where 60 samples gave 2.60 mV for the pair and about 3.0 mV in total, so 3.5 sigma is 10.5 mV.
      - medium
      - Trim table redone at +/-10.5 mV and an LSB of 0.68 mV at fast_hot, with 550 um2 of area held for a third qin.
-     - Partly covered. The extracted tos gives 61.9 uA of trim current at fast_hot, +/-10.5 mV through the budget's 169 Ohm (tos_sizing.md). The Monte Carlo study is open.
+     - Partly covered. The extracted tos gives 61.9 uA of trim current at fast_hot, +/-10.5 mV through the budget's 169 Ohm (tos sizing). The area estimate in the cmp4g design notes leaves room for a third qin. The Monte Carlo study comes with the trimdac bench.
 
 Drawing the primitives
 ----------------------
