@@ -7,16 +7,17 @@ baglet is a Tcl package for Magic 8.3 on ihp-sg13g2. It draws matched primitives
 On a fresh machine these two commands do all the set-up and run everything:
 
     make signoff        # builds every layout and runs signoff run signoff/prims.toml
+                        # (make signoff CELL=cmp4g runs signoff/cmp4g.toml)
     make test           # builds every layout, runs the unit tests and the layout check
 
 The model benches of one cell run through `signoff sim` at every corner, or at one:
 
-    make bench CELL=qin CORNER=all      # qin, rl, follower, cascode, tail, tos or nmos10
+    make bench CELL=qin CORNER=all      # qin, rl, follower, cascode, tail, tos, nmos10 or cmp4g
     make bench CELL=follower CORNER=tt SCHEMATIC=1
 
 Each prints the table of its rows (also in build/signoff/prims.sim.BENCH/spec/table.md). SCHEMATIC=1 runs on the schematic netlists in cells/ in place of the extracted ones.
 
-The unit tests end with a line `N passed, N failed`, and the layout check (`make check-layout` on its own) with `layout check: N cells, N failed checks`. `.ci/run` runs `make`, `make test` and `signoff run signoff/prims.toml`, prints signoff/pending and fails when any of them fails.
+The unit tests end with a line `N passed, N failed`, and the layout check (`make check-layout` on its own) with `layout check: N cells, N failed checks`. `.ci/run` runs `make`, `make test`, `signoff run signoff/prims.toml` and `signoff run signoff/cmp4g.toml`, prints signoff/pending and fails when any of them fails. cmp4g has no layout yet, so its rows are held on the schematic (cells/cmp4g.spice), and `make bench CELL=cmp4g` runs the clocked bench on it.
 
 ## Tools
 
