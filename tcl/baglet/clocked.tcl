@@ -210,12 +210,14 @@ proc baglet::clocked::read_table {path} {
     }
     set columns [lrepeat [llength $names] {}]
     set row 1
+    set count 0
     while {[gets $channel line] >= 0} {
         incr row
         set values [regexp -all -inline {\S+} $line]
         if {![llength $values]} {
             continue
         }
+        incr count
         if {[llength $values] != [llength $names]} {
             close $channel
             baglet::fail "table $path: row $row has [llength $values] values for [llength $names] vectors"
@@ -231,7 +233,7 @@ proc baglet::clocked::read_table {path} {
         }
     }
     close $channel
-    if {$row < 3} {
+    if {!$count} {
         baglet::fail "table $path has no rows"
     }
     set table {}
