@@ -224,7 +224,7 @@ proc baglet::clocked::read_table {path} {
         }
         set index 0
         foreach value $values {
-            if {![string is double -strict $value] || $value != $value} {
+            if {![finite $value]} {
                 close $channel
                 baglet::fail "table $path: row $row holds \"$value\""
             }
@@ -241,6 +241,11 @@ proc baglet::clocked::read_table {path} {
         dict set table $name $column
     }
     return $table
+}
+
+# A number that is neither NaN nor infinite.
+proc baglet::clocked::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
 }
 
 proc baglet::clocked::column {table name} {
@@ -266,7 +271,7 @@ proc baglet::clocked::read_point {path} {
         if {![regexp {^\s*v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {![string is double -strict $value] || $value != $value} {
+        if {![finite $value]} {
             baglet::fail "operating point $path: $name = $value"
         }
         dict set point $name $value
