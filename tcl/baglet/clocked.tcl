@@ -258,7 +258,8 @@ proc baglet::clocked::column {table name} {
     return [dict get $table $name]
 }
 
-# "name = value" lines of an ngspice print of an operating point.
+# "name = value" lines of an ngspice print of an operating point. Vectors
+# other than voltages are passed over, and any other line fails.
 proc baglet::clocked::read_point {path} {
     if {![file readable $path]} {
         baglet::fail "no operating point $path"
@@ -268,7 +269,14 @@ proc baglet::clocked::read_point {path} {
     close $channel
     set point {}
     foreach line [split [string tolower $text] \n] {
-        if {![regexp {^\s*v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        set line [string trim $line]
+        if {$line eq {}} {
+            continue
+        }
+        if {![regexp {^(\S+)\s*=\s*(\S+)$} $line -> name value]} {
+            baglet::fail "operating point $path: cannot read \"$line\""
+        }
+        if {![regexp {^v\(([^)]+)\)$} $name -> name]} {
             continue
         }
         if {![finite $value]} {
