@@ -518,6 +518,11 @@ case clocked-setup-inside-band {a glitch just inside the band is settled} -body 
     clocked_near [clocked_settle 0.99] 80.0 1e-6
 } -result ok
 
+case clocked-setup-at-edge {an input that moves only up to the edge leaves the whole period} -body {
+    set values [clocked_spikes 120 {5 1.2 10 1.2}]
+    clocked_near [expr {1e12 * [baglet::clocked::setup [clocked_times 120] $values 10e-12 110e-12 0.12]}] 100.0 1e-6
+} -result ok
+
 case clocked-setup-past-end {a capturing edge after the run fails} -body {
     clocked_try {baglet::clocked::setup [clocked_times 100] [clocked_spikes 100 {}] 10e-12 110e-12 0.12}
 } -result {baglet: no sample at 1.1e-10 s, the run ends at 1e-10 s}
@@ -550,13 +555,15 @@ case clocked-decisions-past-end {a decision read just after the run is left out}
 # 4 mA, bias sits at 1.1 V and both npn13G2 at 0.75 V.
 #
 # CHANGES holds {tau {edge ps} settle {edge ps} inp {period volts}
-# inn {period volts} bias {ps volts} miss {edge}}, each list any length.
+# inn {period volts} bias {ps volts} miss {edge} last ps}, each list any
+# length.
 proc clocked_run {changes} {
     foreach key {tau settle inp inn bias miss} {
         set $key [expr {[dict exists $changes $key] ? [dict get $changes $key] : {}}]
     }
+    set last [expr {[dict exists $changes last] ? [dict get $changes last] : 5250}]
     set table {}
-    for {set n 0} {$n <= 5250} {incr n} {
+    for {set n 0} {$n <= $last} {incr n} {
         set phase [expr {$n % 250}]
         set edge [expr {$n < 125 ? -1 : ($n - 125) / 250}]
         set age [expr {$n - 125 - 250 * $edge}]
@@ -663,6 +670,22 @@ case clocked-figures-late {figures with the worst tau, margin, kick and bias lat
         bias {500 0.9 2000 1.08 4500 1.05} miss {12}
     }]
 } -result {{xdut.xq1 {op 3}} {xdut.xm1 {3.000 ns}}}
+
+# The bench skips four periods and needs two edges after them, one to latch
+# and one to capture, and one more to read the decision after.
+case clocked-figures-six-edges {a run with six rising clock edges fails} -body {
+    clocked_try {clocked::figures $clocked_devices [clocked_run {last 1400}] {} 1.2}
+} -result {clocked: only 6 rising clock edges in the run}
+
+case clocked-figures-seven-edges {a run with seven rising clock edges gives one decision} -body {
+    set figures [clocked::figures $clocked_devices [clocked_run {last 1650}] {} 1.2]
+    list [dict get $figures decisions_read] [dict get $figures wrong] \
+        [format %.3f [dict get $figures tau_ps]] [format %.3f [dict get $figures setup_margin_ps]]
+} -result {1 0 4.000 151.000}
+
+case clocked-figures-missing-vector {a run without the flip-flop input fails} -body {
+    clocked_try {clocked::figures $clocked_devices [dict remove [clocked_run {}] xdut.ff_d] {} 1.2}
+} -result {baglet: no vector xdut.ff_d in the table}
 
 # SIMULATIONS
 # Runs DECK in DIR with ngspice, single threaded and on the kit's models, and
