@@ -446,7 +446,7 @@ case clocked-tau-mirror {4 ps from dv = -1 mV exp(t / 4 ps)} -body {
 
 # Flat samples at 9.99 mV before the growth and one sample at 100.01 mV off
 # the curve (which would give 121.9 mV) must stay out of the fit. Taking the
-# flat ones in doubles tau, and the last one alone moves it by 3.6 %.
+# flat ones in gives 5.7 ps, and the last one alone 4.15 ps.
 case clocked-tau-window {samples just under 10 mV and just over 100 mV are left out} -body {
     set values {}
     for {set n 0} {$n <= 20} {incr n} {
