@@ -210,19 +210,21 @@ proc baglet::clocked::read_table {path} {
     }
     set columns [lrepeat [llength $names] {}]
     set row 1
+    set count 0
     while {[gets $channel line] >= 0} {
         incr row
         set values [regexp -all -inline {\S+} $line]
         if {![llength $values]} {
             continue
         }
+        incr count
         if {[llength $values] != [llength $names]} {
             close $channel
             baglet::fail "table $path: row $row has [llength $values] values for [llength $names] vectors"
         }
         set index 0
         foreach value $values {
-            if {![string is double -strict $value] || $value != $value} {
+            if {![finite $value]} {
                 close $channel
                 baglet::fail "table $path: row $row holds \"$value\""
             }
@@ -231,7 +233,7 @@ proc baglet::clocked::read_table {path} {
         }
     }
     close $channel
-    if {$row < 3} {
+    if {!$count} {
         baglet::fail "table $path has no rows"
     }
     set table {}
@@ -239,6 +241,11 @@ proc baglet::clocked::read_table {path} {
         dict set table $name $column
     }
     return $table
+}
+
+# A number that is neither NaN nor infinite.
+proc baglet::clocked::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
 }
 
 proc baglet::clocked::column {table name} {
@@ -251,7 +258,8 @@ proc baglet::clocked::column {table name} {
     return [dict get $table $name]
 }
 
-# "name = value" lines of an ngspice print of an operating point.
+# "name = value" lines of an ngspice print of an operating point. Vectors
+# other than voltages are passed over, and any other line fails.
 proc baglet::clocked::read_point {path} {
     if {![file readable $path]} {
         baglet::fail "no operating point $path"
@@ -261,10 +269,17 @@ proc baglet::clocked::read_point {path} {
     close $channel
     set point {}
     foreach line [split [string tolower $text] \n] {
-        if {![regexp {^\s*v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        set line [string trim $line]
+        if {$line eq {}} {
             continue
         }
-        if {![string is double -strict $value] || $value != $value} {
+        if {![regexp {^(\S+)\s*=\s*(\S+)$} $line -> name value]} {
+            baglet::fail "operating point $path: cannot read \"$line\""
+        }
+        if {![regexp {^v\(([^)]+)\)$} $name -> name]} {
+            continue
+        }
+        if {![finite $value]} {
             baglet::fail "operating point $path: $name = $value"
         }
         dict set point $name $value
