@@ -19,7 +19,7 @@ First review
      - Latch tails switched at their gates. Each hv tail gate holds about 132 fC to 156 fC, so charging two of them every 250 ps draws 1.06 mA to 1.25 mA from a bias line fed with 90 uA at slow_cold. The line settled near 0.1 V with every tail off. A buffer would cost about 1.1 mA and break the 6 mA row at fast_hot.
      - high
      - The tail is a static hv mirror, and an lv NMOS pair in triode (about 50 mV) steers its current between the track and latch pairs. The headroom table was redone, leaving 0.25 V for the hv tail at slow_cold.
-     - The clocked bench prints bias_min_v on the cmp4g schematic (1.114 V at slow_cold, 1.088 V at tt, 1.071 V at fast_hot, from ``signoff run signoff/cmp4g.toml``), the test clocked-bias-min holds the measurement, and the slow_cold headroom table is in the cmp4g design notes.
+     - The clocked bench prints bias_min_v on the cmp4g schematic (1.114 V at slow_cold, 1.088 V at tt, 1.071 V at fast_hot, from ``signoff run signoff/cmp4g.toml``), the cases clocked-figures-early and clocked-figures-late hold the measurement with the lowest dip early and late in a run, and the slow_cold headroom table is in the cmp4g design notes.
    * - DR2
      - The offset budget counted four input units a side while qin was written with two. One unit pair gives 0.1 VT, so the input sigma was 2.8 mV at 27 C and 3.7 mV at 125 C, beyond the trim.
      - high

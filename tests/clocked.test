@@ -963,3 +963,7 @@ case clocked-vce-bench {the bench's vce_max_v against its device's Vce in the ru
     }
     list [clocked_near $figure $named 1e-5] [expr {$figure >= [lindex $largest 0]}] $device $time $figure $largest
 } -match glob -result {ok 1 *}
+
+case clocked-at-before-run {a time before the first sample fails} -body {
+    baglet::clocked::at {1e-12 2e-12} {0.1 0.2} 0.5e-12
+} -returnCodes error -match glob -result {baglet: no sample at 5e-13 s*}

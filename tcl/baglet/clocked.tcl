@@ -384,6 +384,9 @@ proc baglet::clocked::rising {times values level} {
 }
 
 proc baglet::clocked::at {times values time} {
+    if {$time < [lindex $times 0]} {
+        baglet::fail "no sample at [format %.4g $time] s, the run starts at [format %.4g [lindex $times 0]] s"
+    }
     set previous {}
     foreach t $times v $values {
         if {$t >= $time} {
