@@ -16,6 +16,8 @@ cmp4g is drawn at transistor level in cells/cmp4g.spice. The preamp uses the cel
 | retiming | dff | clocked-inverter master-slave flip-flop on dvdd, output inverters of 3/1.5 um |
 | bias | biasgen | ibias into a 20/1 um hv diode, 50 uA into an hv PMOS diode, 250 uA into the tail's reference, ibias / 27.5 into the trim reference |
 
+The input pair is qin placed twice, which gives four Nx 2 units a side and the 1.98 mV of pair sigma at 27 C that the offset budget counts (baglet architecture, Offset and trim budget). A third placement stays in reserve until the memory and the trim study show whether it is needed, and the area estimate below leaves room for it.
+
 The nets pre_p, pre_n (preamp outputs), mst_p, mst_n (master outputs), slv_p, slv_n (slave outputs), bias (bias line) and ff_d (flip-flop input) are plain nets of the top cell, so the bench probes them by the same names on the extracted netlist.
 
 Two devices were added to the plan's stages after the first clocked runs:
@@ -76,7 +78,7 @@ The rising edge of ff_d is the slower one. With the clocked-inverter flip-flop a
 
 ## Clocked figures
 
-`signoff run signoff/cmp4g.toml` on the schematic, without mismatch.
+`signoff run signoff/cmp4g.toml` on the schematic, without mismatch. The bench drives 4 GHz complementary clocks with 20 ps edges, feeds each input from vcm through 200 Ohm, steps the differential source between +1 mV and -1 mV every period, holds the trim code at 16 (trim4 high) and loads each output with 5 fF. It runs 21 periods, and every figure but vce_max_v and lv_vmax_v skips the first four.
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
