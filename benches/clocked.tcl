@@ -235,6 +235,18 @@ proc clocked::main {} {
         lappend points [baglet::clocked::read_point op$index.txt]
     }
     set figures [figures $devices $table $points $dvdd]
+
+    # The source resistance as ngspice was given it, the smaller of the two.
+    set resistances {}
+    foreach line [split [read_file run.sp] \n] {
+        if {[regexp {^rs[pn]\s+\S+\s+\S+\s+(\S+)\s*$} $line -> value] && [string is double -strict $value]} {
+            lappend resistances $value
+        }
+    }
+    if {[llength $resistances] != 2} {
+        error "clocked: run.sp does not hold both source resistors"
+    }
+    dict set figures source_ohm [tcl::mathfunc::min {*}$resistances]
     foreach name {kick_mv source_ohm supply_ma clock_ghz vce_max_v lv_vmax_v bias_min_v tau_ps setup_margin_ps wrong} {
         puts "$name = [format %.6g [dict get $figures $name]]"
     }
