@@ -12,7 +12,11 @@ XD2 vss vss vss rppd w=4u l=1.27u b=0 ps=0.18u
 * A half-width device with drain and source tied sits on each switched
 * emitter node, driven by the opposite clock, to cancel the switch's clock
 * feedthrough, which otherwise kicks the off pair's emitters up by 0.35 V
-* and the preamp outputs and inputs with them.
+* and the preamp outputs and inputs with them. The switch gates are fed
+* through about 450 Ohm, so the tail current moves between the pairs with
+* a time constant near 20 ps. With the clock's own 20 ps edges the track
+* pair's turn-on pulled the preamp outputs' common mode down fast enough
+* to kick both inputs by 8 mV.
 * Each neutralization device has the track device's size. Its collector
 * sits on the same latch output and its base and emitter on the other
 * preamp output, so the latch swing reaches both preamp outputs equally.
@@ -25,10 +29,12 @@ XXP outn outp cross vss npn13G2 Nx=2
 XXN outp outn cross vss npn13G2 Nx=2
 XNP outn inn inn vss npn13G2 Nx=2
 XNN outp inp inp vss npn13G2 Nx=2
-XST track clkn tail vss sg13_lv_nmos w=20u l=0.13u ng=4
-XSX cross clkp tail vss sg13_lv_nmos w=20u l=0.13u ng=4
-XCT track clkp track vss sg13_lv_nmos w=10u l=0.13u ng=2
-XCX cross clkn cross vss sg13_lv_nmos w=10u l=0.13u ng=2
+XRCP clkp gatep vss rppd w=0.5u l=0.6u b=0 ps=0.18u
+XRCN clkn gaten vss rppd w=0.5u l=0.6u b=0 ps=0.18u
+XST track gaten tail vss sg13_lv_nmos w=20u l=0.13u ng=4
+XSX cross gatep tail vss sg13_lv_nmos w=20u l=0.13u ng=4
+XCT track gatep track vss sg13_lv_nmos w=10u l=0.13u ng=2
+XCX cross gaten cross vss sg13_lv_nmos w=10u l=0.13u ng=2
 XBT track bias vss vss sg13_hv_nmos w=2.4u l=1u ng=1
 XBX cross bias vss vss sg13_hv_nmos w=2.4u l=1u ng=1
 .ends master
