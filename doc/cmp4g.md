@@ -8,11 +8,11 @@ cmp4g is drawn at transistor level in cells/cmp4g.spice. The preamp uses the cel
 |---|---|---|
 | preamp | two qin, rl, degen, tail | qin placed twice in parallel (four Nx 2 units a side), one rppd segment of 4 um by 1.27 um per side as RE, rl as loads, tail (1:4, 20/1 um units) |
 | trim | tos, five shifter | tos outa on pre_p and outb on pre_n; each shifter is an hv inverter on dvdd and a cross-coupled hv pair on vcc |
-| master latch | master | Nx 2 track and cross pairs, Nx 2 neutralization devices, rppd loads of 2 um by 1.7 um, lv switches of 20 um, half-width feedthrough dummies, 30 uA bleeds |
+| master latch | master | Nx 2 track and cross pairs, Nx 2 neutralization devices, rppd loads of 2 um by 1.7 um, lv switches of 20 um with their gates fed through 450 Ohm of rppd, half-width feedthrough dummies, 30 uA bleeds |
 | slave latch | slave | the same form with rppd loads of 2 um by 2.8 um, lv switches of 12 um, neutralization devices and bleeds of a few uA |
 | latch tails | latchtail | five 20/1 um hv units for the master, three for the slave, gates on the bias line |
 | followers | followers | one Nx 1 npn13G2 per slave output, 24/1 um hv sources |
-| CML to CMOS | tocmos | hv PMOS tail of 120/0.5 um from vcc, lv PMOS pair of 12/0.13 um in an nwell tied to its sources, lv NMOS mirror with a sink on its diode, lv keeper |
+| CML to CMOS | tocmos | hv PMOS tail of 120/0.5 um from vcc, lv PMOS pair of 12/0.13 um in an nwell tied to its sources, lv NMOS mirror with a sink on its diode, lv keeper that clamps ff_d to dvdd |
 | retiming | dff | clocked-inverter master-slave flip-flop on dvdd, output inverters of 3/1.5 um |
 | bias | biasgen | ibias into a 20/1 um hv diode, 50 uA into an hv PMOS diode, 250 uA into the tail's reference, ibias / 27.5 into the trim reference |
 
@@ -20,30 +20,31 @@ The input pair is qin placed twice, which gives four Nx 2 units a side and the 1
 
 The nets pre_p, pre_n (preamp outputs), mst_p, mst_n (master outputs), slv_p, slv_n (slave outputs), bias (bias line) and ff_d (flip-flop input) are plain nets of the top cell, so the bench probes them by the same names on the extracted netlist.
 
-Two devices were added to the plan's stages after the first clocked runs:
+Three changes to the plan's stages came from the first clocked runs:
 - The slave's track pair turns on at the master's latching edge. Its base-collector capacitance kicked the master outputs by about 5 mV toward the slave's last decision, which made the master decide low on every edge at tt. The slave therefore carries neutralization devices like the master.
 - The lv switch under the master track pair coupled the clkn edge into the off pair's emitters and kicked them up by 0.35 V, which reached the inputs as a 15 mV common-mode kick. Half-width dummies with drain and source tied, driven by the opposite clock, now sit on both switched emitter nodes of each latch.
+- With the clock's own 20 ps edges on the master switches, the track pair still pulled the preamp outputs' common mode down by about 25 mV within 10 ps of turning on, and both inputs followed by up to 8 mV. The master's switch gates are therefore fed through 450 Ohm of rppd (a time constant near 20 ps). The master decides about 20 ps later, which the timing below includes.
 
-The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for 300 uA loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output. The keeper then restores ff_d to dvdd. A replica clamp (an hv NMOS with its gate one VGS above dvdd) was tried and dropped, because the kit's hv NMOS needs more than vcc less dvdd for that VGS.
+The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for 300 uA loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.08 V to 1.14 V at the three corners). That node can reach dvdd at slow_cold, and ff_d follows it when PMOS B is on. The keeper's PMOS is the dvdd clamp: once ff_d is high it ties ff_d to dvdd, so the lv devices on ff_d see no more than dvdd when the common node sits above it. A replica clamp on the common node (an hv NMOS with its gate one VGS above dvdd) was tried and dropped, because the kit's hv NMOS needs more than vcc less dvdd for that VGS.
 
 ## Headroom at slow_cold
 
-Node voltages from the clocked bench at slow_cold (`signoff run signoff/cmp4g.toml`, run folder build/signoff/cmp4g/spec/clocked/slow_cold), read 5 ps before a latching edge (track) and 100 ps after it (latch), and for the slave and converter 225 ps after it.
+Node voltages from the clocked bench (`signoff run signoff/cmp4g.toml`, run folders build/signoff/cmp4g/spec/clocked/CORNER), read 5 ps before a latching edge (end of track), 100 ps after it (master latched) and 225 ps after it (slave and converter).
 
 | Node | slow_cold | tt |
 |---|---|---|
 | vcc | 1.425 V | 1.5 V |
-| preamp output common mode, end of track | 1.258 V | 1.320 V |
-| master track emitters, end of track | 0.393 V | 0.515 V |
-| master tail node, end of track | 0.216 V | 0.333 V |
-| master outputs, latched | 1.157 V and 1.422 V | 1.203 V and 1.496 V |
-| master cross emitters, latched | 0.512 V | 0.642 V |
-| slave outputs, holding | 1.185 V and 1.426 V | 1.234 V and 1.500 V |
-| slave tail node | 0.285 V | 0.433 V |
-| follower outputs | 0.302 V and 0.543 V | 0.413 V and 0.678 V |
-| converter common node | 1.076 V | 1.101 V |
+| preamp output common mode, end of track | 1.255 V | 1.316 V |
+| master track emitters, end of track | 0.374 V | 0.494 V |
+| master tail node, end of track | 0.244 V | 0.370 V |
+| master outputs, latched | 1.115 V and 1.428 V | 1.178 V and 1.502 V |
+| master cross emitters, latched | 0.514 V | 0.647 V |
+| slave outputs, holding | 1.189 V and 1.427 V | 1.237 V and 1.501 V |
+| slave tail node | 0.286 V | 0.433 V |
+| follower outputs | 0.306 V and 0.543 V | 0.416 V and 0.679 V |
+| converter common node | 1.077 V | 1.103 V |
 
-The master tail keeps 0.22 V at the end of the track phase at slow_cold, a little under the 0.25 V of the plan, and still delivers 0.89 mA (table below). The lowest bias line voltage during clocking (bias_min_v) is 1.114 V at slow_cold, 1.088 V at tt and 1.071 V at fast_hot.
+The master tail keeps 0.24 V at the end of the track phase at slow_cold, about the 0.25 V of the plan, and delivers 0.89 mA at DC (table below). The lowest bias line voltage during clocking (bias_min_v) is 1.113 V at slow_cold, 1.087 V at tt and 1.070 V at fast_hot.
 
 ## Current per branch
 
@@ -61,20 +62,21 @@ DC operating point with the clock held low, inputs at vcm and code 16, on a copy
 | dvdd (keeper and flip-flop, static) | 0.046 mA | 0.085 mA |
 | vcc and dvdd at DC | 3.905 mA | 4.517 mA |
 
-The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 4.012 mA at tt, 3.361 mA at slow_cold and 4.629 mA at fast_hot (`signoff run signoff/cmp4g.toml`).
+The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 3.982 mA at tt, 3.307 mA at slow_cold and 4.611 mA at fast_hot (`signoff run signoff/cmp4g.toml`). The test clocked-supply-branches compares the bench's own supply sum with 24 sense branches of this kind at tt.
 
 ## Timing
 
-From the same runs, over the 15 latching edges after the first four periods. The master passes 100 mV of differential 21 ps to 27 ps after the edge at every corner.
+From the same runs, over the 15 latching edges after the first four periods.
 
 | Event, after the latching edge | slow_cold | fast_hot | tt |
 |---|---|---|---|
-| slave output at 90% of its swing | 44 ps to 46 ps | 38 ps to 43 ps | 39 ps to 43 ps |
-| follower outputs at 90% of their swing | 59 ps to 64 ps | 51 ps to 55 ps | 54 ps to 58 ps |
-| ff_d settled within 10% of dvdd | 126 ps to 150 ps | 104 ps to 126 ps | 109 ps to 128 ps |
-| setup margin to the next rising edge | 99 ps to 124 ps | 124 ps to 146 ps | 122 ps to 141 ps |
+| master differential reaches 100 mV | 45 ps to 49 ps | 38 ps to 43 ps | 39 ps to 44 ps |
+| slave output at 90% of its swing | 73 ps to 78 ps | 58 ps to 63 ps | 63 ps to 68 ps |
+| follower outputs at 90% of their swing | 81 ps to 90 ps | 67 ps to 72 ps | 71 ps to 77 ps |
+| ff_d settled within 10% of dvdd | 140 ps to 170 ps | 116 ps to 149 ps | 122 ps to 160 ps |
+| setup margin to the next rising edge | 80 ps to 110 ps | 100 ps to 134 ps | 91 ps to 128 ps |
 
-The rising edge of ff_d is the slower one. With the clocked-inverter flip-flop a setup margin of 99 ps at slow_cold leaves room for the extracted wiring.
+The rising edge of ff_d is the slower one. The smallest margin, 80 ps at slow_cold, leaves room for the extracted wiring. An earlier trial with 1.1 kOhm on the master's switch gates left 65 ps, and the flip-flop then missed 8 of 15 decisions at slow_cold, so its setup time there lies between 65 ps and 80 ps by this measure.
 
 ## Clocked figures
 
@@ -82,25 +84,31 @@ The rising edge of ff_d is the slower one. With the clocked-inverter flip-flop a
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
-| kick_mv | 7.84 | 6.50 | 8.32 | at most 5, missed |
-| supply_ma | 4.01 | 3.36 | 4.63 | at most 6 |
-| vce_max_v | 1.152 | 1.171 | 1.078 | at most 1.5 |
-| lv_vmax_v | 1.425 | 1.274 | 1.477 | at most 1.6 |
-| tau_ps | 4.82 | 5.53 | 4.81 | at most 3, stretch |
-| setup_margin_ps | 122.5 | 99.5 | 124.5 | none |
+| kick_mv | 3.09 | 2.30 | 3.69 | at most 5 |
+| supply_ma | 3.98 | 3.31 | 4.61 | at most 6 |
+| vce_max_v | 1.138 | 1.160 | 1.062 | at most 1.5 |
+| lv_vmax_v | 1.423 | 1.272 | 1.477 | at most 1.6 |
+| bias_min_v | 1.087 | 1.113 | 1.070 | none |
+| tau_ps | 5.68 | 6.80 | 5.28 | at most 3, stretch |
+| setup_margin_ps | 90.5 | 80.5 | 100.5 | none |
 | wrong | 0 | 0 | 0 | none |
 
-Kickback misses at every corner. The kick is common mode and comes at the falling clock edge, when the master track pair turns on and draws about 5 fC from the preamp outputs. The preamp outputs dip by about 25 mV, and the input pair's base-collector capacitance carries part of that to both inputs. We tried the following at tt.
+The kick is common mode. Most of it comes from the master track pair turning on at the falling clock edge, which pulls charge from the preamp outputs, and the input pair's base-collector capacitance carries part of that to both inputs. We tried the following, each at all three corners unless noted.
 
-| Attempt | kick_mv at tt | Kept |
-|---|---|---|
-| first schematic | 15.56 | |
-| feedthrough dummies on the switched emitter nodes | 8.57 | yes |
-| 30 uA bleeds in the master pairs | 7.84 | yes |
-| 100 uA bleeds in the master pairs | 7.11 | no, tau rose to 10.7 ps |
-| master track switch at 10 um instead of 20 um | 7.59 | no, it costs headroom at slow_cold |
+| Attempt | kick_mv at tt | Worst corner | Kept |
+|---|---|---|---|
+| first schematic | 15.56 | | |
+| feedthrough dummies on the switched emitter nodes | 8.57 | | yes |
+| 30 uA bleeds in the master pairs | 7.84 | 8.32 (fast_hot) | yes |
+| 100 uA bleeds in the master pairs (tt only) | 7.11 | | no, tau rose to 10.7 ps |
+| master track switch at 10 um instead of 20 um (tt only) | 7.59 | | no, it costs headroom at slow_cold |
+| 1.1 kOhm on the track switch gate, rising edge only (a fast pull-down for the falling one) | 7.05 | 7.05 (tt) | no |
+| 610 Ohm on the track switch gate only | 4.03 | 4.03 (tt) | no, tau 10.8 ps at slow_cold |
+| 1.1 kOhm on both master switch gates | 2.12 | 2.61 (fast_hot) | no, 8 wrong decisions at slow_cold |
+| 610 Ohm on both master switch gates | 2.69 | 3.24 (fast_hot) | no, tau 7.3 ps at slow_cold |
+| 450 Ohm on both master switch gates | 3.09 | 3.69 (fast_hot) | yes |
 
-The largest lv voltage is on the flip-flop's feedback clocked inverter during an edge, and stays under the 1.6 V row. The regeneration time constant (4.8 ps to 5.5 ps) meets the 7 ps that the plan asks at slow_cold but not the 3 ps stretch row.
+The largest lv voltage is on a stacked device of the flip-flop's keepers during an edge, and stays under the 1.6 V row. The regeneration time constant includes the 20 ps transfer of the tail current, and is 6.8 ps at slow_cold, inside the 7 ps that the plan asks there but not the 3 ps stretch row. The largest Vce is on the positive follower, 1.16 V at slow_cold.
 
 ## Area estimate
 
@@ -121,4 +129,4 @@ Three parts are over their lines, as the review of the primitives found (design 
 
 ## Simulation rate and CI time
 
-The clocked bench's transient (5.25 ns at 1 ps, one ngspice thread) ran in 6.1 s on the schematic at tt, about 1.1 s per simulated ns including the netlist load and the first operating point. The whole bench with its five operating points takes 7.6 s. `signoff run signoff/cmp4g.toml` runs the three corners in about 10 s.
+The clocked bench's transient (5.25 ns at 1 ps, one ngspice thread) ran in 6.1 s on the schematic at tt, about 1.1 s per simulated ns including the netlist load and the first operating point, before the switch gate resistors were added. The whole bench with its five operating points takes 7.6 s. `signoff run signoff/cmp4g.toml` runs the three corners in about 10 s.
