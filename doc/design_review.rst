@@ -19,7 +19,7 @@ First review
      - Latch tails switched at their gates. Each hv tail gate holds about 132 fC to 156 fC, so charging two of them every 250 ps draws 1.06 mA to 1.25 mA from a bias line fed with 90 uA at slow_cold. The line settled near 0.1 V with every tail off. A buffer would cost about 1.1 mA and break the 6 mA row at fast_hot.
      - high
      - The tail is a static hv mirror, and an lv NMOS pair in triode (about 50 mV) steers its current between the track and latch pairs. The headroom table was redone, leaving 0.25 V for the hv tail at slow_cold.
-     - The clocked bench prints bias_min_v on the cmp4g schematic (1.114 V at slow_cold, 1.088 V at tt, 1.071 V at fast_hot, from ``signoff run signoff/cmp4g.toml``), the cases clocked-figures-early and clocked-figures-late hold the measurement with the lowest dip early and late in a run, and the slow_cold headroom table is in the cmp4g design notes.
+     - The clocked bench prints bias_min_v on the cmp4g schematic (1.113 V at slow_cold, 1.087 V at tt, 1.070 V at fast_hot, from ``signoff run signoff/cmp4g.toml``), the cases clocked-figures-early and clocked-figures-late hold the measurement with the lowest dip early and late in a run, and the slow_cold headroom table is in the cmp4g design notes.
    * - DR2
      - The offset budget counted four input units a side while qin was written with two. One unit pair gives 0.1 VT, so the input sigma was 2.8 mV at 27 C and 3.7 mV at 125 C, beyond the trim.
      - high
@@ -54,7 +54,7 @@ First review
      - The regeneration time constant was fitted to the CMOS output difference, which shows an inverter edge or the previous state. An Nx 1 latch device at 0.72 mA gives only 42% of Ic/VT at -40 C, so tau there is near 7 ps.
      - medium
      - tau is fitted on the latch's own labelled nets from 10 mV to 100 mV, and the latch devices are Nx 2 or more.
-     - The clocked bench fits tau_ps on mst_p and mst_n, and tests/clocked.test holds the fit on a synthetic exponential and on its mirror image. The latch devices are Nx 2, and tau is 5.5 ps at slow_cold on the schematic.
+     - The clocked bench fits tau_ps on mst_p and mst_n, and tests/clocked.test holds the fit on a synthetic exponential and on its mirror image. The latch devices are Nx 2, and tau is 6.8 ps at slow_cold on the schematic.
    * - DR9
      - The converter's input levels follow vcc while its tail hung from dvdd. At vcc 1.575 V with dvdd 1.08 V the tail kept 0.10 V and the pair current fell to 54 uA to 80 uA, making the converter 2.5 to 3.7 times slower.
      - medium
@@ -81,7 +81,7 @@ These cases were found by reading the plan and the specification after the first
      - The latch holds its decision only in the latch phase, from about 35 ps to 135 ps after the edge, and the retimer captures at 250 ps. The output path must then take between about 115 ps and 215 ps. Three lv stages fit at slow_cold (59 ps or more each) but give under 100 ps at fast_hot, where the retimer captures the next tracked input. With alternating inputs that is a wrong decision.
      - high
      - A CML slave latch, transparent while clkp is high and holding while it is low, is placed before the followers, and the retimer becomes an edge-triggered flip-flop. Both are counted in the current and timing budgets.
-     - The clocked bench on the cmp4g schematic, whose input alternates in sign every period, prints wrong = 0 and setup_margin_ps of 99.5 (slow_cold), 122.5 (tt) and 124.5 (fast_hot) in ``signoff run signoff/cmp4g.toml``. The timing of the slave output and the flip-flop input at slow_cold and fast_hot is in the cmp4g design notes (Timing). The cal bench's decisions rows come later.
+     - The clocked bench on the cmp4g schematic, whose input alternates in sign every period, prints wrong = 0 and setup_margin_ps of 80.5 (slow_cold), 90.5 (tt) and 100.5 (fast_hot) in ``signoff run signoff/cmp4g.toml``. The timing of the slave output and the flip-flop input at slow_cold and fast_hot is in the cmp4g design notes (Timing). The cal bench's decisions rows come later.
    * - SR2
      - Engineers type ``hbtpair qin -nx 2 -pattern ABBA``, two units a side, while the budget and the signed-off cell had four. With two units, 3.5 sigma at 125 C is about 13 mV against a trim range of +/-10 mV, and the typed cell fails LVS against the four-unit netlist.
      - high
@@ -96,7 +96,7 @@ These cases were found by reading the plan and the specification after the first
      - lv overvoltage was printed by the clocked bench but held by no row, so a missing clamp where the converter enters the dvdd domain could ship with lv gates near 1.5 V at fast_hot.
      - medium
      - Locked rows hold it, replaced by lv_stress and lv_settled after RC2.
-     - lv_stress is held on the schematic at every corner (lv_vmax_v of 1.425 V at tt, 1.274 V at slow_cold and 1.477 V at fast_hot). lv_settled comes with the next part of the clocked bench.
+     - lv_stress is held on the schematic at every corner (lv_vmax_v of 1.423 V at tt, 1.272 V at slow_cold and 1.477 V at fast_hot). lv_settled comes with the next part of the clocked bench.
    * - SR5
      - Area. The built qin (ABBA) is 546 um2 and rl 861 um2 with their rings. Scaled to every stage with the same density, the sum is near 11000 um2 before the comparator's own wiring, against the 10000 um2 limit.
      - medium
