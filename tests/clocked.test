@@ -967,3 +967,27 @@ case clocked-vce-bench {the bench's vce_max_v against its device's Vce in the ru
 case clocked-at-before-run {a time before the first sample fails} -body {
     baglet::clocked::at {1e-12 2e-12} {0.1 0.2} 0.5e-12
 } -returnCodes error -match glob -result {baglet: no sample at 5e-13 s*}
+
+# The largest Vce at the bench's first operating point, which has the same
+# sources as the DC point above, against that device's Vce in the DC point's
+# own print.
+case clocked-vce-op {vce_max over the bench's first operating point against the .op Vce of the device it names} -body {
+    set run [clocked_bench]
+    set devices [baglet::clocked::devices [clocked_read [file join $run cells.spice]] cmp4g xdut $clocked::ports]
+    set empty [dict create time {}]
+    foreach net [baglet::clocked::nets $devices] {
+        dict set empty $net {}
+    }
+    set point [baglet::clocked::read_point [file join $run op1.txt]]
+    lassign [baglet::clocked::vce_max $devices $empty [list $point]] figure device where
+    foreach entry $devices {
+        if {[lindex $entry 1] eq $device} {
+            lassign [lindex $entry 2] collector base emitter
+        }
+    }
+    set dc [dict merge [clocked_dc_point] {0 0.0}]
+    set c [regsub {^xdut\.} $collector {}]
+    set e [regsub {^xdut\.} $emitter {}]
+    set named [expr {[dict get $dc $c] - [dict get $dc $e]}]
+    list [clocked_near $figure $named 1e-3] $where $device [format %.5f $figure] [format %.5f $named]
+} -match glob -result {ok {op 1} *}
