@@ -496,7 +496,20 @@ case clocked-tau-decay {a dv that falls through the window and then jumps fails}
     }
     lappend values 0.2
     clocked_try {baglet::clocked::tau [clocked_times 11] $values 0}
-} -result {baglet: tau: |dv| does not grow after the edge at 0 s}
+} -result {baglet: tau: 1 samples between 0.01 V and 0.1 V after the edge at 0 s}
+
+# A track residue of 18 mV dips to 13 mV while the tail current moves over,
+# then grows with 4 ps. Fitting from the edge gives 7.0 ps.
+case clocked-tau-dip {a residue above 10 mV that dips before it grows} -body {
+    set values {}
+    foreach v {18e-3 17e-3 16e-3 15e-3 14e-3 13e-3} {
+        lappend values $v
+    }
+    for {set n 1} {$n <= 25} {incr n} {
+        lappend values [expr {13e-3 * exp($n / 4.0)}]
+    }
+    clocked_near [baglet::clocked::tau [clocked_times 30] $values 0] 4e-12 0.01
+} -result ok
 
 # SETUP
 # The flip-flop input steps from 0 to 1.2 V after 30 ps and has one glitch at

@@ -469,21 +469,23 @@ proc baglet::clocked::supply {times currents period start} {
 
 # Regeneration time constant after one latching edge: the slope of ln|dv|
 # over the samples where |dv| grows from LOW to HIGH. The window starts at
-# the last sample at or under LOW before |dv| first reaches HIGH, or at the
-# edge when |dv| is already above LOW there.
+# the smallest |dv| between the edge and the first sample at HIGH, so a track
+# residue above LOW that dips while the tail current moves over stays out.
 proc baglet::clocked::tau {times dv edge {low 0.01} {high 0.1}} {
     set start $edge
+    set smallest {}
     set stop {}
     foreach t $times v $dv {
         if {$t < $edge} {
             continue
         }
-        if {abs($v) <= $low} {
-            set start $t
-        }
         if {abs($v) >= $high} {
             set stop $t
             break
+        }
+        if {$smallest eq {} || abs($v) <= $smallest} {
+            set smallest [expr {abs($v)}]
+            set start $t
         }
     }
     if {$stop eq {}} {
