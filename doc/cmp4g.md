@@ -110,6 +110,24 @@ The kick is common mode. Most of it comes from the master track pair turning on 
 
 The largest lv voltage is on a stacked device of the flip-flop's keepers during an edge, and stays under the 1.6 V row. The regeneration time constant includes the 20 ps transfer of the tail current, and is 6.8 ps at slow_cold, inside the 7 ps that the plan asks there but not the 3 ps stretch row. The largest Vce is on the positive follower, 1.16 V at slow_cold.
 
+## Corner crossings
+
+The clocked bench was run once at these crossings on the schematic, outside CI, with `signoff sim signoff/cmp4g.toml clocked --corner CORNER --samples 0 --at ...`. Resistor and capacitor corners against the transistors were not run, because `--at` sets only temperature and parameters.
+
+| Corner and crossing | kick_mv | lv_vmax_v | tau_ps | setup_margin_ps | wrong |
+|---|---|---|---|---|---|
+| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.97 | 1.219 | 6.10 | 92.5 | 0 |
+| fast_hot with dvdd 1.08 V | 3.05 | 1.336 | 5.95 | 83.5 | 0 |
+| fast_hot at vdd 1.425 V | 3.34 | 1.474 | 5.55 | 118.5 | 0 |
+| slow_cold at vdd 1.575 V and dvdd 1.08 V | 2.36 | 1.403 | 6.83 | 73.5 | 0 |
+| slow_cold with dvdd 1.32 V | 2.80 | 1.579 | 5.90 | 94.5 | 0 |
+| fast_hot at -40 C | 2.91 | 1.564 | 6.28 | 133.5 | 0 |
+| slow_cold at 125 C | 3.22 | 1.291 | 9.34 | 53.5 | 8 of 15 |
+
+Two findings stand:
+- At ss and 125 C with dvdd 1.08 V the flip-flop misses 8 of 15 decisions. The master decides about 80 ps after the edge there, ff_d settles late, and the flip-flop's master node does not reach its level before the edge. A flip-flop with larger clocked inverters (5 um PMOS) did not mend it and took 10 ps to 20 ps of margin at the three corners, so it was not kept.
+- The lv peak comes within 0.04 V of the 1.6 V row with dvdd at 1.32 V and the HBTs and MOS cold, on a stacked PMOS of the flip-flop's keepers during an edge.
+
 ## Area estimate
 
 No part of cmp4g beyond the primitives is drawn. The estimate takes the drawn cells' areas (qin 546 um2, rl 861 um2, tail 421 um2, tos 1612 um2, in Primitives) and, for the rest, the area per unit of those cells with their rings: 91 um2 per npn13G2 unit (qin), 60 um2 per 20/1 um hv unit (tail) and 86 um2 per rppd segment (rl).
