@@ -90,22 +90,17 @@ XSN outn bias vss vss sg13_hv_nmos w=24u l=1u ng=2
 * It restores the output to dvdd and holds it there when the common node
 * sits above dvdd, which it can at slow_cold.
 .subckt tocmos inp inn out pbias bias vcc dvdd vss
-XPT common pbias vcc vcc sg13_hv_pmos w=120u l=0.5u ng=24
+XPT common pbias vcc vcc sg13_hv_pmos w=180u l=0.5u ng=36
 XPA fold inp common common sg13_lv_pmos w=12u l=0.13u ng=6
 XPB out inn common common sg13_lv_pmos w=12u l=0.13u ng=6
-XND fold fold vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XNS fold bias vss vss sg13_hv_nmos w=8u l=1u ng=1
-XNM out fold vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XND fold fold vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XNS fold bias vss vss sg13_hv_nmos w=12u l=1u ng=2
+XNM out fold vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 XKI out outb dvdd vss keep
 XKP out outb dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends tocmos
 
 * INVERTERS AND FLIP-FLOP
-.subckt inv in out dvdd vss
-XP out in dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XN out in vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-.ends inv
-
 .subckt outinv in out dvdd vss
 XP out in dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
 XN out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
@@ -123,12 +118,14 @@ XN2 out en low vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XN1 low in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 .ends cinv
 
-.subckt cinvs in out en enb dvdd vss
-XP1 mid in dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XP2 out enb mid dvdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XN2 out en low vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-XN1 low in vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-.ends cinvs
+* The flip-flop's input stage has wide PMOS, because with 3 um its rising
+* output missed the edge at ss and 125 C.
+.subckt cinvp in out en enb dvdd vss
+XP1 mid in dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2
+XP2 out enb mid dvdd sg13_lv_pmos w=6u l=0.13u ng=2
+XN2 out en low vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XN1 low in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+.ends cinvp
 
 .subckt ckeep in out en enb dvdd vss
 XP1 mid in dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -139,7 +136,7 @@ XN1 low in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * Master stage follows d while clkp is low, slave stage while clkp is high.
 .subckt dff d q qb clkp clkn dvdd vss
-XIM d m clkn clkp dvdd vss cinv
+XIM d m clkn clkp dvdd vss cinvp
 XKM m mb dvdd vss keep
 XFM mb m clkp clkn dvdd vss ckeep
 XIS m s clkp clkn dvdd vss cinv
