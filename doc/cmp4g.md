@@ -12,8 +12,8 @@ cmp4g is drawn at transistor level in cells/cmp4g.spice. The preamp uses the cel
 | slave latch | slave | the same form with rppd loads of 2 um by 2.8 um, lv switches of 12 um, neutralization devices and bleeds of a few uA |
 | latch tails | latchtail | five 20/1 um hv units for the master, three for the slave, gates on the bias line |
 | followers | followers | one Nx 1 npn13G2 per slave output, 24/1 um hv sources |
-| CML to CMOS | tocmos | hv PMOS tail of 120/0.5 um from vcc, lv PMOS pair of 12/0.13 um in an nwell tied to its sources, lv NMOS mirror with a sink on its diode, lv keeper that clamps ff_d to dvdd |
-| retiming | dff | clocked-inverter master-slave flip-flop on dvdd, output inverters of 3/1.5 um |
+| CML to CMOS | tocmos | hv PMOS tail of 180/0.5 um from vcc, lv PMOS pair of 12/0.13 um in an nwell tied to its sources, lv NMOS mirror with a sink on its diode, lv keeper that clamps ff_d to dvdd |
+| retiming | dff | clocked-inverter master-slave flip-flop on dvdd with an input stage of 6/1.5 um, output inverters of 3/1.5 um |
 | bias | biasgen | ibias into a 20/1 um hv diode, 50 uA into an hv PMOS diode, 250 uA into the tail's reference, ibias / 27.5 into the trim reference |
 
 The input pair is qin placed twice, which gives four Nx 2 units a side and the 1.98 mV of pair sigma at 27 C that the offset budget counts (baglet architecture, Offset and trim budget). A third placement stays in reserve until the memory and the trim study show whether it is needed, and the area estimate below leaves room for it.
@@ -25,7 +25,7 @@ Three changes to the plan's stages came from the first clocked runs:
 - The lv switch under the master track pair coupled the clkn edge into the off pair's emitters and kicked them up by 0.35 V, which reached the inputs as a 15 mV common-mode kick. Half-width dummies with drain and source tied, driven by the opposite clock, now sit on both switched emitter nodes of each latch.
 - With the clock's own 20 ps edges on the master switches, the track pair still pulled the preamp outputs' common mode down by about 25 mV within 10 ps of turning on, and both inputs followed by up to 8 mV. The master's switch gates are therefore fed through 450 Ohm of rppd (a time constant near 20 ps). The master decides about 20 ps later, which the timing below includes.
 
-The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for 300 uA loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.08 V to 1.14 V at the three corners). That node can reach dvdd at slow_cold, and ff_d follows it when PMOS B is on. The keeper's PMOS is the dvdd clamp: once ff_d is high it ties ff_d to dvdd, so the lv devices on ff_d see no more than dvdd when the common node sits above it. A replica clamp on the common node (an hv NMOS with its gate one VGS above dvdd) was tried and dropped, because the kit's hv NMOS needs more than vcc less dvdd for that VGS.
+The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for the converter's current loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.12 V to 1.19 V at the three corners). That node can reach dvdd at slow_cold, and ff_d follows it when PMOS B is on. The keeper's PMOS is the dvdd clamp: once ff_d is high it ties ff_d to dvdd, so the lv devices on ff_d see no more than dvdd when the common node sits above it. A replica clamp on the common node (an hv NMOS with its gate one VGS above dvdd) was tried and dropped, because the kit's hv NMOS needs more than vcc less dvdd for that VGS.
 
 ## Headroom at slow_cold
 
@@ -35,14 +35,14 @@ Node voltages from the clocked bench (`signoff run signoff/cmp4g.toml`, run fold
 |---|---|---|
 | vcc | 1.425 V | 1.5 V |
 | preamp output common mode, end of track | 1.255 V | 1.316 V |
-| master track emitters, end of track | 0.374 V | 0.494 V |
-| master tail node, end of track | 0.244 V | 0.370 V |
-| master outputs, latched | 1.115 V and 1.428 V | 1.178 V and 1.502 V |
+| master track emitters, end of track | 0.374 V | 0.495 V |
+| master tail node, end of track | 0.244 V | 0.371 V |
+| master outputs, latched | 1.115 V and 1.428 V | 1.179 V and 1.502 V |
 | master cross emitters, latched | 0.514 V | 0.647 V |
-| slave outputs, holding | 1.189 V and 1.427 V | 1.237 V and 1.501 V |
-| slave tail node | 0.286 V | 0.433 V |
-| follower outputs | 0.306 V and 0.543 V | 0.416 V and 0.679 V |
-| converter common node | 1.077 V | 1.103 V |
+| slave outputs, holding | 1.190 V and 1.427 V | 1.237 V and 1.501 V |
+| slave tail node | 0.287 V | 0.433 V |
+| follower outputs | 0.306 V and 0.544 V | 0.416 V and 0.679 V |
+| converter common node | 1.120 V | 1.153 V |
 
 The master tail keeps 0.24 V at the end of the track phase at slow_cold, about the 0.25 V of the plan, and delivers 0.89 mA at DC (table below). The lowest bias line voltage during clocking (bias_min_v) is 1.113 V at slow_cold, 1.087 V at tt and 1.070 V at fast_hot.
 
@@ -56,13 +56,13 @@ DC operating point with the clock held low, inputs at vcm and code 16, on a copy
 | master tail | 1.088 mA | 1.264 mA |
 | slave tail | 0.661 mA | 0.766 mA |
 | followers | 0.547 mA | 0.625 mA |
-| converter tail (vcc) | 0.282 mA | 0.316 mA |
+| converter tail (vcc) | 0.418 mA | 0.467 mA |
 | bias branches | 0.290 mA | 0.328 mA |
 | trim DAC and bleeds (vcc less the above) | 0.118 mA | 0.132 mA |
-| dvdd (keeper and flip-flop, static) | 0.046 mA | 0.085 mA |
-| vcc and dvdd at DC | 3.905 mA | 4.517 mA |
+| dvdd (keeper and flip-flop, static) | 0.048 mA | 0.097 mA |
+| vcc and dvdd at DC | 4.043 mA | 4.680 mA |
 
-The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 3.982 mA at tt, 3.307 mA at slow_cold and 4.611 mA at fast_hot (`signoff run signoff/cmp4g.toml`). The test clocked-supply-branches compares the bench's own supply sum with 24 sense branches of this kind at tt.
+The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 4.116 mA at tt, 3.425 mA at slow_cold and 4.760 mA at fast_hot (`signoff run signoff/cmp4g.toml`). The test clocked-supply-branches compares the bench's own supply sum with 24 sense branches of this kind at tt.
 
 ## Timing
 
@@ -72,11 +72,10 @@ From the same runs, over the 15 latching edges after the first four periods.
 |---|---|---|---|
 | master differential reaches 100 mV | 45 ps to 49 ps | 38 ps to 43 ps | 39 ps to 44 ps |
 | slave output at 90% of its swing | 73 ps to 78 ps | 58 ps to 63 ps | 63 ps to 68 ps |
-| follower outputs at 90% of their swing | 81 ps to 90 ps | 67 ps to 72 ps | 71 ps to 77 ps |
-| ff_d settled within 10% of dvdd | 140 ps to 170 ps | 116 ps to 149 ps | 122 ps to 160 ps |
-| setup margin to the next rising edge | 80 ps to 110 ps | 100 ps to 134 ps | 91 ps to 128 ps |
+| ff_d settled within 10% of dvdd | 133 ps to 155 ps | 113 ps to 134 ps | 118 ps to 142 ps |
+| setup margin to the next rising edge | 95 ps to 117 ps | 115 ps to 137 ps | 108 ps to 132 ps |
 
-The rising edge of ff_d is the slower one. The smallest margin, 80 ps at slow_cold, leaves room for the extracted wiring. An earlier trial with 1.1 kOhm on the master's switch gates left 65 ps, and the flip-flop then missed 8 of 15 decisions at slow_cold, so its setup time there lies between 65 ps and 80 ps by this measure.
+The rising edge of ff_d is the slower one. The smallest margin, 95 ps at slow_cold, leaves room for the extracted wiring. With two thirds of the converter's current and a 3 um input stage in the flip-flop the margin was 80 ps at slow_cold, and at ss and 125 C the flip-flop missed 8 of 15 decisions (Corner crossings). An earlier trial with 1.1 kOhm on the master's switch gates left 65 ps, and the flip-flop then missed 8 of 15 decisions at slow_cold, so its setup time there lies between 65 ps and 80 ps by this measure.
 
 ## Clocked figures
 
@@ -84,13 +83,13 @@ The rising edge of ff_d is the slower one. The smallest margin, 80 ps at slow_co
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
-| kick_mv | 3.09 | 2.30 | 3.69 | at most 5 |
-| supply_ma | 3.98 | 3.31 | 4.61 | at most 6 |
-| vce_max_v | 1.138 | 1.160 | 1.062 | at most 1.5 |
-| lv_vmax_v | 1.423 | 1.272 | 1.477 | at most 1.6 |
+| kick_mv | 3.10 | 2.31 | 3.68 | at most 5 |
+| supply_ma | 4.12 | 3.42 | 4.76 | at most 6 |
+| vce_max_v | 1.137 | 1.159 | 1.062 | at most 1.5 |
+| lv_vmax_v | 1.415 | 1.289 | 1.526 | at most 1.6 |
 | bias_min_v | 1.087 | 1.113 | 1.070 | none |
-| tau_ps | 5.68 | 6.80 | 5.28 | at most 3, stretch |
-| setup_margin_ps | 90.5 | 80.5 | 100.5 | none |
+| tau_ps | 5.69 | 6.80 | 5.28 | at most 3, stretch |
+| setup_margin_ps | 108.5 | 94.5 | 115.5 | none |
 | wrong | 0 | 0 | 0 | none |
 
 The kick is common mode. Most of it comes from the master track pair turning on at the falling clock edge, which pulls charge from the preamp outputs, and the input pair's base-collector capacitance carries part of that to both inputs. We tried the following, each at all three corners unless noted.
@@ -108,7 +107,7 @@ The kick is common mode. Most of it comes from the master track pair turning on 
 | 610 Ohm on both master switch gates | 2.69 | 3.24 (fast_hot) | no, tau 7.3 ps at slow_cold |
 | 450 Ohm on both master switch gates | 3.09 | 3.69 (fast_hot) | yes |
 
-The largest lv voltage is on a stacked device of the flip-flop's keepers during an edge, and stays under the 1.6 V row. The regeneration time constant includes the 20 ps transfer of the tail current, and is 6.8 ps at slow_cold, inside the 7 ps that the plan asks there but not the 3 ps stretch row. The largest Vce is on the positive follower, 1.16 V at slow_cold.
+The largest lv voltage is on a stacked device of the flip-flop during an edge, and stays under the 1.6 V row. The regeneration time constant includes the 20 ps transfer of the tail current, and is 6.8 ps at slow_cold, inside the 7 ps that the plan asks there but not the 3 ps stretch row. The largest Vce is on the positive follower, 1.16 V at slow_cold.
 
 ## Corner crossings
 
@@ -116,17 +115,15 @@ The clocked bench was run once at these crossings on the schematic, outside CI, 
 
 | Corner and crossing | kick_mv | lv_vmax_v | tau_ps | setup_margin_ps | wrong |
 |---|---|---|---|---|---|
-| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.97 | 1.219 | 6.10 | 92.5 | 0 |
-| fast_hot with dvdd 1.08 V | 3.05 | 1.336 | 5.95 | 83.5 | 0 |
-| fast_hot at vdd 1.425 V | 3.34 | 1.474 | 5.55 | 118.5 | 0 |
-| slow_cold at vdd 1.575 V and dvdd 1.08 V | 2.36 | 1.403 | 6.83 | 73.5 | 0 |
-| slow_cold with dvdd 1.32 V | 2.80 | 1.579 | 5.90 | 94.5 | 0 |
-| fast_hot at -40 C | 2.91 | 1.564 | 6.28 | 133.5 | 0 |
-| slow_cold at 125 C | 3.22 | 1.291 | 9.34 | 53.5 | 8 of 15 |
+| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.97 | 1.259 | 6.11 | 102.5 | 0 |
+| fast_hot with dvdd 1.08 V | 3.03 | 1.356 | 5.88 | 92.5 | 0 |
+| fast_hot at vdd 1.425 V | 3.33 | 1.526 | 5.55 | 120.5 | 0 |
+| slow_cold at vdd 1.575 V and dvdd 1.08 V | 2.37 | 1.423 | 6.83 | 83.5 | 0 |
+| slow_cold with dvdd 1.32 V | 2.80 | 1.580 | 5.90 | 113.5 | 0 |
+| fast_hot at -40 C | 2.92 | 1.564 | 6.30 | 141.5 | 0 |
+| slow_cold at 125 C | 3.23 | 1.319 | 9.35 | 55.5 | 0 |
 
-Two findings stand:
-- At ss and 125 C with dvdd 1.08 V the flip-flop misses 8 of 15 decisions. The master decides about 80 ps after the edge there, ff_d settles late, and the flip-flop's master node does not reach its level before the edge. A flip-flop with larger clocked inverters (5 um PMOS) did not mend it and took 10 ps to 20 ps of margin at the three corners, so it was not kept.
-- The lv peak comes within 0.04 V of the 1.6 V row with dvdd at 1.32 V and the HBTs and MOS cold, on a stacked PMOS of the flip-flop's keepers during an edge.
+At ss and 125 C with dvdd 1.08 V the master decides about 80 ps after the edge, and with the first converter and flip-flop 8 of 15 decisions were missed. The converter now carries 1.5 times its first current and the flip-flop's input stage has 6 um PMOS, and all seven crossings decide correctly. A static keeper in place of the flip-flop's clocked ones was tried and missed 7 of 15 decisions at slow_cold, and a transmission-gate flip-flop loaded ff_d and missed 8 there. The lv peak comes within 0.02 V of the 1.6 V row with dvdd at 1.32 V and the HBTs and MOS cold, on a stacked PMOS of the flip-flop's keepers during an edge. That case stands as a finding for the crossings study.
 
 ## Area estimate
 
