@@ -86,9 +86,10 @@ XSN outn bias vss vss sg13_hv_nmos w=24u l=1u ng=2
 * The lv pair sits in an nwell of its own tied to its sources, so none of
 * its terminals rises above the common node, one VSG over the lower gate.
 * The sink on fold takes the off side's leftover current, so the mirror
-* turns off as soon as its side does. The keeper's PMOS is the dvdd clamp.
-* It restores the output to dvdd and holds it there when the common node
-* sits above dvdd, which it can at slow_cold.
+* turns off as soon as its side does. The keeper restores the output to
+* dvdd but cannot hold it there. With PMOS B on, the tail current has no
+* path but the keeper into dvdd, and the output follows the common node
+* above dvdd (1.24 V at slow_cold), which the lv_settled row must not pass.
 .subckt tocmos inp inn out pbias bias vcc dvdd vss
 XPT common pbias vcc vcc sg13_hv_pmos w=180u l=0.5u ng=36
 XPA fold inp common common sg13_lv_pmos w=12u l=0.13u ng=6

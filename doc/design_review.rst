@@ -96,7 +96,7 @@ These cases were found by reading the plan and the specification after the first
      - lv overvoltage was printed by the clocked bench but held by no row, so a missing clamp where the converter enters the dvdd domain could ship with lv gates near 1.5 V at fast_hot.
      - medium
      - Locked rows hold it, replaced by lv_stress and lv_settled after RC2.
-     - lv_stress is held on the schematic at every corner (lv_vmax_v of 1.415 V at tt, 1.289 V at slow_cold and 1.526 V at fast_hot). lv_settled comes with the next part of the clocked bench.
+     - lv_stress is held on the schematic at every corner (lv_vmax_v of 1.415 V at tt, 1.289 V at slow_cold and 1.526 V at fast_hot). lv_settled comes with the next part of the clocked bench, and the converter needs a working dvdd clamp before it can be met (cmp4g design notes).
    * - SR5
      - Area. The built qin (ABBA) is 546 um2 and rl 861 um2 with their rings. Scaled to every stage with the same density, the sum is near 11000 um2 before the comparator's own wiring, against the 10000 um2 limit.
      - medium
@@ -126,7 +126,7 @@ One reviewer read the specification and the plan after the second round and work
      - A peak limit of 1.32 V on sg13_lv devices cannot be met at fast_hot, where dvdd itself is 1.32 V and an lv inverter with 20 ps edges overshot to 1.386 V, and it would not catch a missing clamp.
      - high
      - Two locked rows, lv_stress (peak at most 1.6 V) and lv_settled (settled voltage over dvdd at most 1.01).
-     - lv_stress is held on the schematic at every corner. lv_settled and the fault with the dvdd clamp removed come with the next part of the clocked bench.
+     - lv_stress is held on the schematic at every corner. The converter has no working dvdd clamp yet: ff_d settles at up to 1.14 times dvdd at slow_cold (cmp4g design notes). lv_settled and the fault with the clamp removed come with the next part of the clocked bench.
    * - RC3
      - With the clock stopped at fast_hot and a 0.1 V input, the slave's off lv clock switch sees 1.34 V to 1.39 V.
      - medium

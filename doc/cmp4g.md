@@ -12,7 +12,7 @@ cmp4g is drawn at transistor level in cells/cmp4g.spice. The preamp uses the cel
 | slave latch | slave | the same form with rppd loads of 2 um by 2.8 um, lv switches of 12 um, neutralization devices and bleeds of a few uA |
 | latch tails | latchtail | five 20/1 um hv units for the master, three for the slave, gates on the bias line |
 | followers | followers | one Nx 1 npn13G2 per slave output, 24/1 um hv sources |
-| CML to CMOS | tocmos | hv PMOS tail of 180/0.5 um from vcc, lv PMOS pair of 12/0.13 um in an nwell tied to its sources, lv NMOS mirror with a sink on its diode, lv keeper that clamps ff_d to dvdd |
+| CML to CMOS | tocmos | hv PMOS tail of 180/0.5 um from vcc, lv PMOS pair of 12/0.13 um in an nwell tied to its sources, lv NMOS mirror with a sink on its diode, lv keeper on ff_d |
 | retiming | dff | clocked-inverter master-slave flip-flop on dvdd with an input stage of 6/1.5 um, output inverters of 3/1.5 um |
 | bias | biasgen | ibias into a 20/1 um hv diode, 50 uA into an hv PMOS diode, 250 uA into the tail's reference, ibias / 27.5 into the trim reference |
 
@@ -25,7 +25,13 @@ Three changes to the plan's stages came from the first clocked runs:
 - The lv switch under the master track pair coupled the clkn edge into the off pair's emitters and kicked them up by 0.35 V, which reached the inputs as a 15 mV common-mode kick. Half-width dummies with drain and source tied, driven by the opposite clock, now sit on both switched emitter nodes of each latch.
 - With the clock's own 20 ps edges on the master switches, the track pair still pulled the preamp outputs' common mode down by about 25 mV within 10 ps of turning on, and both inputs followed by up to 8 mV. The master's switch gates are therefore fed through 450 Ohm of rppd (a time constant near 20 ps). The master decides about 20 ps later, which the timing below includes.
 
-The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for the converter's current loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.12 V to 1.19 V at the three corners). That node can reach dvdd at slow_cold, and ff_d follows it when PMOS B is on. The keeper's PMOS is the dvdd clamp: once ff_d is high it ties ff_d to dvdd, so the lv devices on ff_d see no more than dvdd when the common node sits above it. A replica clamp on the common node (an hv NMOS with its gate one VGS above dvdd) was tried and dropped, because the kit's hv NMOS needs more than vcc less dvdd for that VGS.
+The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for the converter's current loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.12 V to 1.19 V at the three corners).
+
+The converter has no working dvdd clamp yet. When PMOS B is on, its tail current has no path out of ff_d but the keeper into dvdd, so ff_d and the common node rise together until the hv tail leaves saturation. 5 ps before the clock edges ff_d reaches 1.281 V at tt, 1.236 V at slow_cold and 1.325 V at fast_hot, 1.07, 1.14 and 1.004 times dvdd, so the lv_settled row (at most 1.01) would fail at tt and slow_cold. lv_stress holds. We tried three clamps, and none is kept:
+- A replica clamp on the common node, an hv NMOS with its gate one VGS above dvdd. The kit's hv NMOS needs more than vcc less dvdd for that VGS, so its gate sat at vcc and the common node fell to 0.8 V.
+- Both sides of the pair folded into lv NMOS diodes, with a cross-coupled stage on dvdd after them, so no current from vcc reaches a node that is not held at one VGS. The diode nodes moved too slowly (about 200 ps for a swing) and the flip-flop missed 7 of 15 decisions at every corner, through five sizings.
+- The keeper itself: holding ff_d within 1% of dvdd while it carries the tail current needs a keeper of about 25 Ohm.
+A clamp that sinks the tail current to ground just below dvdd, or a converter whose output never carries it, comes with the lv_settled row.
 
 ## Headroom at slow_cold
 
