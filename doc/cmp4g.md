@@ -27,11 +27,12 @@ Three changes to the plan's stages came from the first clocked runs:
 
 The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for the converter's current loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.12 V to 1.19 V at the three corners).
 
-The converter has no working dvdd clamp yet. When PMOS B is on, its tail current has no path out of ff_d but the keeper into dvdd, so ff_d and the common node rise together until the hv tail leaves saturation. 5 ps before the clock edges ff_d reaches 1.281 V at tt, 1.236 V at slow_cold and 1.325 V at fast_hot, 1.07, 1.14 and 1.004 times dvdd, so the lv_settled row (at most 1.01) would fail at tt and slow_cold. lv_stress holds. We tried three clamps, and none is kept:
+The converter has no working dvdd clamp yet. When PMOS B is on, its tail current has no path out of ff_d but the keeper into dvdd, so ff_d and the common node rise together until the hv tail leaves saturation. 5 ps before the clock edges ff_d reaches 1.281 V at tt, 1.236 V at slow_cold and 1.325 V at fast_hot, 1.07, 1.14 and 1.004 times dvdd, so the lv_settled row (at most 1.01) would fail at tt and slow_cold. lv_stress holds. We tried four clamps, and none is kept:
 - A replica clamp on the common node, an hv NMOS with its gate one VGS above dvdd. The kit's hv NMOS needs more than vcc less dvdd for that VGS, so its gate sat at vcc and the common node fell to 0.8 V.
 - Both sides of the pair folded into lv NMOS diodes, with a cross-coupled stage on dvdd after them, so no current from vcc reaches a node that is not held at one VGS. The diode nodes moved too slowly (about 200 ps for a swing) and the flip-flop missed 7 of 15 decisions at every corner, through five sizings.
 - The keeper itself: holding ff_d within 1% of dvdd while it carries the tail current needs a keeper of about 25 Ohm.
-A clamp that sinks the tail current to ground just below dvdd, or a converter whose output never carries it, comes with the lv_settled row.
+- A PMOS clamp from ff_d to ground (16 um), its gate one VSG under dvdd, set by a 1 um replica diode on 10 uA and a 20/2 um lv NMOS as the gate's capacitor. It held ff_d at 0.997, 1.006 and 0.970 times dvdd before the edges at tt, slow_cold and fast_hot, with every decision right. It cut the setup margin to 48.5 ps at slow_cold, and the flip-flop then missed 8 of 15 decisions at ss and 125 C and at slow_cold with vdd 1.575 V and dvdd 1.08 V. It is the nearest to a working clamp so far.
+A clamp of that kind on a faster output path, or a converter whose output never carries the tail current, comes with the lv_settled row.
 
 ## Headroom at slow_cold
 
