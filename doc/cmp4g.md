@@ -151,4 +151,4 @@ Three parts are over their lines, as the review of the primitives found (design 
 
 ## Simulation rate and CI time
 
-The clocked bench's transient (5.25 ns at 1 ps, one ngspice thread) ran in 6.1 s and 7.1 s in two runs on the schematic at tt, 1.2 s to 1.4 s per simulated ns including the netlist load and the first operating point. The whole bench with its five operating points took 7.1 s, and `signoff run signoff/cmp4g.toml` runs the three corners in about 10 s. The whole of .ci/run took 73 s on a clean clone before the switch gate resistors were added, and the closing note of each issue records it again.
+The clocked bench's transient (5.25 ns at 1 ps, one ngspice thread) ran in 6.1 s and 7.1 s in two runs on the schematic at tt, 1.2 s to 1.4 s per simulated ns including the netlist load and the first operating point. The whole bench with its five operating points took 7.1 s, and `signoff run signoff/cmp4g.toml` runs the three corners in about 10 s. The whole of .ci/run took 81 s on a clean clone with this schematic, and the closing note of each issue records it again.
