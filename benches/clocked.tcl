@@ -165,7 +165,8 @@ proc clocked::figures {devices table points dvdd} {
         if {$tau eq {} || $value > $tau} {
             set tau $value
         }
-        set value [baglet::clocked::setup $times $ffd $edge $next [expr {0.1 * $dvdd}]]
+        set level [expr {[baglet::clocked::at $times [baglet::clocked::column $table input] [expr {$edge - 5e-12}]] > 0 ? $dvdd : 0.0}]
+        set value [baglet::clocked::setup $times $ffd $edge $next [expr {0.1 * $dvdd}] $level]
         if {$margin eq {} || $value < $margin} {
             set margin $value
         }

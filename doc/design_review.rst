@@ -81,7 +81,7 @@ These cases were found by reading the plan and the specification after the first
      - The latch holds its decision only in the latch phase, from about 35 ps to 135 ps after the edge, and the retimer captures at 250 ps. The output path must then take between about 115 ps and 215 ps. Three lv stages fit at slow_cold (59 ps or more each) but give under 100 ps at fast_hot, where the retimer captures the next tracked input. With alternating inputs that is a wrong decision.
      - high
      - A CML slave latch, transparent while clkp is high and holding while it is low, is placed before the followers, and the retimer becomes an edge-triggered flip-flop. Both are counted in the current and timing budgets.
-     - The clocked bench on the cmp4g schematic, whose input alternates in sign every period, prints wrong = 0 and setup_margin_ps of 94.5 (slow_cold), 108.5 (tt) and 115.5 (fast_hot) in ``signoff run signoff/cmp4g.toml``. The timing of the slave output and the flip-flop input at slow_cold and fast_hot is in the cmp4g design notes (Timing). The cal bench's decisions rows come later.
+     - The clocked bench on the cmp4g schematic, whose input alternates in sign every period, prints wrong = 0 and setup_margin_ps of 111.5 (slow_cold), 126.5 (tt) and 119.5 (fast_hot) in ``signoff run signoff/cmp4g.toml``. The timing of the slave output and the flip-flop input at slow_cold and fast_hot is in the cmp4g design notes (Timing). The cal bench's decisions rows come later.
    * - SR2
      - Engineers type ``hbtpair qin -nx 2 -pattern ABBA``, two units a side, while the budget and the signed-off cell had four. With two units, 3.5 sigma at 125 C is about 13 mV against a trim range of +/-10 mV, and the typed cell fails LVS against the four-unit netlist.
      - high

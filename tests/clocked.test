@@ -564,7 +564,8 @@ case clocked-decisions-past-end {a decision read just after the run is left out}
 # 125 ps in every period. After edge k the latch grows as 1 mV exp(t / 4 ps)
 # up to 0.3 V, with the sign of the decision, and the flip-flop input steps
 # to the decision 100 ps after the edge, which leaves 151 ps to the next
-# edge. The input is +1 mV and the output reads +1.2 V. The supply draws
+# edge. The input alternates between +1 mV and -1 mV, decisions at even
+# edges high, and the output shows each decision after the next edge. The supply draws
 # 4 mA, bias sits at 1.1 V and both npn13G2 at 0.75 V.
 #
 # CHANGES holds {tau {edge ps} settle {edge ps} inp {period volts}
@@ -604,11 +605,15 @@ proc clocked_run {changes} {
         set kick_p [expr {$phase == 50 && [dict exists $inp $period] ? [dict get $inp $period] : 0.0}]
         set kick_n [expr {$phase == 50 && [dict exists $inn $period] ? [dict get $inn $period] : 0.0}]
 
-        # outputs
-        set output 1.2
+        # input sign of the coming edge, and the output of the decision
+        # read 200 ps after the edge that follows it
+        set coming [expr {$n <= 125 ? 0 : ($n - 126) / 250 + 1}]
+        set input [expr {$coming % 2 ? -1e-3 : 1e-3}]
+        set shown [expr {$n < 450 ? 0 : ($n - 450) / 250}]
+        set output [expr {$shown % 2 ? -1.2 : 1.2}]
         foreach index $miss {
             if {abs($n - (125 + 250 * ($index + 1) + 200)) <= 3} {
-                set output -1.2
+                set output [expr {-$output}]
             }
         }
 
@@ -621,7 +626,7 @@ proc clocked_run {changes} {
         dict lappend table srcn 1.1995
         dict lappend table inp [expr {1.2005 + $kick_p}]
         dict lappend table inn [expr {1.1995 + $kick_n}]
-        dict lappend table input 1e-3
+        dict lappend table input $input
         dict lappend table output $output
         dict lappend table supply [expr {$n < 1000 ? 40e-3 : 4e-3}]
         dict lappend table xdut.bias [expr {[dict exists $bias $n] ? [dict get $bias $n] : 1.1}]
@@ -1004,3 +1009,36 @@ case clocked-vce-op {vce_max over the bench's first operating point against the 
     set named [expr {[dict get $dc $c] - [dict get $dc $e]}]
     list [clocked_near $figure $named 1e-3] $where $device [format %.5f $figure] [format %.5f $named]
 } -match glob -result {ok {op 1} *}
+
+# A flip-flop input that never leaves 0 V while the decision asks for 1.2 V
+# has no margin, and one that reaches 1.2 V at 40 ps has 70 ps.
+case clocked-setup-stuck {an input stuck away from the decision's level has no margin} -body {
+    set values [lrepeat 121 0.0]
+    expr {1e12 * [baglet::clocked::setup [clocked_times 120] $values 10e-12 110e-12 0.12 1.2]}
+} -result 0.0
+
+case clocked-setup-level {the band is taken around the decision's level} -body {
+    set values {}
+    foreach t [clocked_times 120] {
+        lappend values [expr {$t < 40e-12 ? 0.0 : 1.15}]
+    }
+    clocked_near [expr {1e12 * [baglet::clocked::setup [clocked_times 120] $values 10e-12 110e-12 0.12 1.2]}] 71.0 1e-6
+} -result ok
+
+# The converter can leave the input above dvdd, and that counts as settled
+# high: 1.3 V from 40 ps with the rail at 1.2 V gives 71 ps.
+case clocked-setup-above-rail {an input beyond the decision's rail is settled} -body {
+    set values {}
+    foreach t [clocked_times 120] {
+        lappend values [expr {$t < 40e-12 ? 0.0 : 1.3}]
+    }
+    clocked_near [expr {1e12 * [baglet::clocked::setup [clocked_times 120] $values 10e-12 110e-12 0.12 1.2]}] 71.0 1e-6
+} -result ok
+
+case clocked-setup-low {a low decision settles once the input is within the band of 0 V} -body {
+    set values {}
+    foreach t [clocked_times 120] {
+        lappend values [expr {$t < 60e-12 ? 1.2 : 0.1}]
+    }
+    clocked_near [expr {1e12 * [baglet::clocked::setup [clocked_times 120] $values 10e-12 110e-12 0.12 0.0]}] 51.0 1e-6
+} -result ok

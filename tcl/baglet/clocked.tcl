@@ -524,12 +524,26 @@ proc baglet::clocked::slope {xs ys} {
 
 # Setup margin of one decision: the capturing edge less the last time before
 # it at which the flip-flop input stood more than BAND from its value at
-# that edge.
-proc baglet::clocked::setup {times values edge next band} {
-    set final [at $times $values $next]
+# that edge. With LEVEL, the rail the decision drives the input to, the
+# input counts as settled once it is within BAND of that rail or beyond it,
+# and an input that has not got there by the capturing edge has no margin
+# (0), so a stuck input never reads as a whole period.
+proc baglet::clocked::setup {times values edge next band {level {}}} {
+    if {$level eq {}} {
+        set final [at $times $values $next]
+        set outside {abs($v - $final) > $band}
+    } elseif {$level > 0} {
+        set outside {$v < $level - $band}
+    } else {
+        set outside {$v > $level + $band}
+    }
+    set v [at $times $values $next]
+    if {[expr $outside]} {
+        return 0.0
+    }
     set settled $edge
     foreach t $times v $values {
-        if {$t > $edge && $t < $next && abs($v - $final) > $band} {
+        if {$t > $edge && $t < $next && [expr $outside]} {
             set settled $t
         }
     }

@@ -79,10 +79,10 @@ From the same runs, over the 15 latching edges after the first four periods.
 |---|---|---|---|
 | master differential reaches 100 mV | 45 ps to 49 ps | 38 ps to 43 ps | 39 ps to 44 ps |
 | slave output at 90% of its swing | 73 ps to 78 ps | 58 ps to 63 ps | 63 ps to 68 ps |
-| ff_d settled within 10% of dvdd | 133 ps to 155 ps | 113 ps to 134 ps | 118 ps to 142 ps |
-| setup margin to the next rising edge | 95 ps to 117 ps | 115 ps to 137 ps | 108 ps to 132 ps |
+| ff_d within 10% of dvdd of the decision's rail, or beyond it | 118 ps to 138 ps | 116 ps to 130 ps | 121 ps to 124 ps |
+| setup margin to the next rising edge | 111 ps to 132 ps | 119 ps to 134 ps | 127 ps to 129 ps |
 
-The rising edge of ff_d is the slower one. The smallest margin, 95 ps at slow_cold, leaves room for the extracted wiring. With two thirds of the converter's current and a 3 um input stage in the flip-flop the margin was 80 ps at slow_cold, and at ss and 125 C the flip-flop missed 8 of 15 decisions (Corner crossings). An earlier trial with 1.1 kOhm on the master's switch gates left 65 ps, and the flip-flop then missed 8 of 15 decisions at slow_cold, so its setup time there lies between 65 ps and 80 ps by this measure.
+ff_d counts as settled once it is within 10% of dvdd of the rail its decision drives it to, or beyond that rail, because a high ff_d settles above dvdd (see the converter above). The smallest margin, 111 ps at slow_cold, leaves room for the extracted wiring. The earlier figures in this section (80 ps and 65 ps) were measured with a band around ff_d's own value at the edge, as are the margins in the crossings table below. With two thirds of the converter's current and a 3 um input stage in the flip-flop the margin was 80 ps at slow_cold, and at ss and 125 C the flip-flop missed 8 of 15 decisions (Corner crossings). An earlier trial with 1.1 kOhm on the master's switch gates left 65 ps, and the flip-flop then missed 8 of 15 decisions at slow_cold, so its setup time there lies between 65 ps and 80 ps by this measure.
 
 ## Clocked figures
 
@@ -96,7 +96,7 @@ The rising edge of ff_d is the slower one. The smallest margin, 95 ps at slow_co
 | lv_vmax_v | 1.415 | 1.289 | 1.526 | at most 1.6 |
 | bias_min_v | 1.087 | 1.113 | 1.070 | none |
 | tau_ps | 5.69 | 6.80 | 5.28 | at most 3, stretch |
-| setup_margin_ps | 108.5 | 94.5 | 115.5 | none |
+| setup_margin_ps | 126.5 | 111.5 | 119.5 | none |
 | wrong | 0 | 0 | 0 | none |
 
 The kick is common mode. Most of it comes from the master track pair turning on at the falling clock edge, which pulls charge from the preamp outputs, and the input pair's base-collector capacitance carries part of that to both inputs. We tried the following, each at all three corners unless noted.
