@@ -144,6 +144,17 @@ proc clocked::figures {devices table points dvdd} {
     set vce [baglet::clocked::vce_max $devices $table $points]
     set lv [baglet::clocked::lv_max $devices $table $points]
 
+    # Settled lv stress 5 ps before every clock edge after the first four
+    # periods. The run starts from an operating point that leaves the
+    # latches near their metastable points, and they resolve in that time.
+    set when {}
+    foreach edge [baglet::clocked::crossings $times [baglet::clocked::column $table clkp] [expr {$dvdd / 2}]] {
+        if {$edge - 5e-12 >= $start} {
+            lappend when [expr {$edge - 5e-12}]
+        }
+    }
+    set settled [baglet::clocked::lv_settled $devices $table $points $when]
+
     set bias {}
     foreach t $times v [baglet::clocked::column $table xdut.bias] {
         if {$t >= $start && ($bias eq {} || $v < $bias)} {
@@ -188,13 +199,15 @@ proc clocked::figures {devices table points dvdd} {
         clock_ghz [expr {1e-9 * $clock}] \
         vce_max_v [lindex $vce 0] \
         lv_vmax_v [lindex $lv 0] \
+        lv_settled_ratio [expr {[lindex $settled 0] / $dvdd}] \
         bias_min_v $bias \
         tau_ps [expr {1e12 * $tau}] \
         setup_margin_ps [expr {1e12 * $margin}] \
         wrong $wrong \
         decisions_read [llength $read] \
         vce_device [lrange $vce 1 end] \
-        lv_device [lrange $lv 1 end]]
+        lv_device [lrange $lv 1 end] \
+        settled_device [lrange $settled 1 end]]
 }
 
 # RUN
@@ -213,6 +226,12 @@ proc clocked::main {} {
     puts $channel [deck $header $netlist $nets $dvdd $vcm]
     close $channel
     file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+
+    # The kit's OSDI models run on two threads unless num_threads is set
+    # before the deck loads; OMP_NUM_THREADS does not reach them.
+    set channel [open [file join $dir .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
     foreach old [glob -nocomplain -directory $dir run.txt op*.txt] {
         file delete $old
     }
@@ -248,12 +267,13 @@ proc clocked::main {} {
         error "clocked: run.sp does not hold both source resistors"
     }
     dict set figures source_ohm [tcl::mathfunc::min {*}$resistances]
-    foreach name {kick_mv source_ohm supply_ma clock_ghz vce_max_v lv_vmax_v bias_min_v tau_ps setup_margin_ps wrong} {
+    foreach name {kick_mv source_ohm supply_ma clock_ghz vce_max_v lv_vmax_v lv_settled_ratio bias_min_v tau_ps setup_margin_ps wrong} {
         puts "$name = [format %.6g [dict get $figures $name]]"
     }
     puts "# decisions read: [dict get $figures decisions_read]"
     puts "# largest vce on [dict get $figures vce_device]"
     puts "# largest lv voltage on [dict get $figures lv_device]"
+    puts "# largest settled lv voltage on [dict get $figures settled_device]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

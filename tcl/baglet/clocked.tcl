@@ -366,15 +366,92 @@ proc baglet::clocked::larger {best candidate} {
     return $best
 }
 
+# SETTLED LV STRESS
+# The largest voltage between any two terminals of any sg13_lv device at
+# every operating point and at each of WHEN (times in the run), as
+# {volts device when}, with when the time or "op N" as in vce_max.
+proc baglet::clocked::lv_settled {devices table points when} {
+    set times [column $table time]
+    set sampled {}
+    set best {}
+    foreach device $devices {
+        lassign $device model name nets
+        if {![string match sg13_lv_* $model]} {
+            continue
+        }
+        foreach net $nets {
+            if {![dict exists $sampled $net]} {
+                dict set sampled $net [samples $times [column $table $net] $when]
+            }
+        }
+        for {set i 0} {$i < 4} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < 4} {incr j} {
+                set high [lindex $nets $i]
+                set low [lindex $nets $j]
+                foreach time $when a [dict get $sampled $high] b [dict get $sampled $low] {
+                    set best [larger $best [list [expr {abs($a - $b)}] $name $time]]
+                }
+                set index 0
+                foreach point $points {
+                    incr index
+                    set value [expr {abs([voltage $point $high] - [voltage $point $low])}]
+                    set best [larger $best [list $value $name "op $index"]]
+                }
+            }
+        }
+    }
+    if {$best eq {}} {
+        baglet::fail "lv_settled: the netlist holds no sg13_lv device"
+    }
+    return $best
+}
+
+# A column read at each of WHEN, which must be in rising order and inside
+# the run, in one pass over the samples.
+proc baglet::clocked::samples {times values when} {
+    set result {}
+    set index 0
+    set count [llength $times]
+    set previous {}
+    foreach time $when {
+        if {$previous ne {} && $time < $previous} {
+            baglet::fail "samples: the times are not in rising order"
+        }
+        set previous $time
+        if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+            baglet::fail "no sample at [format %.4g $time] s, the run covers [format %.4g [lindex $times 0]] s to [format %.4g [lindex $times end]] s"
+        }
+        while {$index + 1 < $count && [lindex $times [expr {$index + 1}]] < $time} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set v0 [lindex $values $index]
+        if {$index + 1 == $count || $t0 >= $time} {
+            lappend result $v0
+            continue
+        }
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v1 [lindex $values [expr {$index + 1}]]
+        lappend result [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
 # CLOCK EDGES
 # Times at which a column crosses LEVEL upward, interpolated between samples.
 proc baglet::clocked::rising {times values level} {
+    return [crossings $times $values $level 1]
+}
+
+# Times at which a column crosses LEVEL, upward only when UP is set, and
+# in either direction when it is not.
+proc baglet::clocked::crossings {times values level {up 0}} {
     set edges {}
     set previous {}
     foreach time $times value $values {
         if {$previous ne {}} {
             lassign $previous t0 v0
-            if {$v0 < $level && $value >= $level} {
+            if {($v0 < $level && $value >= $level) || (!$up && $v0 >= $level && $value < $level)} {
                 lappend edges [expr {$t0 + ($level - $v0) * ($time - $t0) / ($value - $v0)}]
             }
         }
