@@ -210,6 +210,19 @@ proc clocked::figures {devices table points dvdd} {
         settled_device [lrange $settled 1 end]]
 }
 
+# REPORT
+proc clocked::report {figures} {
+    set lines {}
+    foreach name {kick_mv source_ohm supply_ma clock_ghz vce_max_v lv_vmax_v lv_settled_ratio bias_min_v tau_ps setup_margin_ps wrong} {
+        lappend lines "$name = [format %.6g [dict get $figures $name]]"
+    }
+    lappend lines "# decisions read: [dict get $figures decisions_read]"
+    lappend lines "# largest vce on [dict get $figures vce_device]"
+    lappend lines "# largest lv voltage on [dict get $figures lv_device]"
+    lappend lines "# largest settled lv voltage on [dict get $figures settled_device]"
+    return $lines
+}
+
 # RUN
 proc clocked::main {} {
     variable ports
@@ -267,13 +280,7 @@ proc clocked::main {} {
         error "clocked: run.sp does not hold both source resistors"
     }
     dict set figures source_ohm [tcl::mathfunc::min {*}$resistances]
-    foreach name {kick_mv source_ohm supply_ma clock_ghz vce_max_v lv_vmax_v lv_settled_ratio bias_min_v tau_ps setup_margin_ps wrong} {
-        puts "$name = [format %.6g [dict get $figures $name]]"
-    }
-    puts "# decisions read: [dict get $figures decisions_read]"
-    puts "# largest vce on [dict get $figures vce_device]"
-    puts "# largest lv voltage on [dict get $figures lv_device]"
-    puts "# largest settled lv voltage on [dict get $figures settled_device]"
+    puts [join [report $figures] \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
