@@ -217,9 +217,9 @@ proc clocked::report {figures} {
         lappend lines "$name = [format %.6g [dict get $figures $name]]"
     }
     lappend lines "# decisions read: [dict get $figures decisions_read]"
-    lappend lines "# largest vce on [dict get $figures vce_device]"
-    lappend lines "# largest lv voltage on [dict get $figures lv_device]"
-    lappend lines "# largest settled lv voltage on [dict get $figures settled_device]"
+    lappend lines "# largest vce on [join [dict get $figures vce_device]]"
+    lappend lines "# largest lv voltage on [join [dict get $figures lv_device]]"
+    lappend lines "# largest settled lv voltage on [join [dict get $figures settled_device]]"
     return $lines
 }
 
