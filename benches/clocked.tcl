@@ -11,7 +11,7 @@ namespace eval clocked {
     variable read_after 200e-12
     variable code 16
     variable ports {vcc dvdd 0 inp inn clkp clkn ibias trim0 trim1 trim2 trim3 trim4 outp outn}
-    variable probes {mst_p mst_n ff_d bias}
+    variable probes {mst_p mst_n ff_m ff_mb bias}
 }
 
 proc clocked::env {name} {
@@ -166,7 +166,9 @@ proc clocked::figures {devices table points dvdd} {
     foreach a [baglet::clocked::column $table xdut.mst_p] b [baglet::clocked::column $table xdut.mst_n] {
         lappend dv [expr {$a - $b}]
     }
-    set ffd [baglet::clocked::column $table xdut.ff_d]
+    # Setup margin at the flip-flop's master latch output, which the slave
+    # samples, so the flip-flop's own setup is inside it.
+    set master [baglet::clocked::column $table xdut.ff_mb]
     set tau {}
     set margin {}
     for {set index $first} {$index + 1 < [llength $edges]} {incr index} {
@@ -177,7 +179,7 @@ proc clocked::figures {devices table points dvdd} {
             set tau $value
         }
         set level [expr {[baglet::clocked::at $times [baglet::clocked::column $table input] [expr {$edge - 5e-12}]] > 0 ? $dvdd : 0.0}]
-        set value [baglet::clocked::setup $times $ffd $edge $next [expr {0.1 * $dvdd}] $level]
+        set value [baglet::clocked::setup $times $master $edge $next [expr {0.1 * $dvdd}] $level]
         if {$margin eq {} || $value < $margin} {
             set margin $value
         }

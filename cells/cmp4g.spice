@@ -83,69 +83,76 @@ XSN outn bias vss vss sg13_hv_nmos w=24u l=1u ng=2
 .ends followers
 
 * CML TO CMOS
-* The lv pair sits in an nwell of its own tied to its sources, so none of
-* its terminals rises above the common node, one VSG over the lower gate.
-* The sink on fold takes the off side's leftover current, so the mirror
-* turns off as soon as its side does. The keeper restores the output to
-* dvdd but cannot hold it there. With PMOS B on, the tail current has no
-* path but the keeper into dvdd, and the output follows the common node
-* above dvdd (1.24 V at slow_cold), which the lv_settled row must not pass.
-.subckt tocmos inp inn out pbias bias vcc dvdd vss
+* The lv PMOS pair sits in an nwell of its own tied to its sources. Each
+* pair drain lands in an lv NMOS diode, so the current from vcc always goes
+* into a node held by a device, and no pair drain falls below one VGS.
+* Side B is mirrored straight onto the flip-flop's master node and side A
+* through a PMOS diode on dvdd, so the node swings between vss and dvdd.
+* The mirrors reach the master node only while clkp is low. Their switches
+* sit on the rail side, so the clock edges couple into the switch nodes
+* rather than into the master node.
+.subckt tocmos inp inn m pbias clkp clkn vcc dvdd vss
 XPT common pbias vcc vcc sg13_hv_pmos w=180u l=0.5u ng=36
-XPA fold inp common common sg13_lv_pmos w=12u l=0.13u ng=6
-XPB out inn common common sg13_lv_pmos w=12u l=0.13u ng=6
-XND fold fold vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XNS fold bias vss vss sg13_hv_nmos w=12u l=1u ng=2
-XNM out fold vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-XKI out outb dvdd vss keep
-XKP out outb dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XPA da inp common common sg13_lv_pmos w=24u l=0.13u ng=12
+XPB db inn common common sg13_lv_pmos w=24u l=0.13u ng=12
+XNA da da vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XNB db db vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMA pa da vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XDA pa pa dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
+XMB m db down vss sg13_lv_nmos w=6u l=0.13u ng=3
+XSN down clkn vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XPU m pa up dvdd sg13_lv_pmos w=8u l=0.13u ng=4
+XSP up clkp dvdd dvdd sg13_lv_pmos w=12u l=0.13u ng=6
 .ends tocmos
 
-* INVERTERS AND FLIP-FLOP
+* RETIMING FLIP-FLOP
+.subckt inv2 in out dvdd vss
+XP out in dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+XN out in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends inv2
+
+.subckt inv3 in out dvdd vss
+XP out in dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=3
+XN out in vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+.ends inv3
+
+.subckt keeper in out dvdd vss
+XP out in dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends keeper
+
 .subckt outinv in out dvdd vss
-XP out in dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
-XN out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XP out in dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+XN out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends outinv
 
-.subckt keep in out dvdd vss
-XP out in dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN out in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends keep
+* transmission gate, on while en is high
+.subckt tgate a b en enb dvdd vss
+XN a en b vss sg13_lv_nmos w=1u l=0.13u ng=1
+XP a enb b dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends tgate
 
-.subckt cinv in out en enb dvdd vss
-XP1 mid in dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
-XP2 out enb mid dvdd sg13_lv_pmos w=3u l=0.13u ng=1
-XN2 out en low vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XN1 low in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-.ends cinv
+.subckt tgate4 a b en enb dvdd vss
+XN a en b vss sg13_lv_nmos w=4u l=0.13u ng=2
+XP a enb b dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+.ends tgate4
 
-* The flip-flop's input stage has wide PMOS, because with 3 um its rising
-* output missed the edge at ss and 125 C.
-.subckt cinvp in out en enb dvdd vss
-XP1 mid in dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2
-XP2 out enb mid dvdd sg13_lv_pmos w=6u l=0.13u ng=2
-XN2 out en low vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XN1 low in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-.ends cinvp
-
-.subckt ckeep in out en enb dvdd vss
-XP1 mid in dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP2 out enb mid dvdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN2 out en low vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XN1 low in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends ckeep
-
-* Master stage follows d while clkp is low, slave stage while clkp is high.
-.subckt dff d q qb clkp clkn dvdd vss
-XIM d m clkn clkp dvdd vss cinvp
-XKM m mb dvdd vss keep
-XFM mb m clkp clkn dvdd vss ckeep
-XIS m s clkp clkn dvdd vss cinv
-XKS s sb dvdd vss keep
-XFS sb s clkn clkp dvdd vss ckeep
-XOB s qb dvdd vss outinv
-XOQ qb q dvdd vss outinv
-.ends dff
+* The master node m is driven by the converter while clkp is low and held
+* by the keeper loop while clkp is high. The slave follows mb while clkp
+* is high. Every node is driven by a gate or through a transmission gate,
+* because a floating stack node of a clocked inverter was kicked 0.2 V
+* past the rails by the clock and broke the lv settled stress.
+.subckt retime m mb q qb clkp clkn dvdd vss
+XM1 m mb dvdd vss inv2
+XM2 mb mf dvdd vss keeper
+XMT mf m clkp clkn dvdd vss tgate
+XST mb s clkp clkn dvdd vss tgate4
+XS1 s sb dvdd vss inv3
+XS2 sb sf dvdd vss keeper
+XSF sf s clkn clkp dvdd vss tgate
+XOP sb qb dvdd vss outinv
+XON s q dvdd vss outinv
+.ends retime
 
 * TRIM LEVEL SHIFTER
 .subckt shifter in out outb dvdd vcc vss
@@ -186,8 +193,8 @@ XSL mst_p mst_n slv_p slv_n clkp clkn stail bias vcc vss slave
 XLT bias mtail stail vss latchtail
 * output
 XEF slv_p slv_n fol_p fol_n bias vcc vss followers
-XCM fol_p fol_n ff_d pbias bias vcc dvdd vss tocmos
-XFF ff_d outp outn clkp clkn dvdd vss dff
+XCM fol_p fol_n ff_m pbias clkp clkn vcc dvdd vss tocmos
+XFF ff_m ff_mb outn outp clkp clkn dvdd vss retime
 * bias
 XBG ibias bias pbias trimref vcc vss biasgen
 .ends cmp4g

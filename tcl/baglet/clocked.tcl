@@ -600,11 +600,11 @@ proc baglet::clocked::slope {xs ys} {
 }
 
 # Setup margin of one decision: the capturing edge less the last time before
-# it at which the flip-flop input stood more than BAND from its value at
-# that edge. With LEVEL, the rail the decision drives the input to, the
-# input counts as settled once it is within BAND of that rail or beyond it,
-# and an input that has not got there by the capturing edge has no margin
-# (0), so a stuck input never reads as a whole period.
+# it at which the node stood more than BAND from its value at that edge.
+# With LEVEL, the rail the decision drives the node to, the node counts as
+# settled once it is within BAND of that rail or beyond it, and a node that
+# has not got there by the capturing edge has no margin (0), so a stuck node
+# never reads as a whole period.
 proc baglet::clocked::setup {times values edge next band {level {}}} {
     if {$level eq {}} {
         set final [at $times $values $next]
