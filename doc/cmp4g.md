@@ -12,27 +12,63 @@ cmp4g is drawn at transistor level in cells/cmp4g.spice. The preamp uses the cel
 | slave latch | slave | the same form with rppd loads of 2 um by 2.8 um, lv switches of 12 um, neutralization devices and bleeds of a few uA |
 | latch tails | latchtail | five 20/1 um hv units for the master, three for the slave, gates on the bias line |
 | followers | followers | one Nx 1 npn13G2 per slave output, 24/1 um hv sources |
-| CML to CMOS | tocmos | hv PMOS tail of 180/0.5 um from vcc, lv PMOS pair of 12/0.13 um in an nwell tied to its sources, lv NMOS mirror with a sink on its diode, lv keeper on ff_d |
-| retiming | dff | clocked-inverter master-slave flip-flop on dvdd with an input stage of 6/1.5 um, output inverters of 3/1.5 um |
+| CML to CMOS | tocmos | hv PMOS tail of 180/0.5 um from vcc, lv PMOS pair of 24/0.13 um in an nwell tied to its sources, a 3/0.13 um lv NMOS diode on each pair drain, a 6 um NMOS mirror of side B and an 8 um PMOS mirror of side A (through a 3 um PMOS diode on dvdd) onto the master node, each behind a clocked rail switch |
+| retiming | retime | transmission-gate master-slave flip-flop on dvdd: master node driven by tocmos, 2/4 um master inverter, keepers of 0.5/1 um behind 1 um gates, 4 um slave gate, 3/6 um slave inverter, output inverters of 1/2 um |
 | bias | biasgen | ibias into a 20/1 um hv diode, 50 uA into an hv PMOS diode, 250 uA into the tail's reference, ibias / 27.5 into the trim reference |
 
 The input pair is qin placed twice, which gives four Nx 2 units a side and the 1.98 mV of pair sigma at 27 C that the offset budget counts (baglet architecture, Offset and trim budget). A third placement stays in reserve until the memory and the trim study show whether it is needed, and the area estimate below leaves room for it.
 
-The nets pre_p, pre_n (preamp outputs), mst_p, mst_n (master outputs), slv_p, slv_n (slave outputs), bias (bias line) and ff_d (flip-flop input) are plain nets of the top cell, so the bench probes them by the same names on the extracted netlist.
+The nets pre_p, pre_n (preamp outputs), mst_p, mst_n (master outputs), slv_p, slv_n (slave outputs), bias (bias line), ff_m (the flip-flop's master node) and ff_mb (the master latch output, which the slave samples) are plain nets of the top cell, so the bench probes them by the same names on the extracted netlist.
 
 Three changes to the plan's stages came from the first clocked runs:
 - The slave's track pair turns on at the master's latching edge. Its base-collector capacitance kicked the master outputs by about 5 mV toward the slave's last decision, which made the master decide low on every edge at tt. The slave therefore carries neutralization devices like the master.
 - The lv switch under the master track pair coupled the clkn edge into the off pair's emitters and kicked them up by 0.35 V, which reached the inputs as a 15 mV common-mode kick. Half-width dummies with drain and source tied, driven by the opposite clock, now sit on both switched emitter nodes of each latch.
 - With the clock's own 20 ps edges on the master switches, the track pair still pulled the preamp outputs' common mode down by about 25 mV within 10 ps of turning on, and both inputs followed by up to 8 mV. The master's switch gates are therefore fed through 450 Ohm of rppd (a time constant near 20 ps). The master decides about 20 ps later, which the timing below includes.
 
-The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for the converter's current loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.12 V to 1.19 V at the three corners).
+The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for the converter's current loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.06 V to 1.18 V at the three corners). The converter and the flip-flop are described in their own section below.
 
-The converter has no working dvdd clamp yet. When PMOS B is on, its tail current has no path out of ff_d but the keeper into dvdd, so ff_d and the common node rise together until the hv tail leaves saturation. 5 ps before the clock edges ff_d reaches 1.281 V at tt, 1.236 V at slow_cold and 1.325 V at fast_hot, 1.07, 1.14 and 1.004 times dvdd, so the lv_settled row (at most 1.01) would fail at tt and slow_cold. lv_stress holds. We tried four clamps, and none is kept:
-- A replica clamp on the common node, an hv NMOS with its gate one VGS above dvdd. The kit's hv NMOS needs more than vcc less dvdd for that VGS, so its gate sat at vcc and the common node fell to 0.8 V.
-- Both sides of the pair folded into lv NMOS diodes, with a cross-coupled stage on dvdd after them, so no current from vcc reaches a node that is not held at one VGS. The diode nodes moved too slowly (about 200 ps for a swing) and the flip-flop missed 7 of 15 decisions at every corner, through five sizings.
-- The keeper itself: holding ff_d within 1% of dvdd while it carries the tail current needs a keeper of about 25 Ohm.
-- A PMOS clamp from ff_d to ground (16 um), its gate one VSG under dvdd, set by a 1 um replica diode on 10 uA and a 20/2 um lv NMOS as the gate's capacitor. It held ff_d at 0.997, 1.006 and 0.970 times dvdd before the edges at tt, slow_cold and fast_hot, with every decision right. It cut the setup margin to 48.5 ps at slow_cold, and the flip-flop then missed 8 of 15 decisions at ss and 125 C and at slow_cold with vdd 1.575 V and dvdd 1.08 V. It is the nearest to a working clamp so far.
-A clamp of that kind on a faster output path, or a converter whose output never carries the tail current, comes with the lv_settled row.
+## Converter and flip-flop
+
+The converter folds the lv PMOS pair into two lv NMOS diodes (da, db), so the current from vcc always lands in a node held by a device, and no pair drain falls below one VGS (0.43 V at the least, at fast_hot). Side B's diode is mirrored 1:2 onto the flip-flop's master node ff_m as a pull-down, and side A's through a PMOS diode on dvdd and an 8/3 PMOS mirror as a pull-up, so ff_m is only ever pulled toward vss or dvdd, and no current from vcc reaches it. The two mirrors reach ff_m through switches on the rail side, open while clkp is low, so ff_m is driven by the converter itself in the flip-flop's transparent phase and no transmission gate or inverter stands between the converter and the master node. While clkp is high a 1 um transmission gate closes the keeper loop around ff_m. The slave is a transmission-gate latch on ff_mb, the master latch output. A decision high makes ff_m low and ff_mb high.
+
+Every node of the flip-flop is driven by a gate, directly or through a transmission gate. The first flip-flop's clocked inverters had stack nodes that float, and the clock and data edges kicked them past the rails, down to -0.21 V on a keeper's NMOS stack at tt, which gave lv_settled_ratio 1.162 at tt.
+
+### Settled lv stress
+
+lv_settled_ratio is 1.016 at tt, 1.079 at slow_cold and 1.020 at fast_hot, and 1.016 to 1.090 at the crossings (Corner crossings), so the row is not met. The converter's own devices are not clear of it either: the pull-up mirror XPU reaches 1.009 of dvdd at tt, 1.023 at slow_cold and 1.031 at slow_cold with vcc 1.575 V, when the master node is carried a little below vss while the rail switch holds the device's source at dvdd (read from the same runs for the converter's devices alone, with a scratch script that is not kept). The bench's largest reading at each corner is an inverter of the flip-flop (the master inverter, the two keepers or an output inverter) whose input is still ramping within a few picoseconds of a clock edge, so that its output is carried past the rail by its gate-drain capacitance for a few tens of millivolts. At slow_cold the master latch settles just before the capturing edge and the slave just before the falling edge, which is where the largest readings are (1.079 on an output inverter 5 ps before a falling edge). The row stays open with these figures.
+
+With the clock stopped, the slave's bleeds hold its off switch node at 1.065 V with clkp low and 1.067 V with clkp high at fast_hot, against 0.838 V on the on side, with +/-100 mV at the input. At ff, 125 C, vcc 1.575 V and dvdd 1.08 V the off node is 1.066 V with either phase held, so its drain-to-bulk voltage is 0.987 of dvdd. These are the bench's held operating points (op2 to op5 of the clocked bench, scratch runs of the schematic at those corners).
+
+The fault lv_on_vcc puts the sources and nwell of the converter's three dvdd PMOS devices on vcc. Its lv_settled_ratio is 1.25 at tt, 1.32 at slow_cold and 1.19 at fast_hot, against 1.016, 1.079 and 1.020 without it, and lv_vmax_v reaches 1.625 V at fast_hot. signoff cannot count it as caught while the row fails without the fault too.
+
+### Attempts
+
+The first folded converter, 1:2 mirrors onto one output in front of the clocked-inverter flip-flop, missed 7 of 15 decisions at ss from 85 C up (design review, case RV1). We tried the following on scratch copies of the schematic, each through benches/clocked.tcl with corner headers written like signoff's (the decks are not kept). "wrong" counts the 15 decisions of one run.
+
+| Attempt | Result |
+|---|---|
+| first folded converter with 1.5 times its current, 12 um pair, the clocked-inverter flip-flop as it was | 7 wrong at slow_cold and at ss with 85 C and 125 C |
+| 36 um pair | 7 wrong at slow_cold |
+| 36 um pair and 3 um input NMOS in the flip-flop | right at the three corners, 7 wrong at ss with 85 C and 125 C; lv_settled_ratio 1.149, 1.169 and 1.075 on the flip-flop's keeper |
+| longer slave loads for more follower swing (3.6 um and 4.4 um), a 120 um tail with a 24 um pair, cross-coupled NMOS on the diodes, wider diodes and mirrors | 7 wrong at ss, 125 C, vcc 1.575 V in each |
+| a standing current into both diodes from the tail's gate (25 um and 45 um hv PMOS) | 7 wrong; the push-pull output stops at 0.92 of dvdd |
+| StrongARM flip-flop on the two outputs of a folded converter (tails of 4 um to 16 um) | 7 or 8 wrong at slow_cold; its nodes share charge with the internal nodes and take 70 ps to 100 ps to resolve, and the precharged nodes stand up to 1.18 times dvdd |
+| one NMOS mirror against a constant lv PMOS pull-up | 7 or 8 wrong; the high level stops at 0.58 V to 0.73 V at ss and 125 C, held down by the off side's current |
+| hv sinks on the diode nodes | at ss, 125 C and vcc 1.575 V the off pair drain falls to 44 mV and its device holds 1.14 V (1.055 times dvdd), DC run of the converter alone |
+| the same with an lv NMOS diode above each sink as a floor | the off node decays over about 250 ps; 8 wrong |
+| lv PMOS cascodes with their gates on vss between pair and diodes, with sinks | 7 or 8 wrong; the pair drains' charge keeps the off side on |
+| a master latch of cross-coupled inverters set and reset by the two mirrors | 7 or 8 wrong at the slow corners, or at the fast ones with the latch's PMOS at 3 um and 4 um |
+| transmission-gate flip-flop behind the first folded converter | 7 wrong at slow_cold, the master node trails the converter output through the gate |
+| the same with an input inverter | its output overshoots to 1.16 V to 1.20 V whenever the converter output ramps near the falling edge |
+| the master's gates clocked two or three inverters after clkp | the delay came out at 90 ps to 100 ps at ss, and the clock inverters overshoot at every edge (lv_settled_ratio 1.05 to 1.15) |
+| mirrors onto the master node through rail switches, 6 um and 16 um mirrors | all decisions right at the three corners and both ss crossings; lv_settled_ratio 1.031 to 1.081 |
+| the same with 8 um mirrors and 4 um slave gate | all right; 1.012 to 1.085 |
+| the same with the master inverter's threshold lowered (NMOS 4 um or 6 um against PMOS 3 um or 2 um) | 7 wrong at slow_cold and ss, 125 C |
+| kept: 6 um pull-down and 8 um pull-up mirrors, a 24 um pair | all 15 right at every corner and crossing; lv_settled_ratio 1.016 to 1.090 |
+| kept sizes with a 2 um PMOS diode, or with a 12 um pull-up and 16 um switch | 7 wrong at slow_cold and at ss, 125 C |
+| a weak lv PMOS from dvdd on the PMOS diode node, to cut the pull-up's tail | no better (1.121 at slow_cold); with a stronger pull-up, 7 wrong |
+
+On the same followers, the fold's output crosses half of dvdd 85 ps to 100 ps (falling) and 117 ps to 132 ps (rising) after the latching edge at slow_cold, and 105 ps to 120 ps and 139 ps to 153 ps at ss and 125 C, whatever the pair (12 um to 36 um), diode, mirror and tail sizes tried. That is why the converter now drives the master node itself instead of a flip-flop input.
 
 ## Headroom at slow_cold
 
@@ -49,7 +85,7 @@ Node voltages from the clocked bench (`signoff run signoff/cmp4g.toml`, run fold
 | slave outputs, holding | 1.190 V and 1.427 V | 1.237 V and 1.501 V |
 | slave tail node | 0.287 V | 0.433 V |
 | follower outputs | 0.306 V and 0.544 V | 0.416 V and 0.679 V |
-| converter common node | 1.120 V | 1.153 V |
+| converter common node | 1.06 V to 1.13 V | 1.07 V to 1.15 V |
 
 The master tail keeps 0.24 V at the end of the track phase at slow_cold, about the 0.25 V of the plan, and delivers 0.89 mA at DC (table below). The lowest bias line voltage during clocking (bias_min_v) is 1.113 V at slow_cold, 1.087 V at tt and 1.070 V at fast_hot.
 
@@ -66,10 +102,10 @@ DC operating point with the clock held low, inputs at vcm and code 16, on a copy
 | converter tail (vcc) | 0.418 mA | 0.467 mA |
 | bias branches | 0.290 mA | 0.328 mA |
 | trim DAC and bleeds (vcc less the above) | 0.118 mA | 0.132 mA |
-| dvdd (keeper and flip-flop, static) | 0.048 mA | 0.097 mA |
-| vcc and dvdd at DC | 4.043 mA | 4.680 mA |
+| dvdd (converter mirrors and flip-flop), see below | 0.533 mA | 0.719 mA |
+| vcc and dvdd at DC | 4.536 mA | 5.314 mA |
 
-The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 4.116 mA at tt, 3.425 mA at slow_cold and 4.760 mA at fast_hot (`signoff run signoff/cmp4g.toml`). The test clocked-supply-branches compares the bench's own supply sum with 24 sense branches of this kind at tt.
+The dvdd row and the total come from the bench's own deck with the clock held low (a scratch copy of run.sp, not kept), after the converter and flip-flop below replaced the first ones. The DC point leaves the latches at their metastable point, so both mirror paths of the converter are half on and the dvdd figure is an upper bound. The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 4.480 mA at tt, 3.699 mA at slow_cold and 5.214 mA at fast_hot (`signoff run signoff/cmp4g.toml`). That leaves 0.79 mA at fast_hot for the constant-gm preamp tail and the trim reference, about 0.36 mA by the plan's current budget. The test clocked-supply-branches compares the bench's own supply sum with 24 sense branches of this kind at tt.
 
 ## Timing
 
@@ -79,10 +115,12 @@ From the same runs, over the 15 latching edges after the first four periods.
 |---|---|---|---|
 | master differential reaches 100 mV | 45 ps to 49 ps | 38 ps to 43 ps | 39 ps to 44 ps |
 | slave output at 90% of its swing | 73 ps to 78 ps | 58 ps to 63 ps | 63 ps to 68 ps |
-| ff_d within 10% of dvdd of the decision's rail, or beyond it | 118 ps to 138 ps | 116 ps to 130 ps | 121 ps to 124 ps |
-| setup margin to the next rising edge | 111 ps to 132 ps | 119 ps to 134 ps | 127 ps to 129 ps |
+| follower outputs cross | 45 ps to 49 ps | 39 ps to 43 ps | 41 ps to 45 ps |
+| master node ff_m crosses half of dvdd | 163 ps to 184 ps | 166 ps to 170 ps | 168 ps to 175 ps |
+| master latch output ff_mb within 10% of dvdd of its rail | 229 ps to 230 ps, or not by the edge | 207 ps to 208 ps | 216 ps to 226 ps |
+| setup margin to the next rising edge | 0 ps to 21 ps | 42 ps to 43 ps | 24 ps to 34 ps |
 
-ff_d counts as settled once it is within 10% of dvdd of the rail its decision drives it to, or beyond that rail, because a high ff_d settles above dvdd (see the converter above). The smallest margin, 111 ps at slow_cold, leaves room for the extracted wiring. The earlier figures in this section (80 ps and 65 ps) were measured with a band around ff_d's own value at the edge, as are the margins in the crossings table below. With two thirds of the converter's current and a 3 um input stage in the flip-flop the margin was 80 ps at slow_cold, and at ss and 125 C the flip-flop missed 8 of 15 decisions (Corner crossings). An earlier trial with 1.1 kOhm on the master's switch gates left 65 ps, and the flip-flop then missed 8 of 15 decisions at slow_cold, so its setup time there lies between 65 ps and 80 ps by this measure.
+The setup margin is taken at ff_mb, the master latch output that the slave samples, so it includes the flip-flop's own setup: a decision counts as captured once ff_mb is within 10% of dvdd of the rail the decision drives it to, and one that is not there by the capturing edge has no margin. At slow_cold the decisions that make ff_m rise (8 of 16) leave ff_mb short of its band at the edge. The keeper loop, which closes at that edge, completes them, and every decision is right, but the flip-flop has no margin there by this measure. ff_m rises against the pull-down mirror's slowly dying current (77 uA at 0.65 V on its gate, against 0.49 mA from the pull-up), which is the weak point of this design and an open risk for the extracted wiring.
 
 ## Clocked figures
 
@@ -90,13 +128,14 @@ ff_d counts as settled once it is within 10% of dvdd of the rail its decision dr
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
-| kick_mv | 3.10 | 2.31 | 3.68 | at most 5 |
-| supply_ma | 4.12 | 3.42 | 4.76 | at most 6 |
-| vce_max_v | 1.137 | 1.159 | 1.062 | at most 1.5 |
-| lv_vmax_v | 1.415 | 1.289 | 1.526 | at most 1.6 |
-| bias_min_v | 1.087 | 1.113 | 1.070 | none |
-| tau_ps | 5.69 | 6.80 | 5.28 | at most 3, stretch |
-| setup_margin_ps | 126.5 | 111.5 | 119.5 | none |
+| kick_mv | 3.05 | 2.26 | 3.64 | at most 5 |
+| supply_ma | 4.48 | 3.70 | 5.21 | at most 6 |
+| vce_max_v | 1.126 | 1.152 | 1.049 | at most 1.5 |
+| lv_vmax_v | 1.320 | 1.228 | 1.422 | at most 1.6 |
+| lv_settled_ratio | 1.016 | 1.079 | 1.020 | at most 1.01 |
+| bias_min_v | 1.088 | 1.114 | 1.072 | none |
+| tau_ps | 5.68 | 6.80 | 5.28 | at most 3, stretch |
+| setup_margin_ps | 24.5 | 0 | 42.5 | none |
 | wrong | 0 | 0 | 0 | none |
 
 The kick is common mode. Most of it comes from the master track pair turning on at the falling clock edge, which pulls charge from the preamp outputs, and the input pair's base-collector capacitance carries part of that to both inputs. We tried the following, each at all three corners unless noted.
@@ -114,7 +153,7 @@ The kick is common mode. Most of it comes from the master track pair turning on 
 | 610 Ohm on both master switch gates | 2.69 | 3.24 (fast_hot) | no, tau 7.3 ps at slow_cold |
 | 450 Ohm on both master switch gates | 3.09 | 3.69 (fast_hot) | yes |
 
-The largest lv voltage is on a stacked device of the flip-flop during an edge, and stays under the 1.6 V row. The regeneration time constant includes the 20 ps transfer of the tail current, and is 6.8 ps at slow_cold, inside the 7 ps that the plan asks there but not the 3 ps stretch row. The largest Vce is on the positive follower, 1.16 V at slow_cold.
+The kick figures in the table of attempts below were measured with the first converter and flip-flop. The largest lv voltage is on a converter mirror or a flip-flop keeper during an edge, and stays under the 1.6 V row. The regeneration time constant includes the 20 ps transfer of the tail current, and is 6.8 ps at slow_cold, inside the 7 ps that the plan asks there but not the 3 ps stretch row. The largest Vce is on the positive follower, 1.16 V at slow_cold.
 
 ## Corner crossings
 
@@ -122,15 +161,17 @@ The clocked bench was run once at these crossings on the schematic, outside CI, 
 
 | Corner and crossing | kick_mv | lv_vmax_v | tau_ps | setup_margin_ps | wrong |
 |---|---|---|---|---|---|
-| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.97 | 1.259 | 6.11 | 102.5 | 0 |
-| fast_hot with dvdd 1.08 V | 3.03 | 1.356 | 5.88 | 92.5 | 0 |
-| fast_hot at vdd 1.425 V | 3.33 | 1.526 | 5.55 | 120.5 | 0 |
-| slow_cold at vdd 1.575 V and dvdd 1.08 V | 2.37 | 1.423 | 6.83 | 83.5 | 0 |
-| slow_cold with dvdd 1.32 V | 2.80 | 1.580 | 5.90 | 113.5 | 0 |
-| fast_hot at -40 C | 2.92 | 1.564 | 6.30 | 141.5 | 0 |
-| slow_cold at 125 C | 3.23 | 1.319 | 9.35 | 55.5 | 0 |
+| Corner and crossing | kick_mv | lv_vmax_v | lv_settled_ratio | tau_ps | setup_margin_ps | wrong |
+|---|---|---|---|---|---|---|
+| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.91 | 1.152 | 1.016 | 6.11 | 22.5 | 0 |
+| fast_hot with dvdd 1.08 V | 2.97 | 1.191 | 1.016 | 5.88 | 25.5 | 0 |
+| fast_hot at vdd 1.425 V | 3.28 | 1.405 | 1.017 | 5.55 | 39.5 | 0 |
+| slow_cold at vdd 1.575 V and dvdd 1.08 V | 2.34 | 1.231 | 1.090 | 6.83 | 0 | 0 |
+| slow_cold with dvdd 1.32 V | 2.75 | 1.465 | 1.019 | 5.91 | 22.5 | 0 |
+| fast_hot at -40 C | 2.88 | 1.484 | 1.029 | 6.28 | 48.5 | 0 |
+| slow_cold at 125 C | 3.16 | 1.178 | 1.067 | 9.34 | 0 | 0 |
 
-At ss and 125 C with dvdd 1.08 V the master decides about 80 ps after the edge, and with the first converter and flip-flop 8 of 15 decisions were missed. The converter now carries 1.5 times its first current and the flip-flop's input stage has 6 um PMOS, and all seven crossings decide correctly. A static keeper in place of the flip-flop's clocked ones was tried and missed 7 of 15 decisions at slow_cold, and a transmission-gate flip-flop loaded ff_d and missed 8 there. The lv peak comes within 0.02 V of the 1.6 V row with dvdd at 1.32 V and the HBTs and MOS cold, on a stacked PMOS of the flip-flop's keepers during an edge. That case stands as a finding for the crossings study.
+The table above is the final converter and flip-flop, from `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner CORNER --at ...` with one --at for each setting (for example `--corner fast_hot --at vdd=1.425 --at dvdd=1.08`). The project rows crossing_wrong, crossing_lv_settled and crossing_lv_stress in signoff/cmp4g.toml hold the cases that failed before in CI: ss at 85 C and 125 C with dvdd 1.08 V at both vcc ends, and slow_cold with dvdd 1.32 V. In `signoff run signoff/cmp4g.toml` every decision is right at the four ss crossings (setup margin 0 ps at each), lv_settled_ratio is 1.051 to 1.067 there, and lv_vmax_v is 1.465 V with dvdd 1.32 V at slow_cold, where the first flip-flop's keepers came within 0.02 V of 1.6 V.
 
 ## Area estimate
 
