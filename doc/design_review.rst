@@ -96,7 +96,7 @@ These cases were found by reading the plan and the specification after the first
      - lv overvoltage was printed by the clocked bench but held by no row, so a missing clamp where the converter enters the dvdd domain could ship with lv gates near 1.5 V at fast_hot.
      - medium
      - Locked rows hold it, replaced by lv_stress and lv_settled after RC2.
-     - lv_stress is held on the schematic at every corner (lv_vmax_v of 1.415 V at tt, 1.289 V at slow_cold and 1.526 V at fast_hot). lv_settled comes with the next part of the clocked bench, and the converter needs a working dvdd clamp before it can be met (cmp4g design notes).
+     - lv_stress is held on the schematic at every corner (lv_vmax_v of 1.320 V at tt, 1.228 V at slow_cold and 1.422 V at fast_hot, ``signoff run signoff/cmp4g.toml``). The clocked bench prints lv_settled_ratio, which is not met yet (see CV1).
    * - SR5
      - Area. The built qin (ABBA) is 546 um2 and rl 861 um2 with their rings. Scaled to every stage with the same density, the sum is near 11000 um2 before the comparator's own wiring, against the 10000 um2 limit.
      - medium
@@ -126,12 +126,12 @@ One reviewer read the specification and the plan after the second round and work
      - A peak limit of 1.32 V on sg13_lv devices cannot be met at fast_hot, where dvdd itself is 1.32 V and an lv inverter with 20 ps edges overshot to 1.386 V, and it would not catch a missing clamp.
      - high
      - Two locked rows, lv_stress (peak at most 1.6 V) and lv_settled (settled voltage over dvdd at most 1.01).
-     - lv_stress is held on the schematic at every corner. The converter has no working dvdd clamp yet: ff_d settles at up to 1.14 times dvdd at slow_cold (cmp4g design notes). lv_settled and the fault with the clamp removed come with the next part of the clocked bench.
+     - Both rows are in the configuration and printed at every corner. lv_stress is met. lv_settled is not met (1.016 to 1.090, see CV1), and the clamp fault became lv_on_vcc, which signoff cannot count while the row fails without it.
    * - RC3
      - With the clock stopped at fast_hot and a 0.1 V input, the slave's off lv clock switch sees 1.34 V to 1.39 V.
      - medium
      - A bleed of a few microamperes from each pair's emitter node holds the switch nodes near 1.05 V.
-     - The bleeds are in the slave, and the master carries 30 uA ones. The clocked bench already runs the four operating points with the clock held and +/-100 mV inputs, and vce_max_v and lv_vmax_v include them. lv_settled, which holds them to dvdd, comes with the next part of the bench.
+     - The bleeds hold the slave's off switch node at 1.065 V to 1.067 V with either phase held at fast_hot, and at 1.066 V (0.987 of dvdd) at ff, 125 C, vcc 1.575 V and dvdd 1.08 V (cmp4g design notes, Settled lv stress). The held operating points are part of lv_settled_ratio, where they are not the largest reading.
    * - RC4
      - Trials that restart from the operating point and read the retimed output take 56 ns to 59 ns a calibration, so 48 calibrations take over an hour on two cores.
      - medium
@@ -186,3 +186,44 @@ That change, the tail sizing and the trim current were then given with the speci
      - tail_dc (ratio at 0.25 V and 0.42 V, and the drain voltages for 90% and 95%).
 
 Checked and held by the same reviewer: the PMOS source that feeds the trim reference copies within 3% with 0.30 V across it at slow_cold (for W/L of 1 or more); nothing else in the plan assumes dvdd-level switch gates; the trim line of the current budget stays near 64 uA at tt and 70 uA at fast_hot; the range at the cold corners stays at +/-7.21 mV or more; 100 mismatch samples on the extracted tos gave a largest DNL of 0.136 LSB at slow_cold.
+
+Review of the first schematic
+-----------------------------
+
+The first cmp4g schematic and a folded form of its converter were given, with the changed plan, to one reviewer who had no part in them and who ran the project's clocked bench on copies of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CV1
+     - The first converter's lv PMOS pair sits on a common node fed from vcc, 1.10 V to 1.13 V at slow_cold. With its output low, the pair device on that side holds the whole common node, 1.02 times dvdd, and with it high the output settles at 1.14 times dvdd with a keeper as its only path.
+     - high
+     - Both pair drains land in lv NMOS diodes, so the current from vcc always reaches a node held by a device and no pair drain falls below one VGS. The diodes' mirrors drive the flip-flop's master node from vss and dvdd, and the flip-flop is built of transmission gates and inverters with no floating stack node.
+     - Partly covered. lv_settled_ratio at every corner and at the project row crossing_lv_settled: 1.016 at tt, 1.079 at slow_cold, 1.020 at fast_hot and 1.051 to 1.067 at the ss crossings, so both rows stay open in signoff/pending. The readings above 1.01 are the flip-flop's inverters overshooting while their inputs still ramp near a clock edge, and the converter's pull-up reaching 1.031 when the master node dips below vss (cmp4g design notes, Settled lv stress). The fault lv_on_vcc gives 1.19 to 1.32, but signoff cannot count it while the row fails without it.
+   * - RV1
+     - The folded converter with 1:2 mirrors and the clocked-inverter flip-flop missed 7 of 15 decisions at ss from 85 C up with dvdd 1.08 V, at both vcc ends.
+     - high
+     - The converter drives the flip-flop's master node directly while clkp is low, so no gate stands between the fold and the master latch. Every sizing tried is listed in the cmp4g design notes (Converter and flip-flop, Attempts).
+     - The project rows crossing_wrong (met on the schematic, 0 wrong at ss with 85 C and 125 C, dvdd 1.08 V, vcc 1.425 V and 1.575 V) and crossing_lv_settled (open) in signoff/cmp4g.toml, and the seven crossings of the design notes, all with 0 wrong. The setup margin is measured at the master latch output ff_mb, so it includes the flip-flop's own setup (tests clocked-figures-master-late and clocked-figures-master-just-in-time). It is 0 ps at every ss corner with dvdd 1.08 V, where the keeper completes the capture after the edge, which is an open risk for the extracted wiring.
+   * - RV2
+     - A V/R trim reference on an rppd matched to RE leaves the spread of 1/gm, which follows the preamp tail and so ibias: 1.164 of spread against 1.104 that the residual budget allows.
+     - high
+     - One reference sets the preamp tail as a constant-gm current and the trim current as V/R on a matched rppd.
+     - Open: comes with the trim reference and its study at the corners and the four PR1 crossings. The supply at fast_hot is 5.21 mA with this converter, leaving 0.79 mA for the constant-gm tail and the reference (about 0.36 mA by the plan).
+   * - RV3
+     - A sense amplifier on dvdd fed straight from the followers has no input headroom, 0.48 V of VSG for a PMOS input at ss, 125 C, vcc 1.575 V.
+     - medium
+     - A sense amplifier only on rail-to-rail converter outputs, run at ss with 125 C and -40 C first.
+     - A StrongARM flip-flop on the two outputs of a folded converter was tried and missed 7 or 8 of 15 decisions at slow_cold, with precharged nodes up to 1.18 times dvdd (cmp4g design notes, Attempts). The kept design uses no sense amplifier.
+   * - RV4
+     - A PTAT core of two npn13G2 instances spreads by 6.8% of its PTAT share per sample, because each instance draws its area with 10% sigma whatever its Nx.
+     - medium
+     - The smallest PTAT share that works, the reference's spread carried in the residual budget, and the area its units need.
+     - Open: comes with the trim reference and its study with mismatch.
+
