@@ -711,6 +711,9 @@ case clocked-figures-missing-vector {a run without the flip-flop input fails} -b
 proc clocked_ngspice {dir deck} {
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set channel [open [file join $dir .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
     set saved [array get ::env]
     set ::env(PDK_ROOT) $pdk_root
     set ::env(PDK) ihp-sg13g2
