@@ -12,6 +12,12 @@ namespace eval clocked {
     variable code 16
     variable ports {vcc dvdd 0 inp inn clkp clkn ibias trim0 trim1 trim2 trim3 trim4 outp outn}
     variable probes {mst_p mst_n ff_d bias}
+    variable conditioning 1e-3      ;# memory run input, V
+    # Memory run input before each latching edge, in units of conditioning.
+    # Four decisions settle the latches from the operating point, and each
+    # pair of conditioning decisions follows one of the other sign.
+    variable memory_pattern {1 -1 1 -1 1 1 0 1 -1 -1 0}
+    variable memory_before 2e-12    ;# preamp read before the edge
 }
 
 proc clocked::env {name} {
@@ -70,6 +76,34 @@ proc clocked::deck {header netlist nets dvdd vcm} {
         }
     }
 
+    # Preamp gain: clock low with +1 mV and -1 mV at the input. The outputs
+    # differ by a few millivolts, so these points and the memory run are
+    # printed with more digits.
+    set gain "set numdgt=12\n"
+    foreach name {gain_pos gain_neg} input {1e-3 -1e-3} {
+        set inp [expr {$vcm + $input / 2}]
+        set inn [expr {$vcm - $input / 2}]
+        append gain "alter @vclkp\[pulse\] = \[ 0 0 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+        append gain "alter @vclkn\[pulse\] = \[ $dvdd $dvdd 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+        append gain "alter @vsp\[pulse\] = \[ $inp $inp 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+        append gain "alter @vsn\[pulse\] = \[ $inn $inn 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+        append gain "op\nprint v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) > $name.txt\n"
+    }
+
+    # Memory run: the clock as in the main run, the input of memory_input
+    set memory {}
+    append memory "alter @vclkp\[pulse\] = \[ 0 $dvdd [expr {$half - 10e-12}] 20e-12 20e-12 [expr {$half - 20e-12}] $period \]\n"
+    append memory "alter @vclkn\[pulse\] = \[ $dvdd 0 [expr {$half - 10e-12}] 20e-12 20e-12 [expr {$half - 20e-12}] $period \]\n"
+    foreach source {vsp vsn} side {1 -1} {
+        set points {}
+        foreach {time input} [memory_input] {
+            lappend points [format %.6g $time] [format %.9g [expr {$vcm + $side * $input / 2}]]
+        }
+        append memory "alter @$source\[pwl\] = \[ [join $points] \]\n"
+    }
+    append memory "tran 1p [lindex [memory_input] end-1]\n"
+    append memory "wrdata memory.txt v(clkp) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n)\n"
+
     return "cmp4g clocked bench
 .include $header
 .include $netlist
@@ -99,9 +133,71 @@ set wr_singlescale
 set wr_vecnames
 wrdata run.txt input output supply v(clkp) v(inp) v(inn) v(srcp) v(srcn) [join $saved]
 $held
+$gain
+$memory
 .endc
 .end
 "
+}
+
+# The differential input of the memory run as {time volts ...}, up to 20 ps
+# after its last latching edge, where the run stops. Each entry of
+# memory_pattern, times the conditioning input, is held up to the latching
+# edge it names and changes 10 ps to 20 ps after the edge before it, as in
+# the main run.
+proc clocked::memory_input {} {
+    variable period
+    variable memory_pattern
+    variable conditioning
+    set half [expr {$period / 2}]
+    set points [list 0 [expr {[lindex $memory_pattern 0] * $conditioning}]]
+    for {set index 1} {$index < [llength $memory_pattern]} {incr index} {
+        set edge [expr {$half + ($index - 1) * $period}]
+        lappend points [expr {$edge + 10e-12}] [expr {[lindex $memory_pattern $index-1] * $conditioning}]
+        lappend points [expr {$edge + 20e-12}] [expr {[lindex $memory_pattern $index] * $conditioning}]
+    }
+    lappend points [expr {$half + ([llength $memory_pattern] - 1) * $period + 20e-12}] [lindex $points end]
+    return $points
+}
+
+# The latching edges, by index in the memory run, read after two decisions
+# high and after two low: the first zero of memory_pattern after two of each.
+proc clocked::memory_reads {} {
+    variable memory_pattern
+    set reads {}
+    foreach sign {1 -1} {
+        for {set index 2} {$index < [llength $memory_pattern]} {incr index} {
+            if {[lindex $memory_pattern $index] == 0 && [lindex $memory_pattern $index-1] == $sign && [lindex $memory_pattern $index-2] == $sign} {
+                lappend reads $index
+                break
+            }
+        }
+    }
+    if {[llength $reads] != 2} {
+        error "clocked: the memory pattern $memory_pattern has no read after two decisions of each sign"
+    }
+    return $reads
+}
+
+# Memory and preamp gain from the memory run and the two gain points.
+proc clocked::memory {table positive negative dvdd} {
+    variable memory_pattern
+    variable memory_before
+    set gain [baglet::clocked::gain $positive $negative xdut.pre_p xdut.pre_n inp inn]
+    set times [baglet::clocked::column $table time]
+    set edges [baglet::clocked::rising $times [baglet::clocked::column $table clkp] [expr {$dvdd / 2}]]
+    if {[llength $edges] < [llength $memory_pattern]} {
+        error "clocked: only [llength $edges] rising clock edges in the memory run, [llength $memory_pattern] expected"
+    }
+    lassign [memory_reads] high low
+    set value [baglet::clocked::memory $times \
+        [baglet::clocked::column $table xdut.pre_p] [baglet::clocked::column $table xdut.pre_n] \
+        [lindex $edges $high] [lindex $edges $low] $gain $memory_before]
+    return [list \
+        memory_mv [expr {1e3 * abs($value)}] \
+        memory_sign [expr {$value > 0 ? 1 : -1}] \
+        memory_signed_mv [expr {1e3 * $value}] \
+        preamp_gain $gain]
 }
 
 # FIGURES
@@ -232,7 +328,7 @@ proc clocked::main {} {
     set channel [open [file join $dir .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
-    foreach old [glob -nocomplain -directory $dir run.txt op*.txt] {
+    foreach old [glob -nocomplain -directory $dir run.txt op*.txt gain_*.txt memory.txt] {
         file delete $old
     }
 
@@ -255,6 +351,8 @@ proc clocked::main {} {
         lappend points [baglet::clocked::read_point op$index.txt]
     }
     set figures [figures $devices $table $points $dvdd]
+    set figures [dict merge $figures [memory [baglet::clocked::read_table memory.txt] \
+        [baglet::clocked::read_point gain_pos.txt] [baglet::clocked::read_point gain_neg.txt] $dvdd]]
 
     # The source resistance as ngspice was given it, the smaller of the two.
     set resistances {}
@@ -267,10 +365,11 @@ proc clocked::main {} {
         error "clocked: run.sp does not hold both source resistors"
     }
     dict set figures source_ohm [tcl::mathfunc::min {*}$resistances]
-    foreach name {kick_mv source_ohm supply_ma clock_ghz vce_max_v lv_vmax_v lv_settled_ratio bias_min_v tau_ps setup_margin_ps wrong} {
+    foreach name {kick_mv source_ohm supply_ma clock_ghz vce_max_v lv_vmax_v lv_settled_ratio bias_min_v tau_ps setup_margin_ps wrong memory_mv memory_sign preamp_gain} {
         puts "$name = [format %.6g [dict get $figures $name]]"
     }
     puts "# decisions read: [dict get $figures decisions_read]"
+    puts "# memory signed: [format %.6g [dict get $figures memory_signed_mv]] mV, positive when decisions high lower the next threshold"
     puts "# largest vce on [dict get $figures vce_device]"
     puts "# largest lv voltage on [dict get $figures lv_device]"
     puts "# largest settled lv voltage on [dict get $figures settled_device]"

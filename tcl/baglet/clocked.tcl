@@ -652,3 +652,45 @@ proc baglet::clocked::decisions {table edges first read} {
 proc baglet::clocked::sign {value} {
     expr {$value > 0 ? 1 : ($value < 0 ? -1 : 0)}
 }
+
+# MEMORY
+# Input-referred threshold memory: half the difference of the differential
+# preamp output read BEFORE ahead of two latching edges, HIGH following two
+# decisions high and LOW two decisions low, both with the input shorted,
+# divided by the preamp gain. It is positive when decisions high leave a
+# residue that favours high, which lowers the next threshold.
+proc baglet::clocked::memory {times output_p output_n high low gain {before 2e-12}} {
+    if {![finite $gain] || $gain <= 0} {
+        baglet::fail "memory: the preamp gain is $gain"
+    }
+    set residues {}
+    foreach edge [list $high $low] {
+        set when [expr {$edge - $before}]
+        lappend residues [expr {[at $times $output_p $when] - [at $times $output_n $when]}]
+    }
+    set value [expr {([lindex $residues 0] - [lindex $residues 1]) / 2.0 / $gain}]
+    if {![finite $value]} {
+        baglet::fail "memory: the residues [join $residues { and }] give $value"
+    }
+    return $value
+}
+
+# Differential gain between two operating points: the change of
+# v(OUTPUT_P) - v(OUTPUT_N) over that of v(INPUT_P) - v(INPUT_N).
+proc baglet::clocked::gain {positive negative output_p output_n input_p input_n} {
+    set outputs {}
+    set inputs {}
+    foreach point [list $positive $negative] {
+        lappend outputs [expr {[voltage $point $output_p] - [voltage $point $output_n]}]
+        lappend inputs [expr {[voltage $point $input_p] - [voltage $point $input_n]}]
+    }
+    set step [expr {[lindex $inputs 0] - [lindex $inputs 1]}]
+    if {$step == 0} {
+        baglet::fail "gain: both operating points have the input at [lindex $inputs 0] V"
+    }
+    set value [expr {([lindex $outputs 0] - [lindex $outputs 1]) / $step}]
+    if {![finite $value]} {
+        baglet::fail "gain: $value"
+    }
+    return $value
+}
