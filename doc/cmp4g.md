@@ -86,7 +86,7 @@ ff_d counts as settled once it is within 10% of dvdd of the rail its decision dr
 
 ## Clocked figures
 
-`signoff run signoff/cmp4g.toml` on the schematic, without mismatch. The bench drives 4 GHz complementary clocks with 20 ps edges, feeds each input from vcm through 200 Ohm, steps the differential source between +1 mV and -1 mV every period, holds the trim code at 16 (trim4 high) and loads each output with 5 fF. It runs 21 periods, and every figure but vce_max_v and lv_vmax_v skips the first four.
+`signoff run signoff/cmp4g.toml` on the schematic, without mismatch. The bench drives 4 GHz complementary clocks with 20 ps edges, feeds each input from vcm through 200 Ohm, steps the differential source between +1 mV and -1 mV every period, holds the trim code at 16 (trim4 high) and loads each output with 5 fF. It runs 21 periods, and every figure but vce_max_v and lv_vmax_v skips the first four. memory_mv and preamp_gain come from a second transient and two more operating points (Memory).
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
@@ -98,6 +98,8 @@ ff_d counts as settled once it is within 10% of dvdd of the rail its decision dr
 | tau_ps | 5.69 | 6.80 | 5.28 | at most 3, stretch |
 | setup_margin_ps | 126.5 | 111.5 | 119.5 | none |
 | wrong | 0 | 0 | 0 | none |
+| memory_mv | 0.0063 | 0.0093 | 0.0054 | at most 0.05, stretch |
+| preamp_gain | 2.404 | 2.557 | 2.187 | none |
 
 The kick is common mode. Most of it comes from the master track pair turning on at the falling clock edge, which pulls charge from the preamp outputs, and the input pair's base-collector capacitance carries part of that to both inputs. We tried the following, each at all three corners unless noted.
 
@@ -115,6 +117,33 @@ The kick is common mode. Most of it comes from the master track pair turning on 
 | 450 Ohm on both master switch gates | 3.09 | 3.69 (fast_hot) | yes |
 
 The largest lv voltage is on a stacked device of the flip-flop during an edge, and stays under the 1.6 V row. The regeneration time constant includes the 20 ps transfer of the tail current, and is 6.8 ps at slow_cold, inside the 7 ps that the plan asks there but not the 3 ps stretch row. The largest Vce is on the positive follower, 1.16 V at slow_cold.
+
+## Memory
+
+The clocked bench measures the memory in a second transient over 11 latching edges, run after the main one with the same clock. The input alternates between +1 mV and -1 mV for four latching edges, so that the latches leave the operating point, and then stands at +1 mV for two edges. It is switched to zero 10 ps to 20 ps after the second of them, like every input step of the main run, and the differential preamp output (pre_p less pre_n) is read 2 ps before the next latching edge. After one more decision high, the same is done with two decisions low. memory_mv is half the difference of the two reads divided by preamp_gain, which the bench takes from two DC operating points with the clock held low and +1 mV and -1 mV at the input pins. Taking half the difference removes the preamp's own offset, about -0.3 mV at the input at code 16.
+
+memory_sign is +1 when decisions high leave a residue that favours high, which lowers the next threshold, and -1 otherwise. The signed value is printed on a comment line. The figure reads only pre_p, pre_n, inp, inn and clkp. A comparator that decides the same way at every edge still gives a figure, so memory_mv counts only where the same run has wrong at 0.
+
+We ran the bench as drawn and on scratch copies of cells/cmp4g.spice with the named lines deleted. memory_sign was +1 in every run.
+
+| Schematic | tt | slow_cold | fast_hot | wrong |
+|---|---|---|---|---|
+| as drawn | 0.0063 mV | 0.0093 mV | 0.0054 mV | 0 |
+| latchtail devices removed (input step only) | 0.0067 mV | 0.0094 mV | 0.0058 mV | no decisions |
+| XNP and XNN removed from master | 0.227 mV | 0.299 mV | 0.153 mV | 0 |
+| XNP and XNN removed from slave | (0.0068 mV) | (0.0096 mV) | (0.0060 mV) | 7, 7 and 8 of 15 |
+| XNP and XNN removed from both | (0.0077 mV) | (0.0110 mV) | (0.0066 mV) | 7, 7 and 8 of 15 |
+
+The runs were made as follows:
+- As drawn: `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner tt,slow_cold,fast_hot -j 3`.
+- Copies: `tclsh benches/clocked.tcl` with SIGNOFF_NETLIST on cells/qin.spice, rl.spice, tail.spice and tos.spice followed by the copy, SIGNOFF_HEADER on the corner's header.spice from the run above, SIGNOFF_DVDD at 1.2 V, 1.08 V or 1.32 V and SIGNOFF_VCM at 1.2 V.
+- Latch tails removed: the same command, which then stops at tau_ps because the master never regenerates. Its memory run was read in the run folder with `clocked::memory [baglet::clocked::read_table memory.txt] [baglet::clocked::read_point gain_pos.txt] [baglet::clocked::read_point gain_neg.txt] DVDD` after sourcing benches/clocked.tcl.
+
+As drawn, the figure is the input step's own settling. With the latch tails removed nothing regenerates, and the same read gives 0.0001 mV to 0.0004 mV more than the working comparator at every corner. The latch's own share with neutralization is therefore below what this read separates, and the row is met with the step residue counted in. The step residue is 0.0058 mV to 0.0094 mV, above the 0.005 mV that the stand-in's 5 mV step scales to, and near the read it decays with about 80 ps (tt), far slower than the preamp output node (33.8 ps on the copy below).
+
+Without the master's neutralization the memory is 0.15 mV to 0.30 mV, three to six times the 0.05 mV target and 2.7 to 5.5 times the stand-in's figures. The test clocked-memory-hand explains the tt figure. When the master returns to track at the falling clock edge, its 0.295 V differential swing reaches each preamp output through the 3.71 fF base-collector capacitance of the track device on it. On the 85.3 fF of the node, which includes the track pair's Miller capacitance, that is a step of 12.8 mV. With R of 396 Ohm it decays with 33.8 ps for the 110 ps from the return to the read, and through the gain of 2.38 that gives 0.209 mV at the input against 0.227 mV from the bench. The return comes 13 ps after the falling clock edge, while the tail current moves through the gated switches.
+
+Without the slave's neutralization the comparator decides the same way at every edge, as in the first clocked runs (Stages), so the figures in parentheses measure no memory.
 
 ## Corner crossings
 
@@ -152,3 +181,5 @@ Three parts are over their lines, as the review of the primitives found (design 
 ## Simulation rate and CI time
 
 The clocked bench's transient (5.25 ns at 1 ps, one ngspice thread) ran in 6.1 s and 7.1 s in two runs on the schematic at tt, 1.2 s to 1.4 s per simulated ns including the netlist load and the first operating point. The whole bench with its five operating points took 7.1 s, and `signoff run signoff/cmp4g.toml` runs the three corners in about 10 s. The whole of .ci/run took 81 s on a clean clone with this schematic, and the closing note of each issue records it again.
+
+The memory run adds 2.645 ns of transient at a 2 ps step and two operating points. On this machine, with other jobs running, one tt run of the bench (`tclsh benches/clocked.tcl` on the same run folder) took 15 s before it was added and 19 s after, and the three corners on three cores took 22 s.
