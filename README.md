@@ -75,4 +75,4 @@ Every argument is checked before anything is drawn. A bad value stops the comman
 | rules/ | KLayout scripts run on built GDS |
 | signoff/ | sign-off configurations, copies of the locked limits, and the pending list |
 | doc/ | design notes and the design review |
-| tests/ | tcltest suites, tests/cases for the project's own inputs |
+| tests/ | tcltest suites, tests/cases for the project's own inputs, tests/faults for the deliberate test bugs that signoff plants in a copy |

@@ -167,20 +167,20 @@ We ran the bench as drawn and on scratch copies of cells/cmp4g.spice with the na
 
 | Schematic | tt | slow_cold | fast_hot | wrong |
 |---|---|---|---|---|
-| as drawn | 0.0063 mV | 0.0093 mV | 0.0054 mV | 0 |
+| as drawn | 0.0078 mV | 0.0107 mV | 0.0067 mV | 0 |
 | latchtail devices removed (input step only) | 0.0067 mV | 0.0094 mV | 0.0058 mV | no decisions |
-| XNP and XNN removed from master | 0.227 mV | 0.299 mV | 0.153 mV | 0 |
-| XNP and XNN removed from slave | (0.0068 mV) | (0.0096 mV) | (0.0060 mV) | 7, 7 and 8 of 15 |
-| XNP and XNN removed from both | (0.0077 mV) | (0.0110 mV) | (0.0066 mV) | 7, 7 and 8 of 15 |
+| XNP and XNN removed from master | 0.233 mV | 0.304 mV | 0.154 mV | 0 |
+| XNP and XNN removed from slave, first converter and flip-flop | (0.0068 mV) | (0.0096 mV) | (0.0060 mV) | 7, 7 and 8 of 15 |
+| XNP and XNN removed from both, first converter and flip-flop | (0.0077 mV) | (0.0110 mV) | (0.0066 mV) | 7, 7 and 8 of 15 |
 
 The runs were made as follows:
-- As drawn: `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner tt,slow_cold,fast_hot -j 3`.
+- As drawn: `signoff run signoff/cmp4g.toml`, with the converter and flip-flop of this issue. The last two rows were run before the converter and flip-flop were replaced, on the first ones. The memory is read at the preamp, and the rows that were run on both (as drawn, tails removed, master's neutralization removed) moved by 0.0001 mV to 0.0015 mV between them.
 - Copies: `tclsh benches/clocked.tcl` with SIGNOFF_NETLIST on cells/qin.spice, rl.spice, tail.spice and tos.spice followed by the copy, SIGNOFF_HEADER on the corner's header.spice from the run above, SIGNOFF_DVDD at 1.2 V, 1.08 V or 1.32 V and SIGNOFF_VCM at 1.2 V.
 - Latch tails removed: the same command, which then stops at tau_ps because the master never regenerates. Its memory run was read in the run folder with `clocked::memory [baglet::clocked::read_table memory.txt] [baglet::clocked::read_point gain_pos.txt] [baglet::clocked::read_point gain_neg.txt] DVDD` after sourcing benches/clocked.tcl.
 
-As drawn, the figure is the input step's own settling. With the latch tails removed nothing regenerates, and the same read gives 0.0001 mV to 0.0004 mV more than the working comparator at every corner. The latch's own share with neutralization is therefore below what this read separates, and the row is met with the step residue counted in. The step residue is 0.0058 mV to 0.0094 mV, above the 0.005 mV that the stand-in's 5 mV step scales to, and near the read it decays with about 80 ps (tt), far slower than the preamp output node (33.8 ps on the copy below).
+As drawn, the figure is mostly the input step's own settling. With the latch tails removed nothing regenerates, and the same read gives 0.0009 mV to 0.0013 mV less than the working comparator, which is the latch's own share with neutralization. The row is met with the step residue counted in. (With the first converter and flip-flop the working comparator read 0.0001 mV to 0.0004 mV less than the step alone, so the share was below what this read separates.) The step residue is 0.0058 mV to 0.0094 mV, above the 0.005 mV that the stand-in's 5 mV step scales to, and near the read it decays with about 80 ps (tt), far slower than the preamp output node (33.8 ps on the copy below).
 
-Without the master's neutralization the memory is 0.15 mV to 0.30 mV, three to six times the 0.05 mV target and 2.7 to 5.5 times the stand-in's figures. The test clocked-memory-hand explains the tt figure. When the master returns to track at the falling clock edge, its 0.295 V differential swing reaches each preamp output through the 3.71 fF base-collector capacitance of the track device on it. On the 85.3 fF of the node, which includes the track pair's Miller capacitance, that is a step of 12.8 mV. With R of 396 Ohm it decays with 33.8 ps for the 110 ps from the return to the read, and through the gain of 2.38 that gives 0.209 mV at the input against 0.227 mV from the bench. The return comes 13 ps after the falling clock edge, while the tail current moves through the gated switches.
+Without the master's neutralization the memory is 0.15 mV to 0.30 mV, three to six times the 0.05 mV target and 2.7 to 5.5 times the stand-in's figures. The test clocked-memory-hand explains the tt figure. When the master returns to track at the falling clock edge, its 0.295 V differential swing reaches each preamp output through the 3.71 fF base-collector capacitance of the track device on it. On the 85.3 fF of the node, which includes the track pair's Miller capacitance, that is a step of 12.8 mV. With R of 396 Ohm it decays with 33.8 ps for the 110 ps from the return to the read, and through the gain of 2.38 that gives 0.209 mV at the input against 0.227 mV from the bench with the first converter and flip-flop, and 0.233 mV with the present ones. The return comes 13 ps after the falling clock edge, while the tail current moves through the gated switches.
 
 Without the slave's neutralization the comparator decides the same way at every edge, as in the first clocked runs (Stages), so the figures in parentheses measure no memory.
 
