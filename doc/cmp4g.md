@@ -221,6 +221,4 @@ Three parts are over their lines, as the review of the primitives found (design 
 
 ## Simulation rate and CI time
 
-The clocked bench's transient (5.25 ns at 1 ps, one ngspice thread) ran in 6.1 s and 7.1 s in two runs on the schematic at tt, 1.2 s to 1.4 s per simulated ns including the netlist load and the first operating point. The whole bench with its five operating points took 7.1 s, and `signoff run signoff/cmp4g.toml` runs the three corners in about 10 s. The whole of .ci/run took 81 s on a clean clone with this schematic, and the closing note of each issue records it again.
-
-The memory run adds 2.645 ns of transient at a 2 ps step and two operating points. On this machine, with other jobs running, one tt run of the bench (`tclsh benches/clocked.tcl` on the same run folder) took 15 s before it was added and 19 s after, and the three corners on three cores took 22 s.
+The clocked bench now runs ngspice on one thread (the kit's OSDI models took two until `set num_threads=1` was added to the bench's .spiceinit) and adds the memory transient (2.6 ns at 2 ps). `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner tt -j 1` ran its six tt runs (the corner and the crossing rows' settings) in 110 s, about 18 s a run. `signoff run signoff/cmp4g.toml` makes eleven such runs, the three corners, the five crossings and the fault's three, and took 37 s on a machine of eight cores. The whole of .ci/run took 147 s on a clean clone there, and the closing note of each issue records it again.
