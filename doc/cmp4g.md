@@ -35,7 +35,7 @@ Every node of the flip-flop is driven by a gate, directly or through a transmiss
 
 ### Settled lv stress
 
-lv_settled_ratio is 1.016 at tt, 1.079 at slow_cold and 1.020 at fast_hot, and 1.016 to 1.090 at the crossings (Corner crossings), so the row is not met. The converter's own devices are not clear of it either: the pull-up mirror XPU reaches 1.009 of dvdd at tt, 1.023 at slow_cold and 1.031 at slow_cold with vcc 1.575 V, when the master node is carried a little below vss while the rail switch holds the device's source at dvdd (read from the same runs for the converter's devices alone, with a scratch script that is not kept). The bench's largest reading at each corner is an inverter of the flip-flop (the master inverter, the two keepers or an output inverter) whose input is still ramping within a few picoseconds of a clock edge, so that its output is carried past the rail by its gate-drain capacitance for a few tens of millivolts. At slow_cold the master latch settles just before the capturing edge and the slave just before the falling edge, which is where the largest readings are (1.079 on an output inverter 5 ps before a falling edge). The row stays open with these figures.
+lv_settled_ratio is 1.016 at tt, 1.079 at slow_cold and 1.020 at fast_hot, and 1.016 to 1.090 at the crossings (Corner crossings), so the row is not met. The converter's own devices are not clear of it either: the pull-up mirror XPU reaches 1.009 of dvdd at tt, 1.023 at slow_cold and 1.031 at slow_cold with vcc 1.575 V, when the master node is carried a little below vss while the rail switch holds the device's source at dvdd (read from the same runs for the converter's devices alone, with a scratch script that is not kept). The bench's largest reading at each corner is an inverter of the flip-flop (the master inverter, the two keepers or an output inverter) whose input is still ramping within a few picoseconds of a clock edge, so that its output is carried past the rail by its gate-drain capacitance for a few tens of millivolts. At slow_cold the master latch settles just before the capturing edge and the slave just before the falling edge, which is where the largest readings are (1.079 on an output inverter 5 ps before a falling edge). At fast_hot the master node itself creeps above dvdd while it is held (1.330 V against 1.32 V), because the converter's mirror gates keep moving for the next decision and reach it through the mirrors' drain capacitance while the 1 um keeper gate holds it weakly, and the slave gate's clock feedthrough then carries ff_mb to -0.02 V at the falling edge. A stronger keeper would hold it, but at the slow corners it overwrites the master node before that node has settled (Attempts), so both open items come back to the master's late settling at ss with dvdd 1.08 V. The row stays open with these figures.
 
 With the clock stopped, the slave's bleeds hold its off switch node at 1.065 V with clkp low and 1.067 V with clkp high at fast_hot, against 0.838 V on the on side, with +/-100 mV at the input. At ff, 125 C, vcc 1.575 V and dvdd 1.08 V the off node is 1.066 V with either phase held, so its drain-to-bulk voltage is 0.987 of dvdd. These are the bench's held operating points (op2 to op5 of the clocked bench, scratch runs of the schematic at those corners).
 
@@ -67,6 +67,7 @@ The first folded converter, 1:2 mirrors onto one output in front of the clocked-
 | kept: 6 um pull-down and 8 um pull-up mirrors, a 24 um pair | all 15 right at every corner and crossing; lv_settled_ratio 1.016 to 1.090 |
 | kept sizes with a 2 um PMOS diode, or with a 12 um pull-up and 16 um switch | 7 wrong at slow_cold and at ss, 125 C |
 | a weak lv PMOS from dvdd on the PMOS diode node, to cut the pull-up's tail | no better (1.121 at slow_cold); with a stronger pull-up, 7 wrong |
+| keepers of 1/2 um instead of 0.5/1 um, or keeper gates of 2 um | lv_settled_ratio 1.010 and 1.018 at tt and 1.013 and 1.020 at fast_hot, but 7 or 8 wrong at slow_cold and at ss and 125 C, where the stronger keeper overwrites a master node that is still moving at the capturing edge |
 
 On the same followers, the fold's output crosses half of dvdd 85 ps to 100 ps (falling) and 117 ps to 132 ps (rising) after the latching edge at slow_cold, and 105 ps to 120 ps and 139 ps to 153 ps at ss and 125 C, whatever the pair (12 um to 36 um), diode, mirror and tail sizes tried. That is why the converter now drives the master node itself instead of a flip-flop input.
 
