@@ -35,6 +35,18 @@ proc clocked::read_file {path} {
 }
 
 # DECK
+# The alter lines that hold clkp at CLOCK and the differential input at
+# INPUT, for an operating point.
+proc clocked::hold {clock dvdd vcm input} {
+    set inp [expr {$vcm + $input / 2}]
+    set inn [expr {$vcm - $input / 2}]
+    set lines {}
+    foreach source {vclkp vclkn vsp vsn} level [list $clock [expr {$dvdd - $clock}] $inp $inn] {
+        append lines "alter @$source\[pulse\] = \[ $level $level 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+    }
+    return $lines
+}
+
 proc clocked::deck {header netlist nets dvdd vcm} {
     variable period
     variable periods
@@ -66,12 +78,7 @@ proc clocked::deck {header netlist nets dvdd vcm} {
     foreach clock [list 0 $dvdd] {
         foreach input {0.1 -0.1} {
             incr index
-            set inp [expr {$vcm + $input / 2}]
-            set inn [expr {$vcm - $input / 2}]
-            append held "alter @vclkp\[pulse\] = \[ $clock $clock 0 1e-11 1e-11 1e-9 2e-9 \]\n"
-            append held "alter @vclkn\[pulse\] = \[ [expr {$dvdd - $clock}] [expr {$dvdd - $clock}] 0 1e-11 1e-11 1e-9 2e-9 \]\n"
-            append held "alter @vsp\[pulse\] = \[ $inp $inp 0 1e-11 1e-11 1e-9 2e-9 \]\n"
-            append held "alter @vsn\[pulse\] = \[ $inn $inn 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+            append held [hold $clock $dvdd $vcm $input]
             append held "op\nprint [join $saved] > op$index.txt\n"
         }
     }
@@ -81,12 +88,7 @@ proc clocked::deck {header netlist nets dvdd vcm} {
     # printed with more digits.
     set gain "set numdgt=12\n"
     foreach name {gain_pos gain_neg} input {1e-3 -1e-3} {
-        set inp [expr {$vcm + $input / 2}]
-        set inn [expr {$vcm - $input / 2}]
-        append gain "alter @vclkp\[pulse\] = \[ 0 0 0 1e-11 1e-11 1e-9 2e-9 \]\n"
-        append gain "alter @vclkn\[pulse\] = \[ $dvdd $dvdd 0 1e-11 1e-11 1e-9 2e-9 \]\n"
-        append gain "alter @vsp\[pulse\] = \[ $inp $inp 0 1e-11 1e-11 1e-9 2e-9 \]\n"
-        append gain "alter @vsn\[pulse\] = \[ $inn $inn 0 1e-11 1e-11 1e-9 2e-9 \]\n"
+        append gain [hold 0 $dvdd $vcm $input]
         append gain "op\nprint v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) > $name.txt\n"
     }
 
