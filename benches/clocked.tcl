@@ -200,7 +200,7 @@ proc clocked::memory {table positive negative dvdd} {
         [lindex $edges $high] [lindex $edges $low] $gain $memory_before]
     return [list \
         memory_mv [expr {1e3 * abs($value)}] \
-        memory_sign [expr {$value > 0 ? 1 : -1}] \
+        memory_sign [expr {$value > 0 ? 1 : ($value < 0 ? -1 : 0)}] \
         memory_signed_mv [expr {1e3 * $value}] \
         preamp_gain $gain]
 }

@@ -162,7 +162,7 @@ The kick figures in the table of attempts below were measured with the first con
 
 The clocked bench measures the memory in a second transient over 11 latching edges, run after the main one with the same clock. The input alternates between +1 mV and -1 mV for four latching edges, so that the latches leave the operating point, and then stands at +1 mV for two edges. It is switched to zero 10 ps to 20 ps after the second of them, like every input step of the main run, and the differential preamp output (pre_p less pre_n) is read 2 ps before the next latching edge. After one more decision high, the same is done with two decisions low. memory_mv is half the difference of the two reads divided by preamp_gain, which the bench takes from two DC operating points with the clock held low and +1 mV and -1 mV at the input pins. Taking half the difference removes the preamp's own offset, about -0.3 mV at the input at code 16.
 
-memory_sign is +1 when decisions high leave a residue that favours high, which lowers the next threshold, and -1 otherwise. The signed value is printed on a comment line. The figure reads only pre_p, pre_n, inp, inn and clkp. A comparator that decides the same way at every edge still gives a figure, so memory_mv counts only where the same run has wrong at 0.
+memory_sign is +1 when decisions high leave a residue that favours high, which lowers the next threshold, -1 when they favour low, and 0 when the two reads agree exactly. The signed value is printed on a comment line. The figure reads only pre_p, pre_n, inp, inn and clkp. A comparator that decides the same way at every edge still gives a figure, so memory_mv counts only where the same run has wrong at 0.
 
 We ran the bench as drawn and on scratch copies of cells/cmp4g.spice with the named lines deleted. memory_sign was +1 in every run.
 
