@@ -107,7 +107,7 @@ proc clocked::deck {header netlist nets dvdd vcm} {
         append memory "alter @$source\[pwl\] = \[ [join $points] \]\n"
     }
     append memory "tran 2p [lindex [memory_input] end-1]\n"
-    append memory "wrdata memory.txt v(clkp) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n)\n"
+    append memory "wrdata memory.txt v(clkp) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(xdut.mst_p) v(xdut.mst_n)\n"
 
     return "cmp4g clocked bench
 .include $header
@@ -195,6 +195,24 @@ proc clocked::memory {table positive negative dvdd} {
         error "clocked: only [llength $edges] rising clock edges in the memory run, [llength $memory_pattern] expected"
     }
     lassign [memory_reads] high low
+
+    # A comparator that does not follow its conditioning input would still
+    # give a figure, so each conditioning decision is read on the master's
+    # outputs 100 ps after its edge, inside the latch phase.
+    set decided {}
+    foreach a [baglet::clocked::column $table xdut.mst_p] b [baglet::clocked::column $table xdut.mst_n] {
+        lappend decided [expr {$a - $b}]
+    }
+    foreach read [list $high $low] {
+        foreach index [list [expr {$read - 2}] [expr {$read - 1}]] {
+            set sign [lindex $memory_pattern $index]
+            set seen [baglet::clocked::at $times $decided [expr {[lindex $edges $index] + 100e-12}]]
+            if {$seen * $sign <= 0} {
+                error "clocked: the memory run decided [format %.3g $seen] V at edge $index, where its input asks for sign $sign"
+            }
+        }
+    }
+
     set value [baglet::clocked::memory $times \
         [baglet::clocked::column $table xdut.pre_p] [baglet::clocked::column $table xdut.pre_n] \
         [lindex $edges $high] [lindex $edges $low] $gain $memory_before]
@@ -245,12 +263,10 @@ proc clocked::figures {devices table points dvdd} {
     set vce [baglet::clocked::vce_max $devices $table $points]
     set lv [baglet::clocked::lv_max $devices $table $points]
 
-    # Settled lv stress 5 ps before every clock edge after the first four
-    # periods. The run starts from an operating point that leaves the
-    # latches near their metastable points, and they resolve in that time.
+    # settled lv stress, 5 ps before every clock edge of the run
     set when {}
     foreach edge [baglet::clocked::crossings $times [baglet::clocked::column $table clkp] [expr {$dvdd / 2}]] {
-        if {$edge - 5e-12 >= $start} {
+        if {$edge - 5e-12 >= [lindex $times 0]} {
             lappend when [expr {$edge - 5e-12}]
         }
     }
