@@ -126,7 +126,7 @@ One reviewer read the specification and the plan after the second round and work
      - A peak limit of 1.32 V on sg13_lv devices cannot be met at fast_hot, where dvdd itself is 1.32 V and an lv inverter with 20 ps edges overshot to 1.386 V, and it would not catch a missing clamp.
      - high
      - Two locked rows, lv_stress (peak at most 1.6 V) and lv_settled (settled voltage over dvdd at most 1.01).
-     - Both rows are in the configuration and printed at every corner. lv_stress is met. lv_settled is not met (1.016 to 1.090, see CV1), and the clamp fault became lv_on_vcc, which signoff cannot count while the row fails without it.
+     - Both rows are in the configuration and printed at every corner. lv_stress is met. lv_settled is not met (1.016 to 1.119, see CV1), and the clamp fault became lv_on_vcc, which signoff cannot count while the row fails without it.
    * - RC3
      - With the clock stopped at fast_hot and a 0.1 V input, the slave's off lv clock switch sees 1.34 V to 1.39 V.
      - medium
@@ -205,7 +205,7 @@ The first cmp4g schematic and a folded form of its converter were given, with th
      - The first converter's lv PMOS pair sits on a common node fed from vcc, 1.10 V to 1.13 V at slow_cold. With its output low, the pair device on that side holds the whole common node, 1.02 times dvdd, and with it high the output settles at 1.14 times dvdd with a keeper as its only path.
      - high
      - Both pair drains land in lv NMOS diodes, so the current from vcc always reaches a node held by a device and no pair drain falls below one VGS. The diodes' mirrors drive the flip-flop's master node from vss and dvdd, and the flip-flop is built of transmission gates and inverters with no floating stack node.
-     - Partly covered. lv_settled_ratio at every corner and at the project row crossing_lv_settled: 1.016 at tt, 1.079 at slow_cold, 1.020 at fast_hot and 1.051 to 1.067 at the ss crossings, so both rows stay open in signoff/pending. The readings above 1.01 are the flip-flop's inverters overshooting while their inputs still ramp near a clock edge, and the converter's pull-up reaching 1.031 when the master node dips below vss (cmp4g design notes, Settled lv stress). The fault lv_on_vcc gives 1.19 to 1.32, but signoff cannot count it while the row fails without it.
+     - Partly covered. lv_settled_ratio at every corner and at the project row crossing_lv_settled: 1.031 at tt, 1.119 at slow_cold, 1.032 at fast_hot and 1.051 to 1.067 at the ss crossings, so both rows stay open in signoff/pending. The readings above 1.01 are the flip-flop's inverters overshooting while their inputs still ramp near a clock edge, and the converter's pull-up reaching 1.031 when the master node dips below vss (cmp4g design notes, Settled lv stress). The fault lv_on_vcc gives 1.20 to 1.34, but signoff cannot count it while the row fails without it.
    * - RV1
      - The folded converter with 1:2 mirrors and the clocked-inverter flip-flop missed 7 of 15 decisions at ss from 85 C up with dvdd 1.08 V, at both vcc ends.
      - high

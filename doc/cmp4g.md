@@ -35,15 +35,15 @@ Every node of the flip-flop is driven by a gate, directly or through a transmiss
 
 ### Settled lv stress
 
-lv_settled_ratio is 1.016 at tt, 1.079 at slow_cold and 1.020 at fast_hot, and 1.016 to 1.090 at the crossings (Corner crossings), so the row is not met. The converter's own devices are not clear of it either: the pull-up mirror XPU reaches 1.009 of dvdd at tt, 1.023 at slow_cold and 1.031 at slow_cold with vcc 1.575 V, when the master node is carried a little below vss while the rail switch holds the device's source at dvdd (read from the same runs for the converter's devices alone, with a scratch script that is not kept). The bench's largest reading at each corner is an inverter of the flip-flop (the master inverter, the two keepers or an output inverter) whose input is still ramping within a few picoseconds of a clock edge, so that its output is carried past the rail by its gate-drain capacitance for a few tens of millivolts. At slow_cold the master latch settles just before the capturing edge and the slave just before the falling edge, which is where the largest readings are (1.079 on an output inverter 5 ps before a falling edge). At fast_hot the master node itself creeps above dvdd while it is held (1.330 V against 1.32 V), because the converter's mirror gates keep moving for the next decision and reach it through the mirrors' drain capacitance while the 1 um keeper gate holds it weakly, and the slave gate's clock feedthrough then carries ff_mb to -0.02 V at the falling edge. A stronger keeper would hold it, but at the slow corners it overwrites the master node before that node has settled (Attempts), so both open items come back to the master's late settling at ss with dvdd 1.08 V. The row stays open with these figures.
+lv_settled_ratio is 1.031 at tt, 1.119 at slow_cold and 1.032 at fast_hot, and 1.016 to 1.090 at the crossings (Corner crossings), so the row is not met. It is read 5 ps before every clock edge of the run. The three corners' largest readings come at 0.495 ns, in the run's second period, while the latches are still leaving the operating point, where they start near their metastable points. From the fifth period on the same runs read 1.016, 1.079 and 1.020. The converter's own devices are not clear of it either: the pull-up mirror XPU reaches 1.009 of dvdd at tt, 1.023 at slow_cold and 1.031 at slow_cold with vcc 1.575 V, when the master node is carried a little below vss while the rail switch holds the device's source at dvdd (read from the same runs for the converter's devices alone, with a scratch script that is not kept). The bench's largest reading at each corner is an inverter of the flip-flop (the master inverter, the two keepers or an output inverter) whose input is still ramping within a few picoseconds of a clock edge, so that its output is carried past the rail by its gate-drain capacitance for a few tens of millivolts. At slow_cold the master latch settles just before the capturing edge and the slave just before the falling edge, which is where the largest readings are (1.079 on an output inverter 5 ps before a falling edge). At fast_hot the master node itself creeps above dvdd while it is held (1.330 V against 1.32 V), because the converter's mirror gates keep moving for the next decision and reach it through the mirrors' drain capacitance while the 1 um keeper gate holds it weakly, and the slave gate's clock feedthrough then carries ff_mb to -0.02 V at the falling edge. A stronger keeper would hold it, but at the slow corners it overwrites the master node before that node has settled (Attempts), so both open items come back to the master's late settling at ss with dvdd 1.08 V. The row stays open with these figures.
 
 With the clock stopped, the slave's bleeds hold its off switch node at 1.065 V with clkp low and 1.067 V with clkp high at fast_hot, against 0.838 V on the on side, with +/-100 mV at the input. At ff, 125 C, vcc 1.575 V and dvdd 1.08 V the off node is 1.066 V with either phase held, so its drain-to-bulk voltage is 0.987 of dvdd. These are the bench's held operating points (op2 to op5 of the clocked bench, scratch runs of the schematic at those corners).
 
-The fault lv_on_vcc puts the sources and nwell of the converter's three dvdd PMOS devices on vcc. Its lv_settled_ratio is 1.25 at tt, 1.32 at slow_cold and 1.19 at fast_hot, against 1.016, 1.079 and 1.020 without it, and lv_vmax_v reaches 1.625 V at fast_hot. signoff cannot count it as caught while the row fails without the fault too.
+The fault lv_on_vcc puts the sources and nwell of the converter's three dvdd PMOS devices on vcc. Its lv_settled_ratio is 1.27 at tt, 1.34 at slow_cold and 1.20 at fast_hot, against 1.031, 1.119 and 1.032 without it, and lv_vmax_v reaches 1.625 V at fast_hot. signoff cannot count it as caught while the row fails without the fault too.
 
 ### Attempts
 
-The first folded converter, 1:2 mirrors onto one output in front of the clocked-inverter flip-flop, missed 7 of 15 decisions at ss from 85 C up (design review, case RV1). We tried the following on scratch copies of the schematic, each through benches/clocked.tcl with corner headers written like signoff's (the decks are not kept). "wrong" counts the 15 decisions of one run.
+The first folded converter, 1:2 mirrors onto one output in front of the clocked-inverter flip-flop, missed 7 of 15 decisions at ss from 85 C up (design review, case RV1). We tried the following on scratch copies of the schematic, each through benches/clocked.tcl with corner headers written like signoff's (the decks are not kept). "wrong" counts the 15 decisions of one run. lv_settled_ratio in this table was read from the fifth period on, as the bench did while these runs were made; it now reads every clock edge (Settled lv stress).
 
 | Attempt | Result |
 |---|---|
@@ -133,7 +133,7 @@ The setup margin is taken at ff_mb, the master latch output that the slave sampl
 | supply_ma | 4.48 | 3.70 | 5.21 | at most 6 |
 | vce_max_v | 1.126 | 1.152 | 1.049 | at most 1.5 |
 | lv_vmax_v | 1.320 | 1.228 | 1.422 | at most 1.6 |
-| lv_settled_ratio | 1.016 | 1.079 | 1.020 | at most 1.01 |
+| lv_settled_ratio | 1.031 | 1.119 | 1.032 | at most 1.01 |
 | bias_min_v | 1.088 | 1.114 | 1.072 | none |
 | tau_ps | 5.68 | 6.80 | 5.28 | at most 3, stretch |
 | setup_margin_ps | 24.5 | 0 | 42.5 | none |
@@ -162,7 +162,7 @@ The kick figures in the table of attempts below were measured with the first con
 
 The clocked bench measures the memory in a second transient over 11 latching edges, run after the main one with the same clock. The input alternates between +1 mV and -1 mV for four latching edges, so that the latches leave the operating point, and then stands at +1 mV for two edges. It is switched to zero 10 ps to 20 ps after the second of them, like every input step of the main run, and the differential preamp output (pre_p less pre_n) is read 2 ps before the next latching edge. After one more decision high, the same is done with two decisions low. memory_mv is half the difference of the two reads divided by preamp_gain, which the bench takes from two DC operating points with the clock held low and +1 mV and -1 mV at the input pins. Taking half the difference removes the preamp's own offset, about -0.3 mV at the input at code 16.
 
-memory_sign is +1 when decisions high leave a residue that favours high, which lowers the next threshold, -1 when they favour low, and 0 when the two reads agree exactly. The signed value is printed on a comment line. The figure reads only pre_p, pre_n, inp, inn and clkp. A comparator that decides the same way at every edge still gives a figure, so memory_mv counts only where the same run has wrong at 0.
+memory_sign is +1 when decisions high leave a residue that favours high, which lowers the next threshold, -1 when they favour low, and 0 when the two reads agree exactly. The signed value is printed on a comment line. The figure reads only pre_p, pre_n, inp, inn and clkp. The bench fails the figure when a conditioning decision of the memory run does not follow its input on the master's outputs, 100 ps after its edge, so a comparator that decides the same way at every edge gives no memory_mv.
 
 We ran the bench as drawn and on scratch copies of cells/cmp4g.spice with the named lines deleted. memory_sign was +1 in every run.
 
@@ -177,7 +177,7 @@ We ran the bench as drawn and on scratch copies of cells/cmp4g.spice with the na
 The runs were made as follows:
 - As drawn: `signoff run signoff/cmp4g.toml`, with the converter and flip-flop of this issue. The last two rows were run before the converter and flip-flop were replaced, on the first ones. The memory is read at the preamp, and the rows that were run on both (as drawn, tails removed, master's neutralization removed) moved by 0.0001 mV to 0.0015 mV between them.
 - Copies: `tclsh benches/clocked.tcl` with SIGNOFF_NETLIST on cells/qin.spice, rl.spice, tail.spice and tos.spice followed by the copy, SIGNOFF_HEADER on the corner's header.spice from the run above, SIGNOFF_DVDD at 1.2 V, 1.08 V or 1.32 V and SIGNOFF_VCM at 1.2 V.
-- Latch tails removed: the same command, which then stops at tau_ps because the master never regenerates. Its memory run was read in the run folder with `clocked::memory [baglet::clocked::read_table memory.txt] [baglet::clocked::read_point gain_pos.txt] [baglet::clocked::read_point gain_neg.txt] DVDD` after sourcing benches/clocked.tcl.
+- Latch tails removed: the same command, which then stops at tau_ps because the master never regenerates. Its memory run was read in the run folder with `baglet::clocked::memory` on the preamp outputs of memory.txt and the gain of `baglet::clocked::gain` on gain_pos.txt and gain_neg.txt. The bench's own `clocked::memory` refuses such a run, because it requires each conditioning decision to follow its input on the master's outputs.
 
 As drawn, the figure is mostly the input step's own settling. With the latch tails removed nothing regenerates, and the same read gives 0.0009 mV to 0.0013 mV less than the working comparator, which is the latch's own share with neutralization. The row is met with the step residue counted in. (With the first converter and flip-flop the working comparator read 0.0001 mV to 0.0004 mV less than the step alone, so the share was below what this read separates.) The step residue is 0.0058 mV to 0.0094 mV, above the 0.005 mV that the stand-in's 5 mV step scales to, and near the read it decays with about 80 ps (tt), far slower than the preamp output node (33.8 ps on the copy below).
 
@@ -193,12 +193,12 @@ The clocked bench was run once at these crossings on the schematic, outside CI, 
 |---|---|---|---|---|---|
 | Corner and crossing | kick_mv | lv_vmax_v | lv_settled_ratio | tau_ps | setup_margin_ps | wrong |
 |---|---|---|---|---|---|---|
-| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.91 | 1.152 | 1.016 | 6.11 | 22.5 | 0 |
+| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.91 | 1.152 | 1.025 | 6.11 | 22.5 | 0 |
 | fast_hot with dvdd 1.08 V | 2.97 | 1.191 | 1.016 | 5.88 | 25.5 | 0 |
-| fast_hot at vdd 1.425 V | 3.28 | 1.405 | 1.017 | 5.55 | 39.5 | 0 |
+| fast_hot at vdd 1.425 V | 3.28 | 1.405 | 1.030 | 5.55 | 39.5 | 0 |
 | slow_cold at vdd 1.575 V and dvdd 1.08 V | 2.34 | 1.231 | 1.090 | 6.83 | 0 | 0 |
-| slow_cold with dvdd 1.32 V | 2.75 | 1.465 | 1.019 | 5.91 | 22.5 | 0 |
-| fast_hot at -40 C | 2.88 | 1.484 | 1.029 | 6.28 | 48.5 | 0 |
+| slow_cold with dvdd 1.32 V | 2.75 | 1.465 | 1.030 | 5.91 | 22.5 | 0 |
+| fast_hot at -40 C | 2.88 | 1.484 | 1.034 | 6.28 | 48.5 | 0 |
 | slow_cold at 125 C | 3.16 | 1.178 | 1.067 | 9.34 | 0 | 0 |
 
 The table above is the final converter and flip-flop, from `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner CORNER --at ...` with one --at for each setting (for example `--corner fast_hot --at vdd=1.425 --at dvdd=1.08`). The project rows crossing_wrong, crossing_lv_settled and crossing_lv_stress in signoff/cmp4g.toml hold the cases that failed before in CI: ss at 85 C and 125 C with dvdd 1.08 V at both vcc ends, and slow_cold with dvdd 1.32 V. In `signoff run signoff/cmp4g.toml` every decision is right at the four ss crossings (setup margin 0 ps at each), lv_settled_ratio is 1.051 to 1.067 there, and lv_vmax_v is 1.465 V with dvdd 1.32 V at slow_cold, where the first flip-flop's keepers came within 0.02 V of 1.6 V.
