@@ -8,10 +8,10 @@ namespace eval clocked {
     variable periods 20
     variable skipped 4
     variable source_ohm 200
-    variable read_after 200e-12
+    variable read_after 100e-12    ;# output read after the edge that follows the decision
     variable code 16
     variable ports {vcc dvdd 0 inp inn clkp clkn ibias trim0 trim1 trim2 trim3 trim4 outp outn}
-    variable probes {mst_p mst_n ff_m ff_mb bias}
+    variable probes {mst_p mst_n sn_p sn_n ff_p bias}
     variable conditioning 1e-3      ;# memory run input, V
     # Memory run input before each latching edge, in units of conditioning.
     # Four decisions settle the latches from the operating point, and each
@@ -283,9 +283,10 @@ proc clocked::figures {devices table points dvdd} {
     foreach a [baglet::clocked::column $table xdut.mst_p] b [baglet::clocked::column $table xdut.mst_n] {
         lappend dv [expr {$a - $b}]
     }
-    # Setup margin at the flip-flop's master latch output, which the slave
-    # samples, so the flip-flop's own setup is inside it.
-    set master [baglet::clocked::column $table xdut.ff_mb]
+    # Setup margin at the retiming latch, which must hold the decision
+    # before the next edge starts the precharge of its sense nodes, so the
+    # converter's own evaluation is inside it.
+    set latch [baglet::clocked::column $table xdut.ff_p]
     set tau {}
     set margin {}
     for {set index $first} {$index + 1 < [llength $edges]} {incr index} {
@@ -296,7 +297,7 @@ proc clocked::figures {devices table points dvdd} {
             set tau $value
         }
         set level [expr {[baglet::clocked::at $times [baglet::clocked::column $table input] [expr {$edge - 5e-12}]] > 0 ? $dvdd : 0.0}]
-        set value [baglet::clocked::setup $times $master $edge $next [expr {0.1 * $dvdd}] $level]
+        set value [baglet::clocked::setup $times $latch $edge $next [expr {0.1 * $dvdd}] $level]
         if {$margin eq {} || $value < $margin} {
             set margin $value
         }

@@ -86,72 +86,62 @@ XSN outn bias vss vss sg13_hv_nmos w=24u l=1u ng=2
 * The lv PMOS pair sits in an nwell of its own tied to its sources. Each
 * pair drain lands in an lv NMOS diode, so the current from vcc always goes
 * into a node held by a device, and no pair drain falls below one VGS.
-* Side B is mirrored straight onto the flip-flop's master node and side A
-* through a PMOS diode on dvdd, so the node swings between vss and dvdd.
-* The mirrors reach the master node only while clkp is low. Their switches
-* sit on the rail side, so the clock edges couple into the switch nodes
-* rather than into the master node.
-.subckt tocmos inp inn m pbias clkp clkn vcc dvdd vss
+* The diodes are mirrored onto two sense nodes on dvdd, precharged while
+* clkp is high and pulled down through the evaluate switches while clkn is
+* high, when the decision has reached the diodes. The cross-coupled PMOS and
+* the weak PMOS on each sense node hold the losing one up against its
+* mirror's leftover current. The half-width dummies, clocked in antiphase,
+* take up the charge that the switches and precharge devices release at the
+* clock edges.
+.subckt tocmos inp inn snp snn pbias clkp clkn vcc dvdd vss
 XPT common pbias vcc vcc sg13_hv_pmos w=180u l=0.5u ng=36
 XPA da inp common common sg13_lv_pmos w=24u l=0.13u ng=12
 XPB db inn common common sg13_lv_pmos w=24u l=0.13u ng=12
-XNA da da vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XNB db db vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMA pa da vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XDA pa pa dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2
-XMB m db down vss sg13_lv_nmos w=6u l=0.13u ng=3
-XSN down clkn vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-XPU m pa up dvdd sg13_lv_pmos w=8u l=0.13u ng=4
-XSP up clkp dvdd dvdd sg13_lv_pmos w=12u l=0.13u ng=6
+XNA da da vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1
+XNB db db vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1
+XMP snp db ep vss sg13_lv_nmos w=7.5u l=0.13u ng=4
+XMN snn da en vss sg13_lv_nmos w=7.5u l=0.13u ng=4
+XEP ep clkn vss vss sg13_lv_nmos w=32u l=0.13u ng=16
+XEN en clkn vss vss sg13_lv_nmos w=32u l=0.13u ng=16
+XFP ep clkp ep vss sg13_lv_nmos w=16u l=0.13u ng=8
+XFN en clkp en vss sg13_lv_nmos w=16u l=0.13u ng=8
+XCP snp clkn dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+XCN snn clkn dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
+XGP snp clkp snp dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+XGN snn clkp snn dvdd sg13_lv_pmos w=2u l=0.13u ng=1
+XKP snp snn dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XKN snn snp dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XBP snp vss dvdd dvdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XBN snn vss dvdd dvdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 .ends tocmos
 
-* RETIMING FLIP-FLOP
-.subckt inv2 in out dvdd vss
-XP out in dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
-XN out in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-.ends inv2
-
-.subckt inv3 in out dvdd vss
-XP out in dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=3
-XN out in vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-.ends inv3
-
-.subckt keeper in out dvdd vss
-XP out in dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-XN out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends keeper
-
-.subckt outinv in out dvdd vss
-XP out in dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1
-XN out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-.ends outinv
-
-* transmission gate, on while en is high
-.subckt tgate a b en enb dvdd vss
-XN a en b vss sg13_lv_nmos w=1u l=0.13u ng=1
-XP a enb b dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-.ends tgate
-
-.subckt tgate4 a b en enb dvdd vss
-XN a en b vss sg13_lv_nmos w=4u l=0.13u ng=2
-XP a enb b dvdd sg13_lv_pmos w=4u l=0.13u ng=2
-.ends tgate4
-
-* The master node m is driven by the converter while clkp is low and held
-* by the keeper loop while clkp is high. The slave follows mb while clkp
-* is high. Every node is driven by a gate or through a transmission gate,
-* because a floating stack node of a clocked inverter was kicked 0.2 V
-* past the rails by the clock and broke the lv settled stress.
-.subckt retime m mb q qb clkp clkn dvdd vss
-XM1 m mb dvdd vss inv2
-XM2 mb mf dvdd vss keeper
-XMT mf m clkp clkn dvdd vss tgate
-XST mb s clkp clkn dvdd vss tgate4
-XS1 s sb dvdd vss inv3
-XS2 sb sf dvdd vss keeper
-XSF sf s clkn clkp dvdd vss tgate
-XOP sb qb dvdd vss outinv
-XON s q dvdd vss outinv
+* RETIMING LATCH
+* A falling sense node sets its own latch node high through a PMOS and,
+* through its inverter, pulls the other latch node low. The latch holds
+* while both sense nodes are precharged. Each set device has a half-width
+* dummy driven by the opposite signal, which takes up the charge the set
+* device releases when its sense node precharges.
+.subckt retime snp snn ffp ffn outp outn dvdd vss
+XIPP sp snp dvdd dvdd sg13_lv_pmos w=1.7u l=0.13u ng=1
+XIPN sp snp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XINP sn snn dvdd dvdd sg13_lv_pmos w=1.7u l=0.13u ng=1
+XINN sn snn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSPP ffp snp dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
+XSPN ffp sn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSNP ffn snn dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1
+XSNN ffn sp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XDPP ffp sp ffp dvdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XDPN ffp snn ffp vss sg13_lv_nmos w=1u l=0.13u ng=1
+XDNP ffn sn ffn dvdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XDNN ffn snp ffn vss sg13_lv_nmos w=1u l=0.13u ng=1
+XKPP ffn ffp dvdd dvdd sg13_lv_pmos w=1.7u l=0.13u ng=1
+XKPN ffn ffp vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
+XKNP ffp ffn dvdd dvdd sg13_lv_pmos w=1.7u l=0.13u ng=1
+XKNN ffp ffn vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
+XOPP outp ffn dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+XOPN outp ffn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XONP outn ffp dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+XONN outn ffp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends retime
 
 * TRIM LEVEL SHIFTER
@@ -193,8 +183,8 @@ XSL mst_p mst_n slv_p slv_n clkp clkn stail bias vcc vss slave
 XLT bias mtail stail vss latchtail
 * output
 XEF slv_p slv_n fol_p fol_n bias vcc vss followers
-XCM fol_p fol_n ff_m pbias clkp clkn vcc dvdd vss tocmos
-XFF ff_m ff_mb outn outp clkp clkn dvdd vss retime
+XCM fol_p fol_n sn_p sn_n pbias clkp clkn vcc dvdd vss tocmos
+XFF sn_p sn_n ff_p ff_n outp outn dvdd vss retime
 * bias
 XBG ibias bias pbias trimref vcc vss biasgen
 .ends cmp4g
