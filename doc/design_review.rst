@@ -204,23 +204,23 @@ The first cmp4g schematic and a folded form of its converter were given, with th
    * - CV1
      - The first converter's lv PMOS pair sits on a common node fed from vcc, 1.10 V to 1.13 V at slow_cold. With its output low, the pair device on that side holds the whole common node, 1.02 times dvdd, and with it high the output settles at 1.14 times dvdd with a keeper as its only path.
      - high
-     - Both pair drains land in lv NMOS diodes, so the current from vcc always reaches a node held by a device and no pair drain falls below one VGS. The diodes' mirrors drive the flip-flop's master node from vss and dvdd, and the flip-flop is built of transmission gates and inverters with no floating stack node.
-     - Partly covered. lv_settled_ratio at every corner and at the project row crossing_lv_settled: 1.031 at tt, 1.119 at slow_cold, 1.032 at fast_hot and 1.051 to 1.067 at the ss crossings, so both rows stay open in signoff/pending. The readings above 1.01 are the flip-flop's inverters overshooting while their inputs still ramp near a clock edge, and the converter's pull-up reaching 1.031 when the master node dips below vss (cmp4g design notes, Settled lv stress). The fault lv_on_vcc gives 1.20 to 1.34, but signoff cannot count it while the row fails without it.
+     - Both pair drains land in lv NMOS diodes, so the current from vcc always reaches a node held by a device and no pair drain falls below one VGS. The diodes' NMOS mirrors pull down two sense nodes on dvdd, precharged by PMOS devices on dvdd, and a set/reset latch on dvdd holds the decision. No stack node of the latch floats.
+     - lv_settled_ratio from the clocked bench at every corner (1.0099 at tt, 1.0095 at slow_cold, 1.0052 at fast_hot) and at the project row crossing_lv_settled (1.0048 to 1.0085 at ss with 85 C and 125 C, dvdd 1.08 V, both vcc ends), all met on the schematic in ``signoff run signoff/cmp4g.toml``. The margin is under 0.2 mV at tt and slow_cold. The fault lv_on_vcc puts the sense nodes' PMOS devices on vcc and gives 1.25, 1.32 and 1.19, which signoff counts as caught.
    * - RV1
      - The folded converter with 1:2 mirrors and the clocked-inverter flip-flop missed 7 of 15 decisions at ss from 85 C up with dvdd 1.08 V, at both vcc ends.
      - high
-     - The converter drives the flip-flop's master node directly while clkp is low, so no gate stands between the fold and the master latch. Every sizing tried is listed in the cmp4g design notes (Converter and flip-flop, Attempts).
-     - The project rows crossing_wrong (met on the schematic, 0 wrong at ss with 85 C and 125 C, dvdd 1.08 V, vcc 1.425 V and 1.575 V) and crossing_lv_settled (open) in signoff/cmp4g.toml, and the seven crossings of the design notes, all with 0 wrong. The setup margin is measured at the master latch output ff_mb, so it includes the flip-flop's own setup (tests clocked-figures-master-late and clocked-figures-master-just-in-time). It is 0 ps at every ss corner with dvdd 1.08 V, where the keeper completes the capture after the edge, which is an open risk for the extracted wiring.
+     - The sense nodes evaluate the fold's diodes from the falling clkp edge, 125 ps after the latching edge, when the diodes have crossed (67 ps to 95 ps after it over the corners and ss crossings), so the fold's slow turn-off no longer delays the capture. Every design and sizing tried is listed in the cmp4g design notes (Converter and retiming latch, Attempts).
+     - The project rows crossing_wrong and crossing_lv_settled in signoff/cmp4g.toml, both met on the schematic, and the seven crossings of the design notes, all with 0 wrong. The setup margin is measured at the retiming latch node ff_p before the precharge edge (tests clocked-figures-master-late and clocked-figures-master-just-in-time). It is 0 ps to 3.5 ps at the ss corners with dvdd 1.08 V, where the latch finishes its transition while the sense nodes start to precharge, and the losing sense node sags to 0.33 V (below half of dvdd) at ss, 125 C and vcc 1.425 V before its keeper holds it, while the winning one is already at vss. Both are open risks for the extracted wiring and for mismatch, which has not been run.
    * - RV2
      - A V/R trim reference on an rppd matched to RE leaves the spread of 1/gm, which follows the preamp tail and so ibias: 1.164 of spread against 1.104 that the residual budget allows.
      - high
      - One reference sets the preamp tail as a constant-gm current and the trim current as V/R on a matched rppd.
-     - Open: comes with the trim reference and its study at the corners and the four PR1 crossings. The supply at fast_hot is 5.21 mA with this converter, leaving 0.79 mA for the constant-gm tail and the reference (about 0.36 mA by the plan).
+     - Open: comes with the trim reference and its study at the corners and the four PR1 crossings. The supply at fast_hot is 5.24 mA with this converter, leaving 0.76 mA for the constant-gm tail and the reference (about 0.36 mA by the plan).
    * - RV3
      - A sense amplifier on dvdd fed straight from the followers has no input headroom, 0.48 V of VSG for a PMOS input at ss, 125 C, vcc 1.575 V.
      - medium
      - A sense amplifier only on rail-to-rail converter outputs, run at ss with 125 C and -40 C first.
-     - A StrongARM flip-flop on the two outputs of a folded converter was tried and missed 7 or 8 of 15 decisions at slow_cold, with precharged nodes up to 1.18 times dvdd (cmp4g design notes, Attempts). The kept design uses no sense amplifier.
+     - A StrongARM flip-flop on the two outputs of a folded converter missed 7 or 8 of 15 decisions at slow_cold, and StrongARMs on the diode nodes or on rail-to-rail mirror outputs resolved too slowly at 1.08 V (cmp4g design notes, Attempts). The kept design evaluates the fold's diodes with one NMOS mirror per side into precharged sense nodes, with no sense amplifier stack.
    * - RV4
      - A PTAT core of two npn13G2 instances spreads by 6.8% of its PTAT share per sample, because each instance draws its area with 10% sigma whatever its Nx.
      - medium

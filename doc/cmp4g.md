@@ -12,34 +12,45 @@ cmp4g is drawn at transistor level in cells/cmp4g.spice. The preamp uses the cel
 | slave latch | slave | the same form with rppd loads of 2 um by 2.8 um, lv switches of 12 um, neutralization devices and bleeds of a few uA |
 | latch tails | latchtail | five 20/1 um hv units for the master, three for the slave, gates on the bias line |
 | followers | followers | one Nx 1 npn13G2 per slave output, 24/1 um hv sources |
-| CML to CMOS | tocmos | hv PMOS tail of 180/0.5 um from vcc, lv PMOS pair of 24/0.13 um in an nwell tied to its sources, a 3/0.13 um lv NMOS diode on each pair drain, a 6 um NMOS mirror of side B and an 8 um PMOS mirror of side A (through a 3 um PMOS diode on dvdd) onto the master node, each behind a clocked rail switch |
-| retiming | retime | transmission-gate master-slave flip-flop on dvdd: master node driven by tocmos, 2/4 um master inverter, keepers of 0.5/1 um behind 1 um gates, 4 um slave gate, 3/6 um slave inverter, output inverters of 1/2 um |
+| CML to CMOS | tocmos | hv PMOS tail of 180/0.5 um from vcc, lv PMOS pair of 24/0.13 um in an nwell tied to its sources, a 1.75/0.13 um lv NMOS diode on each pair drain, a 7.5 um NMOS mirror of each diode onto a sense node through a 32 um evaluate switch, 4 um precharge devices, 0.8 um cross-coupled keepers, 0.3/0.5 um weak pull-ups, half-width dummies on the switch and sense nodes |
+| retiming | retime | set/reset latch on dvdd: 3 um PMOS set devices on the sense nodes, 2 um NMOS set devices through 1.7/0.5 um inverters, half-width dummies, cross-coupled inverters of 1.7/1.1 um, output inverters of 1/0.5 um |
 | bias | biasgen | ibias into a 20/1 um hv diode, 50 uA into an hv PMOS diode, 250 uA into the tail's reference, ibias / 27.5 into the trim reference |
 
 The input pair is qin placed twice, which gives four Nx 2 units a side and the 1.98 mV of pair sigma at 27 C that the offset budget counts (baglet architecture, Offset and trim budget). A third placement stays in reserve until the memory and the trim study show whether it is needed, and the area estimate below leaves room for it.
 
-The nets pre_p, pre_n (preamp outputs), mst_p, mst_n (master outputs), slv_p, slv_n (slave outputs), bias (bias line), ff_m (the flip-flop's master node) and ff_mb (the master latch output, which the slave samples) are plain nets of the top cell, so the bench probes them by the same names on the extracted netlist.
+The nets pre_p, pre_n (preamp outputs), mst_p, mst_n (master outputs), slv_p, slv_n (slave outputs), bias (bias line), sn_p, sn_n (the converter's sense nodes) and ff_p, ff_n (the retiming latch) are plain nets of the top cell, so the bench probes them by the same names on the extracted netlist.
 
 Three changes to the plan's stages came from the first clocked runs:
 - The slave's track pair turns on at the master's latching edge. Its base-collector capacitance kicked the master outputs by about 5 mV toward the slave's last decision, which made the master decide low on every edge at tt. The slave therefore carries neutralization devices like the master.
 - The lv switch under the master track pair coupled the clkn edge into the off pair's emitters and kicked them up by 0.35 V, which reached the inputs as a 15 mV common-mode kick. Half-width dummies with drain and source tied, driven by the opposite clock, now sit on both switched emitter nodes of each latch.
 - With the clock's own 20 ps edges on the master switches, the track pair still pulled the preamp outputs' common mode down by about 25 mV within 10 ps of turning on, and both inputs followed by up to 8 mV. The master's switch gates are therefore fed through 450 Ohm of rppd (a time constant near 20 ps). The master decides about 20 ps later, which the timing below includes.
 
-The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for the converter's current loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.06 V to 1.18 V at the three corners). The converter and the flip-flop are described in their own section below.
+The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for the converter's current loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.06 V to 1.18 V at the three corners). The converter and the retiming latch are described in their own section below.
 
-## Converter and flip-flop
+## Converter and retiming latch
 
-The converter folds the lv PMOS pair into two lv NMOS diodes (da, db), so the current from vcc always lands in a node held by a device, and no pair drain falls below one VGS (0.43 V at the least, at fast_hot). Side B's diode is mirrored 1:2 onto the flip-flop's master node ff_m as a pull-down, and side A's through a PMOS diode on dvdd and an 8/3 PMOS mirror as a pull-up, so ff_m is only ever pulled toward vss or dvdd, and no current from vcc reaches it. The two mirrors reach ff_m through switches on the rail side, open while clkp is low, so ff_m is driven by the converter itself in the flip-flop's transparent phase and no transmission gate or inverter stands between the converter and the master node. While clkp is high a 1 um transmission gate closes the keeper loop around ff_m. The slave is a transmission-gate latch on ff_mb, the master latch output. A decision high makes ff_m low and ff_mb high.
+The converter folds the lv PMOS pair into two lv NMOS diodes (da, db) of 1.75/0.13 um, so the current from vcc always lands in a node held by a device, and no pair drain falls below one VGS. Each diode is mirrored by a 7.5 um lv NMOS onto a sense node on dvdd (db onto sn_p, da onto sn_n). The sense nodes are precharged to dvdd by 4 um PMOS devices while clkp is high, and the mirrors pull them down through 32 um evaluate switches while clkn is high. Evaluation starts 125 ps after the latching edge, when the diodes already carry the decision, so the side that carries the tail current pulls its sense node through half of dvdd 13 ps to 18 ps after that edge at every corner, and the fold's slow turn-off tail no longer sits in the capture path. The losing sense node is held up against its mirror's leftover current by a cross-coupled 0.8 um PMOS and a weak 0.3/0.5 um PMOS that is always on. Half-width dummies with drain and source tied, clocked in antiphase, sit on the switch nodes (ep, en) and on the sense nodes, and take up the charge that the switches and the precharge devices release at the clock edges.
 
-Every node of the flip-flop is driven by a gate, directly or through a transmission gate. The first flip-flop's clocked inverters had stack nodes that float, and the clock and data edges kicked them past the rails, down to -0.21 V on a keeper's NMOS stack at tt, which gave lv_settled_ratio 1.162 at tt.
+The retiming latch (retime) holds the decision while the sense nodes precharge. A falling sense node sets its own latch node high through a 3 um PMOS and, through a 1.7/0.5 um inverter, pulls the other latch node low with a 2 um NMOS. The latch nodes ff_p and ff_n are cross-coupled by inverters of 1.7/1.1 um and drive the output inverters (1/0.5 um). A decision high pulls sn_p low and sets ff_p high, ff_n low and outp high. Each set device has a half-width dummy driven by the opposite signal (the other inverter's output, or the other sense node), which takes up the charge the set device releases when its sense node precharges. No node of the latch sits between two series devices, so none floats.
+
+The outputs change 80 ps (fast_hot) to 170 ps (ss, 125 C, vcc 1.425 V) after the evaluate edge, 205 ps to 294 ps after the latching edge, and hold for a period, so the bench reads each decision 100 ps after the next latching edge (350 ps after its own). The output is valid one period after the latching edge at every corner and crossing run.
 
 ### Settled lv stress
 
-lv_settled_ratio is 1.031 at tt, 1.119 at slow_cold and 1.032 at fast_hot, and 1.016 to 1.090 at the crossings (Corner crossings), so the row is not met. It is read 5 ps before every clock edge of the run. The three corners' largest readings come at 0.495 ns, in the run's second period, while the latches are still leaving the operating point, where they start near their metastable points. From the fifth period on the same runs read 1.016, 1.079 and 1.020. The converter's own devices are not clear of it either: the pull-up mirror XPU reaches 1.009 of dvdd at tt, 1.023 at slow_cold and 1.031 at slow_cold with vcc 1.575 V, when the master node is carried a little below vss while the rail switch holds the device's source at dvdd (read from the same runs for the converter's devices alone, with a scratch script that is not kept). The bench's largest reading at each corner is an inverter of the flip-flop (the master inverter, the two keepers or an output inverter) whose input is still ramping within a few picoseconds of a clock edge, so that its output is carried past the rail by its gate-drain capacitance for a few tens of millivolts. At slow_cold the master latch settles just before the capturing edge and the slave just before the falling edge, which is where the largest readings are (1.079 on an output inverter 5 ps before a falling edge). At fast_hot the master node itself creeps above dvdd while it is held (1.330 V against 1.32 V), because the converter's mirror gates keep moving for the next decision and reach it through the mirrors' drain capacitance while the 1 um keeper gate holds it weakly, and the slave gate's clock feedthrough then carries ff_mb to -0.02 V at the falling edge. A stronger keeper would hold it, but at the slow corners it overwrites the master node before that node has settled (Attempts), so both open items come back to the master's late settling at ss with dvdd 1.08 V. The row stays open with these figures.
+`signoff run signoff/cmp4g.toml` gives lv_settled_ratio 1.0099 at tt, 1.0095 at slow_cold and 1.0052 at fast_hot, and 1.0048 to 1.0085 at the four ss crossings of the row crossing_lv_settled, so both rows are met on the schematic. The margin at tt and slow_cold is under 0.2 mV. At tt the largest reading is an output inverter 5 ps before an evaluate edge, whose input, the low latch node, is still carried 11 mV to 12 mV below vss by the charge its NMOS set device released during the precharge (1.0099 in the first period, 1.0090 later). At slow_cold it is an output inverter 5 ps before the first evaluate edge, while the latch leaves the operating point. The same ratio is above 1.01 at three of the seven crossings of Corner crossings (1.011 to 1.016), which are listed in signoff/pending.
 
-With the clock stopped, the slave's bleeds hold its off switch node at 1.065 V with clkp low and 1.067 V with clkp high at fast_hot, against 0.838 V on the on side, with +/-100 mV at the input. At ff, 125 C, vcc 1.575 V and dvdd 1.08 V the off node is 1.066 V with either phase held, so its drain-to-bulk voltage is 0.987 of dvdd. These are the bench's held operating points (op2 to op5 of the clocked bench, scratch runs of the schematic at those corners).
+With the clock stopped, the slave's bleeds hold its off switch node at 1.065 V with clkp low and 1.067 V with clkp high at fast_hot, against 0.838 V on the on side, with +/-100 mV at the input. At ff, 125 C, vcc 1.575 V and dvdd 1.08 V the off node is 1.066 V with either phase held, so its drain-to-bulk voltage is 0.987 of dvdd. These are the bench's held operating points (op2 to op5 in the run folders of `signoff run signoff/cmp4g.toml` at fast_hot and of `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner fast_hot --at dvdd=1.08`).
 
-The fault lv_on_vcc puts the sources and nwell of the converter's three dvdd PMOS devices on vcc. Its lv_settled_ratio is 1.27 at tt, 1.34 at slow_cold and 1.20 at fast_hot, against 1.031, 1.119 and 1.032 without it, and lv_vmax_v reaches 1.625 V at fast_hot. signoff cannot count it as caught while the row fails without the fault too.
+The fault lv_on_vcc puts the sources and nwell of the sense nodes' PMOS devices (precharge, keepers, weak pull-ups) and the nwell of the precharge dummies on vcc. The sense nodes then precharge to vcc, and lv_settled_ratio is 1.25 at tt, 1.32 at slow_cold and 1.19 at fast_hot, which signoff counts as caught.
+
+### Open risks
+
+- The losing sense node sags while its mirror's leftover current flows and before the keeper is fully on. The lowest it reaches in a period is 0.84 V at tt, 0.62 V at slow_cold, 0.95 V at fast_hot, and 0.33 V to 0.52 V at the four ss crossings, the lowest at 125 C with vcc 1.425 V, below half of dvdd. Every decision is right, because the winning node is at vss first and its set devices win, but the inverter of the losing side is partly on for tens of picoseconds. Mismatch has not been run.
+- setup_margin_ps, taken at ff_p before the next latching edge, is 35.5 ps at tt and 55.5 ps at fast_hot but 2.5 ps at slow_cold and 0 ps at the ss crossings: there the latch node reaches its 10% band only after the sense nodes begin to precharge, and the cross-coupled inverters finish the transition. The fold's diodes cross 67 ps to 98 ps after the latching edge over the corners and ss crossings, 27 ps to 58 ps before evaluation starts.
+- The on-side diode of the fold peaks at 1.057 V at slow_cold and 1.065 V at ss with vcc 1.575 V (dvdd 1.08 V), 0.986 of dvdd, because the diode is small enough to give the mirrors their gate drive. Diodes of 1.5 um went past dvdd.
+- The operating point with the clock held low can leave the slave latch metastable (at fast_hot in the DC deck of Current per branch). The fold is then balanced, both sense nodes are pulled down and the latch's set devices fight.
+
+Figures in this section come from the signoff run above and from the waveforms in its run folders (build/signoff/cmp4g/spec/clocked/CORNER/run.txt), read with scratch scripts that are not kept.
 
 ### Attempts
 
@@ -64,12 +75,36 @@ The first folded converter, 1:2 mirrors onto one output in front of the clocked-
 | mirrors onto the master node through rail switches, 6 um and 16 um mirrors | all decisions right at the three corners and both ss crossings; lv_settled_ratio 1.031 to 1.081 |
 | the same with 8 um mirrors and 4 um slave gate | all right; 1.012 to 1.085 |
 | the same with the master inverter's threshold lowered (NMOS 4 um or 6 um against PMOS 3 um or 2 um) | 7 wrong at slow_cold and ss, 125 C |
-| kept: 6 um pull-down and 8 um pull-up mirrors, a 24 um pair | all 15 right at every corner and crossing; lv_settled_ratio 1.016 to 1.090 |
+| 6 um pull-down and 8 um pull-up mirrors, a 24 um pair (kept until the sense nodes below replaced it) | all 15 right at every corner and crossing; lv_settled_ratio 1.016 to 1.090 |
 | kept sizes with a 2 um PMOS diode, or with a 12 um pull-up and 16 um switch | 7 wrong at slow_cold and at ss, 125 C |
 | a weak lv PMOS from dvdd on the PMOS diode node, to cut the pull-up's tail | no better (1.121 at slow_cold); with a stronger pull-up, 7 wrong |
 | keepers of 1/2 um instead of 0.5/1 um, or keeper gates of 2 um | lv_settled_ratio 1.010 and 1.018 at tt and 1.013 and 1.020 at fast_hot, but 7 or 8 wrong at slow_cold and at ss and 125 C, where the stronger keeper overwrites a master node that is still moving at the capturing edge |
 
-On the same followers, the fold's output crosses half of dvdd 85 ps to 100 ps (falling) and 117 ps to 132 ps (rising) after the latching edge at slow_cold, and 105 ps to 120 ps and 139 ps to 153 ps at ss and 125 C, whatever the pair (12 um to 36 um), diode, mirror and tail sizes tried. That is why the converter now drives the master node itself instead of a flip-flop input.
+On the same followers, the fold's output crosses half of dvdd 85 ps to 100 ps (falling) and 117 ps to 132 ps (rising) after the latching edge at slow_cold, and 105 ps to 120 ps and 139 ps to 153 ps at ss and 125 C, whatever the pair (12 um to 36 um), diode, mirror and tail sizes tried. That is why the rail-switched design drove the master node itself instead of a flip-flop input.
+
+That design left the rising decision with no setup margin at every ss corner with dvdd 1.08 V and lv_settled_ratio at 1.031 (tt), 1.119 (slow_cold) and 1.032 (fast_hot). The attempts below were made first on a converter bench (the converter and flip-flop alone, driven by follower waveforms taken from clocked runs at tt, slow_cold, fast_hot and ss, 125 C, with the corner's bias generator) and then on the clocked bench with corner headers written like signoff's. Neither the decks nor the scripts are kept. "wrong" now counts 16 decisions.
+
+| Attempt | Result |
+|---|---|
+| half-width dummies in antiphase on the rail-switch nodes and on the keepers' transmission gates | 1.010 to 1.011 at tt and fast_hot on the converter bench, 1.06 to 1.08 at the slow corners, where the master still settles at the capturing edge |
+| a standing current of 9 um to 36 um hv PMOS from the tail's gate into each diode | the falling decision gains 28 ps to 76 ps of margin, the rising one keeps none; with the pull-down narrowed and the pull-up widened the master node sticks high (3 wrong) |
+| mirrors, switches and master inverter resized (pull-down 3 um to 12 um, pull-up 8 um to 16 um, inverter 2/2 um to 6/4 um), tail of 240 um and 300 um | each change moves margin from one decision to the other; 1 to 3 wrong at the ss corners, or 0 wrong with no margin |
+| cross-coupled NMOS on the diodes, each through a diode to vss as a floor | no change in timing |
+| the converter's output unswitched, into a transmission-gate master with a jam keeper or a gated keeper, gates of 1 um to 4 um | 3 wrong at the ss corners: at 1.08 V the gate passes the rising edge too weakly, the master node trails the converter output by 60 ps |
+| StrongARM on the diode nodes or on rail-to-rail outputs of doubled mirrors, evaluated on clkp or clkn, NAND or ratioed set/reset latch | resolves in 50 ps to 110 ps at tt with tails of 4 um to 24 um, 3 to 6 wrong at the slow corners; precharged nodes coupled 0.1 V above dvdd, NAND stack nodes past the rails (1.10 to 1.17) |
+| precharged sense nodes pulled down by mirrors of the diodes, evaluated on clkn (kept) | each sense node falls 13 ps to 18 ps after the evaluate edge at every corner |
+| the same with a ratioed latch set by PMOS devices from the sense nodes | 0 or 1 wrong; the latch flips in 50 ps to 75 ps at the ss corners against its own keeper, lv_settled_ratio 1.03 to 1.05 on the converter bench |
+| the same with a NAND latch | 3 wrong at the ss corners; the NAND stack node is kicked to -0.23 V (1.15 to 1.26) |
+| set/reset latch with PMOS set devices from the sense nodes and NMOS set devices through inverters, without dummies | 0 wrong; the released set devices carry the latch nodes up to 90 mV past the rails (1.02 to 1.13) |
+| the same with half-width dummies on the latch nodes (kept) | 1.014 at best on the converter bench; 1.018 at tt and 1.037 at slow_cold on the clocked bench before the search below |
+| the dummies driven by added inverters, for closer timing | worse, 1.02 to 1.07 on the added inverters (clocked bench) |
+| sizes by a coordinate search on the clocked bench at tt, slow_cold, fast_hot and ss with vcc 1.575 V at 125 C and 85 C | 1.0099, 1.0095 and 1.0052 at the corners, 1.0048 to 1.0085 at the ss crossings (kept, the table above) |
+| the kept sizes with 1.2 um keepers on the sense nodes and latch NMOS of 1.2 um | the losing sense node sags less (0.5 V at ss with vcc 1.575 V), but 1.017 at ss, 125 C, vcc 1.425 V |
+| the kept sizes with a 36 um pair | 1.0175 at ss, 125 C, vcc 1.575 V, no less sag |
+| diodes of 2 um | 1.014 at tt at best; diodes of 1.5 um reach 1.10 V at ss, 125 C in the first period (1.019) |
+| the kept sizes with a 24 um evaluate switch, a 5 um precharge device and 1.2 um keepers | 1.040 at slow_cold |
+
+The coordinate search changed one size at a time by a factor of 1.2 or 1.3 and kept a change when the largest lv_settled_ratio of the runs fell, with one wrong decision counted as 0.01. Its best sizes were rounded to the values in cells/cmp4g.spice and run again.
 
 ## Headroom at slow_cold
 
@@ -86,59 +121,64 @@ Node voltages from the clocked bench (`signoff run signoff/cmp4g.toml`, run fold
 | slave outputs, holding | 1.190 V and 1.427 V | 1.237 V and 1.501 V |
 | slave tail node | 0.287 V | 0.433 V |
 | follower outputs | 0.306 V and 0.544 V | 0.416 V and 0.679 V |
-| converter common node | 1.06 V to 1.13 V | 1.07 V to 1.15 V |
+| converter common node | 1.08 V to 1.16 V | 1.09 V to 1.18 V |
 
-The master tail keeps 0.24 V at the end of the track phase at slow_cold, about the 0.25 V of the plan, and delivers 0.89 mA at DC (table below). The lowest bias line voltage during clocking (bias_min_v) is 1.113 V at slow_cold, 1.087 V at tt and 1.070 V at fast_hot.
+The master tail keeps 0.24 V at the end of the track phase at slow_cold, about the 0.25 V of the plan, and delivers 0.89 mA at DC (table below). The lowest bias line voltage during clocking (bias_min_v) is 1.114 V at slow_cold, 1.087 V at tt and 1.071 V at fast_hot.
 
 ## Current per branch
 
-DC operating point with the clock held low, inputs at vcm and code 16, on a copy of the schematic with zero-volt sources in each branch (a scratch deck, not kept).
+DC operating point with the clock held low (the evaluate phase), inputs at vcm less and plus 0.5 mV through 200 Ohm and code 16, with a 0 V source in each branch. The tt column is the deck of the test clocked-supply-branches (build/tests/clocked/dc, from `make test`), which compares the bench's own supply sum with these branches. The fast_hot column is the same deck on the fast_hot header of `signoff run signoff/cmp4g.toml` (a scratch copy, not kept).
 
 | Branch | tt | fast_hot |
 |---|---|---|
 | preamp tail | 0.873 mA | 1.002 mA |
 | master tail | 1.088 mA | 1.264 mA |
-| slave tail | 0.661 mA | 0.766 mA |
-| followers | 0.547 mA | 0.625 mA |
-| converter tail (vcc) | 0.418 mA | 0.467 mA |
+| slave tail | 0.667 mA | 0.766 mA |
+| followers | 0.544 mA | 0.626 mA |
+| converter tail (vcc) | 0.427 mA | 0.478 mA |
 | bias branches | 0.290 mA | 0.328 mA |
-| trim DAC and bleeds (vcc less the above) | 0.118 mA | 0.132 mA |
-| dvdd (converter mirrors and flip-flop), see below | 0.533 mA | 0.719 mA |
-| vcc and dvdd at DC | 4.536 mA | 5.314 mA |
+| trim DAC outputs and latch bleeds | 0.119 mA | 0.132 mA |
+| converter sense nodes (dvdd) | 0.173 mA | 0.523 mA |
+| retiming latch (dvdd) | 0.037 mA | 1.846 mA |
+| vcc and dvdd at DC | 4.214 mA | 6.963 mA |
 
-The dvdd row and the total come from the bench's own deck with the clock held low (a scratch copy of run.sp, not kept), after the converter and flip-flop below replaced the first ones. The DC point leaves the latches at their metastable point, so both mirror paths of the converter are half on and the dvdd figure is an upper bound. The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 4.480 mA at tt, 3.699 mA at slow_cold and 5.214 mA at fast_hot (`signoff run signoff/cmp4g.toml`). That leaves 0.79 mA at fast_hot for the constant-gm preamp tail and the trim reference, about 0.36 mA by the plan's current budget. The test clocked-supply-branches compares the bench's own supply sum with 24 sense branches of this kind at tt.
+At tt the DC solve resolves the slave latch, the losing sense node sits at 0.68 V and the dvdd branches draw 0.21 mA. At fast_hot it leaves the slave latch at its metastable point (slv_p and slv_n both at 1.435 V), so the fold is balanced, both sense nodes are pulled down to 0.064 V and the latch's set devices fight, which is where the 1.85 mA comes from. A running clock never reaches that state (Open risks). The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 4.500 mA at tt, 3.767 mA at slow_cold and 5.235 mA at fast_hot (`signoff run signoff/cmp4g.toml`). That leaves 0.76 mA at fast_hot for the constant-gm preamp tail and the trim reference, about 0.36 mA by the plan's current budget.
 
 ## Timing
 
-From the same runs, over the 15 latching edges after the first four periods.
+From the same runs, over the latching edges after the first four periods. The CML rows were measured on the first schematic and the latches have not changed; the converter rows are from `signoff run signoff/cmp4g.toml`, read from run.txt in its run folders with a scratch script. The evaluate edge is 125 ps after the latching edge.
 
 | Event, after the latching edge | slow_cold | fast_hot | tt |
 |---|---|---|---|
 | master differential reaches 100 mV | 45 ps to 49 ps | 38 ps to 43 ps | 39 ps to 44 ps |
 | slave output at 90% of its swing | 73 ps to 78 ps | 58 ps to 63 ps | 63 ps to 68 ps |
 | follower outputs cross | 45 ps to 49 ps | 39 ps to 43 ps | 41 ps to 45 ps |
-| master node ff_m crosses half of dvdd | 163 ps to 184 ps | 166 ps to 170 ps | 168 ps to 175 ps |
-| master latch output ff_mb within 10% of dvdd of its rail | 229 ps to 230 ps, or not by the edge | 207 ps to 208 ps | 216 ps to 226 ps |
-| setup margin to the next rising edge | 0 ps to 21 ps | 42 ps to 43 ps | 24 ps to 34 ps |
+| the fold's diodes cross | 72 ps to 74 ps | 65 ps to 68 ps | 67 ps to 69 ps |
+| the winning sense node crosses half of dvdd | 142 ps | 138 ps to 139 ps | 140 ps |
+| lowest level of the losing sense node | 0.62 V | 0.95 V | 0.84 V |
+| outp and outn cross | 278 ps | 205 ps | 231 ps |
+| setup margin at ff_p to the next latching edge | 2.5 ps | 55.5 ps | 35.5 ps |
 
-The setup margin is taken at ff_mb, the master latch output that the slave samples, so it includes the flip-flop's own setup: a decision counts as captured once ff_mb is within 10% of dvdd of the rail the decision drives it to, and one that is not there by the capturing edge has no margin. At slow_cold the decisions that make ff_m rise (8 of 16) leave ff_mb short of its band at the edge. The keeper loop, which closes at that edge, completes them, and every decision is right, but the flip-flop has no margin there by this measure. ff_m rises against the pull-down mirror's slowly dying current (77 uA at 0.65 V on its gate, against 0.49 mA from the pull-up), which is the weak point of this design and an open risk for the extracted wiring.
+At ss with dvdd 1.08 V the diodes cross 84 ps to 98 ps after the latching edge, the winning sense node crosses half of dvdd at 139 ps to 141 ps, the losing one sags to 0.33 V (125 C, vcc 1.425 V) to 0.52 V (85 C, vcc 1.575 V), and the outputs cross at 278 ps to 294 ps.
+
+The setup margin is taken at the latch node ff_p, which must hold the decision before the next latching edge starts the precharge of the sense nodes: a decision counts as held once ff_p is within 10% of dvdd of the rail the decision drives it to, and one that is not there by the edge has no margin. At the ss crossings ff_p reaches its band only after the edge, and the cross-coupled inverters finish the transition while the sense nodes precharge. Every decision is right, but there is no margin by this measure, which is an open risk for the extracted wiring.
 
 ## Clocked figures
 
-`signoff run signoff/cmp4g.toml` on the schematic, without mismatch. The bench drives 4 GHz complementary clocks with 20 ps edges, feeds each input from vcm through 200 Ohm, steps the differential source between +1 mV and -1 mV every period, holds the trim code at 16 (trim4 high) and loads each output with 5 fF. It runs 21 periods, and every figure but vce_max_v and lv_vmax_v skips the first four. memory_mv and preamp_gain come from a second transient and two more operating points (Memory).
+`signoff run signoff/cmp4g.toml` on the schematic, without mismatch. The bench drives 4 GHz complementary clocks with 20 ps edges, feeds each input from vcm through 200 Ohm, steps the differential source between +1 mV and -1 mV every period, holds the trim code at 16 (trim4 high) and loads each output with 5 fF. It runs 21 periods, and every figure but vce_max_v, lv_vmax_v and lv_settled_ratio skips the first four. wrong counts 16 decisions, each read 100 ps after the latching edge that follows it. memory_mv and preamp_gain come from a second transient and two more operating points (Memory).
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
-| kick_mv | 3.05 | 2.26 | 3.64 | at most 5 |
-| supply_ma | 4.48 | 3.70 | 5.21 | at most 6 |
-| vce_max_v | 1.126 | 1.152 | 1.049 | at most 1.5 |
-| lv_vmax_v | 1.320 | 1.228 | 1.422 | at most 1.6 |
-| lv_settled_ratio | 1.031 | 1.119 | 1.032 | at most 1.01 |
-| bias_min_v | 1.088 | 1.114 | 1.072 | none |
-| tau_ps | 5.68 | 6.80 | 5.28 | at most 3, stretch |
-| setup_margin_ps | 24.5 | 0 | 42.5 | none |
+| kick_mv | 3.04 | 2.24 | 3.62 | at most 5 |
+| supply_ma | 4.50 | 3.77 | 5.24 | at most 6 |
+| vce_max_v | 1.121 | 1.149 | 1.044 | at most 1.5 |
+| lv_vmax_v | 1.305 | 1.198 | 1.431 | at most 1.6 |
+| lv_settled_ratio | 1.0099 | 1.0095 | 1.0052 | at most 1.01 |
+| bias_min_v | 1.087 | 1.114 | 1.071 | none |
+| tau_ps | 5.70 | 6.80 | 5.28 | at most 3, stretch |
+| setup_margin_ps | 35.5 | 2.5 | 55.5 | none |
 | wrong | 0 | 0 | 0 | none |
-| memory_mv | 0.0063 | 0.0093 | 0.0054 | at most 0.05, stretch |
+| memory_mv | 0.0077 | 0.0107 | 0.0067 | at most 0.05, stretch |
 | preamp_gain | 2.404 | 2.557 | 2.187 | none |
 
 The kick is common mode. Most of it comes from the master track pair turning on at the falling clock edge, which pulls charge from the preamp outputs, and the input pair's base-collector capacitance carries part of that to both inputs. We tried the following, each at all three corners unless noted.
@@ -156,7 +196,7 @@ The kick is common mode. Most of it comes from the master track pair turning on 
 | 610 Ohm on both master switch gates | 2.69 | 3.24 (fast_hot) | no, tau 7.3 ps at slow_cold |
 | 450 Ohm on both master switch gates | 3.09 | 3.69 (fast_hot) | yes |
 
-The kick figures in the table of attempts below were measured with the first converter and flip-flop. The largest lv voltage is on a converter mirror or a flip-flop keeper during an edge, and stays under the 1.6 V row. The regeneration time constant includes the 20 ps transfer of the tail current, and is 6.8 ps at slow_cold, inside the 7 ps that the plan asks there but not the 3 ps stretch row. The largest Vce is on the positive follower, 1.16 V at slow_cold.
+The kick figures in the table of attempts below were measured with the first converter and flip-flop. The largest lv voltage is on the PMOS of an inverter of the retiming latch (the one that drives an NMOS set device) during an edge, and stays under the 1.6 V row. The regeneration time constant includes the 20 ps transfer of the tail current, and is 6.8 ps at slow_cold, inside the 7 ps that the plan asks there but not the 3 ps stretch row. The largest Vce is on a follower, 1.149 V at slow_cold (xef.xqn).
 
 ## Memory
 
@@ -168,40 +208,38 @@ We ran the bench as drawn and on scratch copies of cells/cmp4g.spice with the na
 
 | Schematic | tt | slow_cold | fast_hot | wrong |
 |---|---|---|---|---|
-| as drawn | 0.0078 mV | 0.0107 mV | 0.0067 mV | 0 |
+| as drawn | 0.0077 mV | 0.0107 mV | 0.0067 mV | 0 |
 | latchtail devices removed (input step only) | 0.0067 mV | 0.0094 mV | 0.0058 mV | no decisions |
 | XNP and XNN removed from master | 0.233 mV | 0.304 mV | 0.154 mV | 0 |
 | XNP and XNN removed from slave, first converter and flip-flop | (0.0068 mV) | (0.0096 mV) | (0.0060 mV) | 7, 7 and 8 of 15 |
 | XNP and XNN removed from both, first converter and flip-flop | (0.0077 mV) | (0.0110 mV) | (0.0066 mV) | 7, 7 and 8 of 15 |
 
 The runs were made as follows:
-- As drawn: `signoff run signoff/cmp4g.toml`, with the converter and flip-flop of this issue. The last two rows were run before the converter and flip-flop were replaced, on the first ones. The memory is read at the preamp, and the rows that were run on both (as drawn, tails removed, master's neutralization removed) moved by 0.0001 mV to 0.0015 mV between them.
+- As drawn: `signoff run signoff/cmp4g.toml`, with the sense nodes and retiming latch. The rail-switched converter before them gave 0.0078 mV, 0.0107 mV and 0.0067 mV, and the rows with latch tails or the master's neutralization removed were run on it, not again since. The last two rows were run on the first converter and flip-flop. The memory is read at the preamp, and the rows that were run on both (as drawn, tails removed, master's neutralization removed) moved by 0.0001 mV to 0.0015 mV between them.
 - Copies: `tclsh benches/clocked.tcl` with SIGNOFF_NETLIST on cells/qin.spice, rl.spice, tail.spice and tos.spice followed by the copy, SIGNOFF_HEADER on the corner's header.spice from the run above, SIGNOFF_DVDD at 1.2 V, 1.08 V or 1.32 V and SIGNOFF_VCM at 1.2 V.
 - Latch tails removed: the same command, which then stops at tau_ps because the master never regenerates. Its memory run was read in the run folder with `baglet::clocked::memory` on the preamp outputs of memory.txt and the gain of `baglet::clocked::gain` on gain_pos.txt and gain_neg.txt. The bench's own `clocked::memory` refuses such a run, because it requires each conditioning decision to follow its input on the master's outputs.
 
 As drawn, the figure is mostly the input step's own settling. With the latch tails removed nothing regenerates, and the same read gives 0.0009 mV to 0.0013 mV less than the working comparator, which is the latch's own share with neutralization. The row is met with the step residue counted in. (With the first converter and flip-flop the working comparator read 0.0001 mV to 0.0004 mV less than the step alone, so the share was below what this read separates.) The step residue is 0.0058 mV to 0.0094 mV, above the 0.005 mV that the stand-in's 5 mV step scales to, and near the read it decays with about 80 ps (tt), far slower than the preamp output node (33.8 ps on the copy below).
 
-Without the master's neutralization the memory is 0.15 mV to 0.30 mV, three to six times the 0.05 mV target and 2.7 to 5.5 times the stand-in's figures. The test clocked-memory-hand explains the tt figure. When the master returns to track at the falling clock edge, its 0.295 V differential swing reaches each preamp output through the 3.71 fF base-collector capacitance of the track device on it. On the 85.3 fF of the node, which includes the track pair's Miller capacitance, that is a step of 12.8 mV. With R of 396 Ohm it decays with 33.8 ps for the 110 ps from the return to the read, and through the gain of 2.38 that gives 0.209 mV at the input against 0.227 mV from the bench with the first converter and flip-flop, and 0.233 mV with the present ones. The return comes 13 ps after the falling clock edge, while the tail current moves through the gated switches.
+Without the master's neutralization the memory is 0.15 mV to 0.30 mV, three to six times the 0.05 mV target and 2.7 to 5.5 times the stand-in's figures. The test clocked-memory-hand explains the tt figure. When the master returns to track at the falling clock edge, its 0.295 V differential swing reaches each preamp output through the 3.71 fF base-collector capacitance of the track device on it. On the 85.3 fF of the node, which includes the track pair's Miller capacitance, that is a step of 12.8 mV. With R of 396 Ohm it decays with 33.8 ps for the 110 ps from the return to the read, and through the gain of 2.38 that gives 0.209 mV at the input against 0.227 mV from the bench with the first converter and flip-flop, and 0.233 mV with the rail-switched converter. The return comes 13 ps after the falling clock edge, while the tail current moves through the gated switches.
 
 Without the slave's neutralization the comparator decides the same way at every edge, as in the first clocked runs (Stages), so the figures in parentheses measure no memory.
 
 ## Corner crossings
 
-The clocked bench was run once at these crossings on the schematic, outside CI, with `signoff sim signoff/cmp4g.toml clocked --corner CORNER --samples 0 --at ...`. Resistor and capacitor corners against the transistors were not run, because `--at` sets only temperature and parameters.
+The clocked bench was run once at these crossings on the schematic, outside CI, with `signoff sim signoff/cmp4g.toml clocked --samples 0 -j 1 --corner CORNER --at ...`, one --at for each setting (for example `--corner fast_hot --at vdd=1.425 --at dvdd=1.08`). Resistor and capacitor corners against the transistors were not run, because `--at` sets only temperature and parameters.
 
-| Corner and crossing | kick_mv | lv_vmax_v | tau_ps | setup_margin_ps | wrong |
-|---|---|---|---|---|---|
 | Corner and crossing | kick_mv | lv_vmax_v | lv_settled_ratio | tau_ps | setup_margin_ps | wrong |
 |---|---|---|---|---|---|---|
-| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.91 | 1.152 | 1.025 | 6.11 | 22.5 | 0 |
-| fast_hot with dvdd 1.08 V | 2.97 | 1.191 | 1.016 | 5.88 | 25.5 | 0 |
-| fast_hot at vdd 1.425 V | 3.28 | 1.405 | 1.030 | 5.55 | 39.5 | 0 |
-| slow_cold at vdd 1.575 V and dvdd 1.08 V | 2.34 | 1.231 | 1.090 | 6.83 | 0 | 0 |
-| slow_cold with dvdd 1.32 V | 2.75 | 1.465 | 1.030 | 5.91 | 22.5 | 0 |
-| fast_hot at -40 C | 2.88 | 1.484 | 1.034 | 6.28 | 48.5 | 0 |
-| slow_cold at 125 C | 3.16 | 1.178 | 1.067 | 9.34 | 0 | 0 |
+| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.88 | 1.155 | 1.012 | 6.11 | 38.5 | 0 |
+| fast_hot with dvdd 1.08 V | 2.95 | 1.160 | 1.012 | 5.88 | 41.5 | 0 |
+| fast_hot at vdd 1.425 V | 3.26 | 1.424 | 1.005 | 5.56 | 55.5 | 0 |
+| slow_cold at vdd 1.575 V and dvdd 1.08 V | 2.32 | 1.194 | 1.011 | 6.83 | 3.5 | 0 |
+| slow_cold with dvdd 1.32 V | 2.75 | 1.413 | 1.016 | 5.91 | 35.5 | 0 |
+| fast_hot at -40 C | 2.87 | 1.424 | 1.008 | 6.28 | 58.5 | 0 |
+| slow_cold at 125 C | 3.14 | 1.168 | 1.005 | 9.34 | 0 | 0 |
 
-The table above is the final converter and flip-flop, from `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner CORNER --at ...` with one --at for each setting (for example `--corner fast_hot --at vdd=1.425 --at dvdd=1.08`). The project rows crossing_wrong, crossing_lv_settled and crossing_lv_stress in signoff/cmp4g.toml hold the cases that failed before in CI: ss at 85 C and 125 C with dvdd 1.08 V at both vcc ends, and slow_cold with dvdd 1.32 V. In `signoff run signoff/cmp4g.toml` every decision is right at the four ss crossings (setup margin 0 ps at each), lv_settled_ratio is 1.051 to 1.067 there, and lv_vmax_v is 1.465 V with dvdd 1.32 V at slow_cold, where the first flip-flop's keepers came within 0.02 V of 1.6 V.
+Every decision is right. lv_settled_ratio is above 1.01 at four crossings, where the output inverters still move near an edge, and those cases are listed in signoff/pending with the crossings study. The project rows crossing_wrong, crossing_lv_settled and crossing_lv_stress in signoff/cmp4g.toml hold the cases that failed before in CI: ss at 85 C and 125 C with dvdd 1.08 V at both vcc ends, and slow_cold with dvdd 1.32 V. In `signoff run signoff/cmp4g.toml` every decision is right at the four ss crossings, lv_settled_ratio is 1.0048 to 1.0085 there, and lv_vmax_v is 1.413 V with dvdd 1.32 V at slow_cold.
 
 ## Area estimate
 
@@ -215,11 +253,11 @@ No part of cmp4g beyond the primitives is drawn. The estimate takes the drawn ce
 | followers and their sources | 270 um2 | 300 um2 |
 | tails, bias, bleeds and trim current mirrors | 1230 um2 | 900 um2 |
 | trim DAC and its level shifters | 1760 um2 | 1500 um2 |
-| CML-to-CMOS and flip-flop | 150 um2 | 400 um2 |
-| sum before wiring | 7627 um2 | 7200 um2 |
+| CML-to-CMOS and retiming latch | 250 um2 | 400 um2 |
+| sum before wiring | 7727 um2 | 7200 um2 |
 
-Three parts are over their lines, as the review of the primitives found (design review, case PR3). With the plan's 1700 um2 for wiring and rings the estimate is 9327 um2, which leaves 673 um2 under the limit, about one more qin.
+Three parts are over their lines, as the review of the primitives found (design review, case PR3). With the plan's 1700 um2 for wiring and rings the estimate is 9427 um2, which leaves 573 um2 under the limit, about one more qin. The converter and retiming latch line counts about 205 um of lv gate width (64 um of it in the evaluate switches and 32 um in their dummies) and the 180/0.5 um hv tail, at about the density of the drawn tail cell.
 
 ## Simulation rate and CI time
 
-The clocked bench now runs ngspice on one thread (the kit's OSDI models took two until `set num_threads=1` was added to the bench's .spiceinit) and adds the memory transient (2.6 ns at 2 ps). `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner tt -j 1` ran its six tt runs (the corner and the crossing rows' settings) in 110 s, about 18 s a run. `signoff run signoff/cmp4g.toml` makes eleven such runs, the three corners, the five crossings and the fault's three, and took 37 s on a machine of eight cores. The whole of .ci/run took 147 s on a clean clone there, and the closing note of each issue records it again.
+The clocked bench now runs ngspice on one thread (the kit's OSDI models took two until `set num_threads=1` was added to the bench's .spiceinit) and adds the memory transient (2.6 ns at 2 ps). `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner tt -j 1` ran its six tt runs (the corner and the crossing rows' settings) in 110 s, about 18 s a run. `signoff run signoff/cmp4g.toml` makes eleven such runs, the three corners, the five crossings and the fault's three, and took 41 s on a machine of eight cores. The whole of .ci/run took 147 s on a clean clone there before the sense nodes replaced the rail-switched converter, and the closing note of each issue records it again.
