@@ -260,4 +260,4 @@ Three parts are over their lines, as the review of the primitives found (design 
 
 ## Simulation rate and CI time
 
-The clocked bench now runs ngspice on one thread (the kit's OSDI models took two until `set num_threads=1` was added to the bench's .spiceinit) and adds the memory transient (2.6 ns at 2 ps). `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner tt -j 1` ran its six tt runs (the corner and the crossing rows' settings) in 110 s, about 18 s a run. `signoff run signoff/cmp4g.toml` makes eleven such runs, the three corners, the five crossings and the fault's three, and took 41 s on a machine of eight cores. The whole of .ci/run took 147 s on a clean clone there before the sense nodes replaced the rail-switched converter, and the closing note of each issue records it again.
+The clocked bench now runs ngspice on one thread (the kit's OSDI models took two until `set num_threads=1` was added to the bench's .spiceinit) and adds the memory transient (2.6 ns at 2 ps). `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner tt -j 1` ran its six tt runs (the corner and the crossing rows' settings) in 110 s, about 18 s a run. `signoff run signoff/cmp4g.toml` makes eleven such runs, the three corners, the five crossings and the fault's three, and took 41 s on a machine of eight cores. The whole of .ci/run took 165 s on a clean clone there (CI wall time printed by .ci/run), and the closing note of each issue records it again.
