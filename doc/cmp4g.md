@@ -142,7 +142,7 @@ DC operating point with the clock held low (the evaluate phase), inputs at vcm l
 | retiming latch (dvdd) | 0.037 mA | 1.846 mA |
 | vcc and dvdd at DC | 4.214 mA | 6.963 mA |
 
-At tt the DC solve resolves the slave latch, the losing sense node sits at 0.68 V and the dvdd branches draw 0.21 mA. At fast_hot it leaves the slave latch at its metastable point (slv_p and slv_n both at 1.435 V), so the fold is balanced, both sense nodes are pulled down to 0.064 V and the latch's set devices fight, which is where the 1.85 mA comes from. A running clock never reaches that state (Open risks). The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 4.500 mA at tt, 3.767 mA at slow_cold and 5.235 mA at fast_hot (`signoff run signoff/cmp4g.toml`). That leaves 0.76 mA at fast_hot for the constant-gm preamp tail and the trim reference, about 0.36 mA by the plan's current budget.
+At tt the DC solve resolves the slave latch, the losing sense node sits at 0.68 V and the dvdd branches draw 0.21 mA. At fast_hot it leaves the slave latch at its metastable point (slv_p and slv_n both at 1.435 V), so the fold is balanced, both sense nodes are pulled down to 0.064 V and the latch's set devices fight, which is where the 1.85 mA comes from. None of the clocked runs reached that state, because the slave resolves at every edge (Open risks). The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 4.500 mA at tt, 3.767 mA at slow_cold and 5.235 mA at fast_hot (`signoff run signoff/cmp4g.toml`). That leaves 0.76 mA at fast_hot for the constant-gm preamp tail and the trim reference, about 0.36 mA by the plan's current budget.
 
 ## Timing
 
