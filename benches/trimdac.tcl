@@ -1,0 +1,153 @@
+# Trim transfer bench of cmp4g, run by signoff once per corner and sample:
+# tclsh benches/trimdac.tcl
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require baglet
+
+namespace eval trimdac {
+    variable bits 5
+    variable window 40e-3       ;# each code swept from -window to +window, V
+    variable points 33          ;# 2.5 mV apart
+    variable ports {vcc dvdd 0 inp inn clkp clkn ibias trim0 trim1 trim2 trim3 trim4 outp outn}
+    variable outputs {v(xdut.pre_p) v(xdut.pre_n)}
+}
+
+proc trimdac::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        error "trimdac: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc trimdac::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# DECK
+# The master latch tracks (clkp low) and both inputs sit at vcm, less and
+# plus half of the swept source vd. Each code is set on the trim pins at
+# CMOS levels and swept over the same window.
+proc trimdac::deck {header netlist} {
+    variable bits
+    variable window
+    variable points
+    variable ports
+    variable outputs
+    set trims {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        append trims "vtrim$bit trim$bit 0 0\n"
+    }
+    set from [expr {-$window}]
+    set step [expr {2 * $window / ($points - 1)}]
+    set sweeps {}
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? "\$high" : "0"}]
+            append sweeps "alter vtrim$bit $level\n"
+        }
+        append sweeps "dc vd [format %.9g $from] [format %.9g [expr {$window + $step / 4}]] [format %.9g $step]\n"
+        append sweeps "wrdata sweep_$code.txt v(d) [join $outputs]\n"
+    }
+
+    return "cmp4g trimdac bench
+.include $header
+.include $netlist
+vvcc vcc 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iref 0 ibias {ibias}
+vclkp clkp 0 0
+vclkn clkn 0 {dvdd}
+vcm cm 0 {vcm}
+vd d 0 0
+ep inp cm d 0 0.5
+en inn cm d 0 -0.5
+$trims
+xdut [join $ports] cmp4g
+.option noopiter
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let level = v(dvdd)
+set high = $&level
+$sweeps
+.endc
+.end
+"
+}
+
+# RUN
+proc trimdac::simulate {dir name deck} {
+    set channel [open [file join $dir $name.sp] w]
+    puts $channel $deck
+    close $channel
+    set log [file join $dir $name.log]
+    if {[catch {exec ngspice -b $name.sp > $log 2>@1} message]} {
+        error "trimdac: ngspice failed, see $log: $message"
+    }
+    foreach line [split [read_file $log] \n] {
+        if {[regexp -nocase {^\s*error\M|simulation\(s\) aborted|timestep too small} $line]} {
+            error "trimdac: ngspice reported \"[string trim $line]\", see $log"
+        }
+    }
+}
+
+# The nulling input of every code, interpolated between the two swept
+# points around it. On this preamp the interpolation over 2.5 mV differs
+# from a second sweep at 1 mV spacing by under 1 uV.
+proc trimdac::offsets {dir header netlist} {
+    variable bits
+    variable outputs
+    simulate $dir sweeps [deck $header $netlist]
+    set offsets {}
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        lappend offsets [baglet::trim::null {*}[baglet::trim::read_sweep sweep_$code.txt v(d) {*}$outputs]]
+    }
+    return $offsets
+}
+
+# REPORT
+proc trimdac::report {figures offsets} {
+    set lines {}
+    foreach name {range_pos_mv range_neg_mv monotonic lsb_mv dnl_max_lsb step_max_mv offset_mv} {
+        lappend lines "$name = [format %.6g [dict get $figures $name]]"
+    }
+    set values {}
+    foreach value $offsets {
+        lappend values [format %.5f [expr {1e3 * $value}]]
+    }
+    lappend lines "# offset by code, mV: [join $values]"
+    return $lines
+}
+
+proc trimdac::main {} {
+    set dir [env SIGNOFF_DIR]
+    set header [env SIGNOFF_HEADER]
+    set netlist [env SIGNOFF_NETLIST]
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+
+    file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    # The kit's OSDI models run on two threads unless num_threads is set
+    # before the deck loads.
+    set channel [open [file join $dir .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    foreach old [glob -nocomplain -directory $dir sweep_*.txt] {
+        file delete $old
+    }
+
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    cd $dir
+    set offsets [offsets $dir $header $netlist]
+    puts [join [report [baglet::trim::figures $offsets] $offsets] \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch trimdac::main message]} {
+        puts stderr $message
+        exit 1
+    }
+}
