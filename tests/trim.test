@@ -1,0 +1,390 @@
+source [file join $root benches trimdac.tcl]
+
+# HELPERS
+proc trim_case {name} {
+    return [file join $::tests cases $name]
+}
+
+proc trim_try {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "accepted $message"
+}
+
+# Offsets in volts from the offset at code 0 and the step into each later
+# code, all in mV.
+proc trim_offsets {first steps} {
+    set value $first
+    set offsets [list [expr {1e-3 * $value}]]
+    foreach step $steps {
+        set value [expr {$value + $step}]
+        lappend offsets [expr {1e-3 * $value}]
+    }
+    return $offsets
+}
+
+# The 31 steps of a 32-code sequence, STEP mV each but for the changes
+# given as {code step ...}, where a code's step leads into it from the code
+# below.
+proc trim_steps {step changes} {
+    set steps [lrepeat 31 $step]
+    foreach {code value} $changes {
+        lset steps [expr {$code - 1}] $value
+    }
+    return $steps
+}
+
+# Every figure rounded to 1e-6 and given to six digits, because sums of
+# decimal steps leave a few ulp behind.
+proc trim_figures {offsets {names {}}} {
+    set result {}
+    dict for {name value} [baglet::trim::figures $offsets] {
+        if {$names eq {} || $name in $names} {
+            dict set result $name [format %.6g [expr {round($value * 1e6) / 1e6}]]
+        }
+    }
+    return $result
+}
+
+# One figure as the bench prints it.
+proc trim_printed {offsets name} {
+    foreach line [trimdac::report [baglet::trim::figures $offsets] $offsets] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && $key eq $name} {
+            return $value
+        }
+    }
+    error "the report holds no $name"
+}
+
+# RANGE LIMITS
+# Steps of 0.4 mV put codes 15 and 16 at -0.2 and 0.2 mV, so the untrimmed
+# offset is 0 and each range is the magnitude of its end code's offset. The
+# step into code 1 or code 31 sets that end. Both rows need 6 mV.
+case trim-range-pos-under {range_pos of 5.99 mV misses the 6 mV row} -body {
+    set value [trim_printed [trim_offsets -5.99 [trim_steps 0.4 {1 0.19}]] range_pos_mv]
+    list $value [expr {$value >= 6}]
+} -result {5.99 0}
+
+case trim-range-pos-over {range_pos of 6.01 mV meets the 6 mV row} -body {
+    set value [trim_printed [trim_offsets -6.01 [trim_steps 0.4 {1 0.21}]] range_pos_mv]
+    list $value [expr {$value >= 6}]
+} -result {6.01 1}
+
+case trim-range-neg-under {range_neg of 5.99 mV misses the 6 mV row} -body {
+    set value [trim_printed [trim_offsets -6.2 [trim_steps 0.4 {31 0.19}]] range_neg_mv]
+    list $value [expr {$value >= 6}]
+} -result {5.99 0}
+
+case trim-range-neg-over {range_neg of 6.01 mV meets the 6 mV row} -body {
+    set value [trim_printed [trim_offsets -6.2 [trim_steps 0.4 {31 0.21}]] range_neg_mv]
+    list $value [expr {$value >= 6}]
+} -result {6.01 1}
+
+# MONOTONIC LIMIT
+case trim-monotonic-rise {a step of +1 uV keeps the sequence monotonic} -body {
+    trim_printed [trim_offsets -6.2 [trim_steps 0.4 {16 0.001}]] monotonic
+} -result 1
+
+case trim-monotonic-flat {a step of exactly 0 is not monotonic} -body {
+    trim_printed [trim_offsets -6.2 [trim_steps 0.4 {16 0}]] monotonic
+} -result 0
+
+case trim-monotonic-fall {a step of -1 uV is not monotonic} -body {
+    trim_printed [trim_offsets -6.2 [trim_steps 0.4 {16 -0.001}]] monotonic
+} -result 0
+
+# DNL LIMIT
+# One step of 1.16 LSB and the other 30 sharing the rest of 31 LSB, so the
+# LSB stays 0.4 mV. The large step is 0.464 mV and each other step
+# (12.4 - 0.464) / 30 = 0.397867 mV, or 0.994667 LSB, so the largest
+# |step / LSB - 1| is 0.16. At 1.14 LSB it is 0.14.
+case trim-dnl-over {one step of 1.16 LSB gives 0.16 LSB, over 0.15} -body {
+    set rest [expr {(31 * 0.4 - 0.464) / 30}]
+    set value [trim_printed [trim_offsets -6.2 [trim_steps $rest {16 0.464}]] dnl_max_lsb]
+    list $value [expr {$value <= 0.15}]
+} -result {0.16 0}
+
+case trim-dnl-under {one step of 1.14 LSB gives 0.14 LSB, under 0.15} -body {
+    set rest [expr {(31 * 0.4 - 0.456) / 30}]
+    set value [trim_printed [trim_offsets -6.2 [trim_steps $rest {16 0.456}]] dnl_max_lsb]
+    list $value [expr {$value <= 0.15}]
+} -result {0.14 1}
+
+# REVERSALS AT THE ENDS
+# 0.4 mV steps with one of -0.2 mV against the direction. The span is
+# 30 x 0.4 - 0.2 = 11.8 mV, so the LSB is 11.8 / 31 = 0.380645 mV and the
+# reversed step is |-0.2 / 0.380645 - 1| = 1.52542 LSB.
+set trim_reversal {monotonic lsb_mv dnl_max_lsb step_max_mv}
+
+case trim-reversal-top-rising {a rising sequence that falls from code 29 to 30} -body {
+    trim_figures [trim_offsets -6.2 [trim_steps 0.4 {30 -0.2}]] $trim_reversal
+} -result {monotonic 0 lsb_mv 0.380645 dnl_max_lsb 1.52542 step_max_mv 0.4}
+
+case trim-reversal-bottom-rising {a rising sequence that falls from code 0 to 1} -body {
+    trim_figures [trim_offsets -6.2 [trim_steps 0.4 {1 -0.2}]] $trim_reversal
+} -result {monotonic 0 lsb_mv 0.380645 dnl_max_lsb 1.52542 step_max_mv 0.4}
+
+case trim-reversal-top-falling {a falling sequence that rises from code 29 to 30} -body {
+    trim_figures [trim_offsets 6.2 [trim_steps -0.4 {30 0.2}]] $trim_reversal
+} -result {monotonic 0 lsb_mv 0.380645 dnl_max_lsb 1.52542 step_max_mv 0.4}
+
+case trim-reversal-bottom-falling {a falling sequence that rises from code 0 to 1} -body {
+    trim_figures [trim_offsets 6.2 [trim_steps -0.4 {1 0.2}]] $trim_reversal
+} -result {monotonic 0 lsb_mv 0.380645 dnl_max_lsb 1.52542 step_max_mv 0.4}
+
+# UNEQUAL RANGES
+# Steps of 0.5 mV up to code 15, 0.4 mV into code 16 and 0.3 mV above, from
+# -6.2 mV to 6.2 mV. Codes 15 and 16 sit at 1.3 and 1.7 mV, so the untrimmed
+# offset is 1.5 mV, range_pos 1.5 + 6.2 = 7.7 mV and range_neg
+# 6.2 - 1.5 = 4.7 mV. The LSB is 12.4 / 31 = 0.4 mV, and the 0.5 and 0.3 mV
+# steps are both 0.25 LSB from it.
+case trim-ranges-positive {a positive untrimmed offset gives the larger range_pos} -body {
+    trim_figures [trim_offsets -6.2 [concat [lrepeat 15 0.5] 0.4 [lrepeat 15 0.3]]]
+} -result {range_pos_mv 7.7 range_neg_mv 4.7 monotonic 1 lsb_mv 0.4 dnl_max_lsb 0.25 step_max_mv 0.5 offset_mv 1.5}
+
+case trim-ranges-negative {a negative untrimmed offset gives the larger range_neg} -body {
+    trim_figures [trim_offsets -6.2 [concat [lrepeat 15 0.3] 0.4 [lrepeat 15 0.5]]]
+} -result {range_pos_mv 4.7 range_neg_mv 7.7 monotonic 1 lsb_mv 0.4 dnl_max_lsb 0.25 step_max_mv 0.5 offset_mv -1.5}
+
+# The same steps falling from 6.2 mV put codes 15 and 16 at -1.3 and
+# -1.7 mV, with the lowest offset at code 31.
+case trim-ranges-falling {a falling sequence takes its lowest offset from code 31} -body {
+    trim_figures [trim_offsets 6.2 [concat [lrepeat 15 -0.5] -0.4 [lrepeat 15 -0.3]]]
+} -result {range_pos_mv 4.7 range_neg_mv 7.7 monotonic 1 lsb_mv 0.4 dnl_max_lsb 0.25 step_max_mv 0.5 offset_mv -1.5}
+
+# LARGEST STEP
+# 0.4 mV steps with one of 0.6 mV and one of 0.5 mV.
+case trim-step-first {the largest step into code 1, a smaller one at mid-scale} -body {
+    trim_figures [trim_offsets -6.2 [trim_steps 0.4 {1 0.6 16 0.5}]] step_max_mv
+} -result {step_max_mv 0.6}
+
+case trim-step-middle-after {the largest step at mid-scale, a smaller one into code 1} -body {
+    trim_figures [trim_offsets -6.2 [trim_steps 0.4 {1 0.5 16 0.6}]] step_max_mv
+} -result {step_max_mv 0.6}
+
+case trim-step-last {the largest step into code 31, a smaller one at mid-scale} -body {
+    trim_figures [trim_offsets -6.2 [trim_steps 0.4 {16 0.5 31 0.6}]] step_max_mv
+} -result {step_max_mv 0.6}
+
+case trim-step-middle-before {the largest step at mid-scale, a smaller one into code 31} -body {
+    trim_figures [trim_offsets -6.2 [trim_steps 0.4 {16 0.6 31 0.5}]] step_max_mv
+} -result {step_max_mv 0.6}
+
+case trim-step-falling {the largest step of a falling sequence, by magnitude} -body {
+    trim_figures [trim_offsets 6.2 [trim_steps -0.4 {16 -0.6 31 -0.5}]] step_max_mv
+} -result {step_max_mv 0.6}
+
+case trim-step-reversed {a reversed step counts by its magnitude} -body {
+    trim_figures [trim_offsets -6.2 [trim_steps 0.4 {16 -0.7 31 0.6}]] {monotonic step_max_mv}
+} -result {monotonic 0 step_max_mv 0.7}
+
+# FIGURES ON BAD INPUT
+case trim-figures-31 {31 offsets fail} -body {
+    trim_try {baglet::trim::figures [lrange [trim_offsets -6.2 [trim_steps 0.4 {}]] 0 30]}
+} -result {baglet: trim: 31 offsets, a power of two of at least 4 expected}
+
+case trim-figures-word {an offset that is not a number fails} -body {
+    set offsets [trim_offsets -6.2 [trim_steps 0.4 {}]]
+    lset offsets 5 1.0mV
+    trim_try {baglet::trim::figures $offsets}
+} -result {baglet: trim: offset "1.0mV" is not a number}
+
+case trim-figures-no-span {code 31 at the offset of code 0 fails} -body {
+    set offsets [trim_offsets -6.2 [trim_steps 0.4 {}]]
+    lset offsets 31 [lindex $offsets 0]
+    trim_try {baglet::trim::figures $offsets}
+} -result {baglet: trim: the offset is the same at code 0 and code 31}
+
+# Offsets given as whole numbers must give the figures of the same values
+# as reals, 1.5 V untrimmed and an LSB of 4 / 3 V.
+case trim-figures-whole-numbers {offsets written without a decimal point} -body {
+    trim_figures {0 1 2 4}
+} -result {range_pos_mv 1500 range_neg_mv 2500 monotonic 1 lsb_mv 1333.33 dnl_max_lsb 0.5 step_max_mv 2000 offset_mv 1500}
+
+# SWEEPS
+# trim_sweep.txt holds 12.5 (v(d) - 1.25 mV) as pre_p - pre_n, in binary
+# fractions, so the outputs compare as text.
+case trim-sweep-read {the swept input and pre_p - pre_n, found by name} -body {
+    baglet::trim::read_sweep [trim_case trim_sweep.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)
+} -result {{-5.00000000e-03 -2.50000000e-03 0.00000000e+00 2.50000000e-03 5.00000000e-03} {-0.078125 -0.046875 -0.015625 0.015625 0.046875}}
+
+case trim-sweep-null {the null of trim_sweep.txt at 1.25 mV} -body {
+    set sweep [baglet::trim::read_sweep [trim_case trim_sweep.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)]
+    format %.9g [baglet::trim::null {*}$sweep]
+} -result 0.00125
+
+case trim-sweep-missing {a sweep that was not written fails} -body {
+    trim_try {baglet::trim::read_sweep [trim_case trim_absent.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: no sweep */trim_absent.txt}
+
+case trim-sweep-no-column {a sweep without v(d) fails} -body {
+    trim_try {baglet::trim::read_sweep [trim_case trim_no_column.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: sweep */trim_no_column.txt has no column v(d)}
+
+case trim-sweep-short-row {a row with one value missing fails} -body {
+    trim_try {baglet::trim::read_sweep [trim_case trim_short_row.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: sweep */trim_short_row.txt row 3 has 3 values for 4 columns}
+
+case trim-sweep-nan {a row holding nan fails} -body {
+    trim_try {baglet::trim::read_sweep [trim_case trim_nan.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: sweep */trim_nan.txt row 3 holds "nan"}
+
+case trim-sweep-one-row {a sweep of one row fails} -body {
+    trim_try {baglet::trim::read_sweep [trim_case trim_one_row.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: sweep */trim_one_row.txt has 1 rows, at least 2 needed}
+
+case trim-sweep-not-rising {a sweep whose input repeats a value fails} -body {
+    trim_try {baglet::trim::read_sweep [trim_case trim_not_rising.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: sweep */trim_not_rising.txt does not rise in its input at row 4}
+
+# BRACKETS
+case trim-bracket-none {an output that stays positive fails} -body {
+    trim_try {baglet::trim::bracket {0 0.25 0.5} {0.5 0.25 0.125}}
+} -result {baglet: trim: the output does not cross zero between inputs 0 and 0.5}
+
+case trim-bracket-two {an output that crosses zero twice fails} -body {
+    trim_try {baglet::trim::bracket {0 0.25 0.5 0.75} {-0.5 0.25 -0.25 -0.5}}
+} -result {baglet: trim: the output crosses zero 2 times between inputs 0 and 0.75}
+
+case trim-bracket-zero-and-crossing {a zero on one point and a crossing elsewhere fail} -body {
+    trim_try {baglet::trim::bracket {0 0.25 0.5 0.75} {-0.5 0.0 -0.25 0.5}}
+} -result {baglet: trim: the output crosses zero 2 times between inputs 0 and 0.75}
+
+case trim-bracket-flat-zero {an output of zero on two neighbouring points fails} -body {
+    trim_try {baglet::trim::bracket {0 0.25 0.5 0.75} {-0.5 0.0 0.0 0.5}}
+} -result {baglet: trim: the output is zero over more than one point, at 0.25 and 0.5}
+
+case trim-bracket-lengths {one output fewer than inputs fails} -body {
+    trim_try {baglet::trim::bracket {0 0.25 0.5} {-0.5 0.5}}
+} -result {baglet: trim: a bracket needs two or more points with one output each}
+
+case trim-bracket-lengths-reversed {one input fewer than outputs fails} -body {
+    trim_try {baglet::trim::bracket {0 0.25} {-0.5 0.5 1.0}}
+} -result {baglet: trim: a bracket needs two or more points with one output each}
+
+# NULLS
+# The line 4 (x - 0.3125) crosses zero between 0.25 and 0.5.
+case trim-null-on-point {an output of exactly zero returns that point's input} -body {
+    baglet::trim::null {0 0.25 0.5 0.75} {-0.5 0.0 0.5 1.0}
+} -result 0.25
+
+case trim-null-first-point {an output of zero at the first point returns it} -body {
+    baglet::trim::null {0 0.25 0.5 0.75} {0.0 0.5 1.0 1.5}
+} -result 0
+
+case trim-null-rising {the zero of a rising line} -body {
+    baglet::trim::null {0 0.25 0.5 0.75} {-1.25 -0.25 0.75 1.75}
+} -result 0.3125
+
+case trim-null-falling {the zero of a falling line} -body {
+    baglet::trim::null {0 0.25 0.5 0.75} {1.25 0.25 -0.75 -1.75}
+} -result 0.3125
+
+case trim-null-whole-numbers {inputs and outputs written without a decimal point} -body {
+    format %.6g [baglet::trim::null {0 2 4} {-1 2 3}]
+} -result 0.666667
+
+# BENCH DECK
+proc trim_deck {} {
+    split [trimdac::deck /data/header.spice /data/cells.spice] \n
+}
+
+case trim-deck-sweeps {32 sweeps of vd, each written to sweep_N.txt in code order} -body {
+    set lines [trim_deck]
+    set expected {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend expected "wrdata sweep_$code.txt v(d) v(xdut.pre_p) v(xdut.pre_n)"
+    }
+    list [llength [lsearch -all -regexp $lines {^dc vd }]] \
+        [expr {[lsearch -all -inline -regexp $lines {^wrdata }] eq $expected}]
+} -result {32 1}
+
+case trim-deck-sources {trim sources at 0 and the clock held with the master tracking} -body {
+    lsearch -all -inline -regexp [trim_deck] {^v(trim|clk)}
+} -result {{vclkp clkp 0 0} {vclkn clkn 0 {dvdd}} {vtrim0 trim0 0 0} {vtrim1 trim1 0 0} {vtrim2 trim2 0 0} {vtrim3 trim3 0 0} {vtrim4 trim4 0 0}}
+
+case trim-deck-code-21 {code 21 sets bits 0, 2 and 4 high and bits 1 and 3 low} -body {
+    set lines [trim_deck]
+    set index [lsearch -exact $lines "wrdata sweep_21.txt v(d) v(xdut.pre_p) v(xdut.pre_n)"]
+    lrange $lines [expr {$index - 6}] [expr {$index - 1}]
+} -result {{alter vtrim0 $high} {alter vtrim1 0} {alter vtrim2 $high} {alter vtrim3 0} {alter vtrim4 $high} {dc vd -0.04 0.040625 0.0025}}
+
+# BENCH RUNS
+# The bench run by tclsh in a fresh directory on the stand-in header and
+# NETLIST. Returns its exit status and what it printed.
+proc trim_bench {name netlist} {
+    set dir [file join [baglet::build_dir] tests trim $name]
+    file delete -force $dir
+    file mkdir $dir
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER [trim_case trim_header.spice] SIGNOFF_NETLIST $netlist]
+    set status [catch {exec tclsh [file join $::root benches trimdac.tcl] 2>@1} output]
+    foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        unset ::env($variable)
+    }
+    array set ::env $saved
+    return [list $status $output]
+}
+
+case trim-bench-no-netlist {an unset netlist fails before ngspice runs} -body {
+    trim_bench unset {}
+} -match glob -result {1 {trimdac: SIGNOFF_NETLIST is not set*}}
+
+case trim-bench-missing-netlist {a netlist that does not exist fails} -body {
+    trim_bench missing [trim_case trim_absent.spice]
+} -match glob -result {1 {trimdac: ngspice failed, see */sweeps.log*}}
+
+case trim-bench-no-pre-p {a cmp4g without pre_p fails and prints no figures} -body {
+    lassign [trim_bench no_pre [trim_case trim_no_pre.spice]] status output
+    list $status [regexp -line {^\w+ = } $output] $output
+} -match glob -result {1 0 {trimdac: ngspice reported "Error: no such vector xdut.pre_p"*}}
+
+# STAND-IN RUN
+# trim_standin.spice has a gain of 10 and a preamp offset of -0.04 vcc, or
+# -60 mV. With dvdd at 1.25 V, bits 0 to 3 move the output by 5 mV per
+# code and bit 4 by 77.5 mV, 2.5 mV short of its binary weight. The null
+# at code c is therefore
+#   6 mV - 0.5 mV (c mod 16) - 7.75 mV (c div 16)
+# from 6 mV at code 0 to -9.25 mV at code 31. Codes 15 and 16 sit at -1.5
+# and -1.75 mV, so the untrimmed offset is -1.625 mV and both ranges are
+# 7.625 mV. The LSB is 15.25 / 31 = 0.491935 mV, and the 0.25 mV step into
+# code 16 is 1 - 0.25 / 0.491935 = 0.491803 LSB from it.
+proc trim_standin {} {
+    if {![info exists ::trim_standin_run]} {
+        set ::trim_standin_run [trim_bench standin [trim_case trim_standin.spice]]
+    }
+    lassign $::trim_standin_run status output
+    if {$status} {
+        error "the trimdac bench failed on the stand-in: $output"
+    }
+    return $output
+}
+
+case trim-standin-offsets {the printed offset of every code within 1 uV of the hand figure} -body {
+    if {![regexp -line {^# offset by code, mV: (.*)$} [trim_standin] -> printed]} {
+        error "the bench printed no offsets"
+    }
+    set worst 0.0
+    set code 0
+    foreach value $printed {
+        set hand [expr {6 - 0.5 * ($code % 16) - 7.75 * ($code / 16)}]
+        set worst [expr {max($worst, abs($value - $hand))}]
+        incr code
+    }
+    list $code [expr {$worst <= 1e-3 ? "ok" : "off by $worst mV"}]
+} -result {32 ok}
+
+case trim-standin-figures {the printed figures of the stand-in against the hand figures} -body {
+    set figures {}
+    foreach line [split [trim_standin] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    set result {}
+    foreach name {range_pos_mv range_neg_mv monotonic lsb_mv dnl_max_lsb step_max_mv offset_mv} {
+        lappend result $name [dict get $figures $name]
+    }
+    return $result
+} -result {range_pos_mv 7.625 range_neg_mv 7.625 monotonic 1 lsb_mv 0.491935 dnl_max_lsb 0.491803 step_max_mv 0.5 offset_mv -1.625}
