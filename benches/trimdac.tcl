@@ -26,9 +26,12 @@ proc trimdac::read_file {path} {
 }
 
 # DECK
-# The master latch tracks (clkp low) and both inputs sit at vcm, less and
-# plus half of the swept source vd. Each code is set on the trim pins at
-# CMOS levels and swept over the same window.
+# The master latch tracks (clkp low) and each input hangs from vcm through
+# 1 Ohm. The swept current source between them sets the differential input,
+# which is written as measured. Controlled sources on the inputs made the
+# first operating point fail at some mismatch samples at fast_hot.
+# Each code is set on the trim pins at CMOS levels and swept over the same
+# window.
 proc trimdac::deck {header netlist} {
     variable bits
     variable window
@@ -47,8 +50,9 @@ proc trimdac::deck {header netlist} {
             set level [expr {($code >> $bit) & 1 ? "\$high" : "0"}]
             append sweeps "alter vtrim$bit $level\n"
         }
-        append sweeps "dc vd [format %.9g $from] [format %.9g [expr {$window + $step / 4}]] [format %.9g $step]\n"
-        append sweeps "wrdata sweep_$code.txt v(d) [join $outputs]\n"
+        append sweeps "dc id [format %.9g [expr {$from / 2}]] [format %.9g [expr {($window + $step / 4) / 2}]] [format %.9g [expr {$step / 2}]]\n"
+        append sweeps "let input = v(inp) - v(inn)\n"
+        append sweeps "wrdata sweep_$code.txt input [join $outputs]\n"
     }
 
     return "cmp4g trimdac bench
@@ -60,9 +64,9 @@ iref 0 ibias {ibias}
 vclkp clkp 0 0
 vclkn clkn 0 {dvdd}
 vcm cm 0 {vcm}
-vd d 0 0
-ep inp cm d 0 0.5
-en inn cm d 0 -0.5
+rsp cm inp 1
+rsn cm inn 1
+id inn inp 0
 $trims
 xdut [join $ports] cmp4g
 .option noopiter
@@ -103,7 +107,7 @@ proc trimdac::offsets {dir header netlist} {
     simulate $dir sweeps [deck $header $netlist]
     set offsets {}
     for {set code 0} {$code < (1 << $bits)} {incr code} {
-        lappend offsets [baglet::trim::null {*}[baglet::trim::read_sweep sweep_$code.txt v(d) {*}$outputs]]
+        lappend offsets [baglet::trim::null {*}[baglet::trim::read_sweep sweep_$code.txt input {*}$outputs]]
     }
     return $offsets
 }

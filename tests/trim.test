@@ -290,13 +290,13 @@ proc trim_deck {} {
     split [trimdac::deck /data/header.spice /data/cells.spice] \n
 }
 
-case trim-deck-sweeps {32 sweeps of vd, each written to sweep_N.txt in code order} -body {
+case trim-deck-sweeps {32 sweeps of id, each written to sweep_N.txt in code order} -body {
     set lines [trim_deck]
     set expected {}
     for {set code 0} {$code < 32} {incr code} {
-        lappend expected "wrdata sweep_$code.txt v(d) v(xdut.pre_p) v(xdut.pre_n)"
+        lappend expected "wrdata sweep_$code.txt input v(xdut.pre_p) v(xdut.pre_n)"
     }
-    list [llength [lsearch -all -regexp $lines {^dc vd }]] \
+    list [llength [lsearch -all -regexp $lines {^dc id }]] \
         [expr {[lsearch -all -inline -regexp $lines {^wrdata }] eq $expected}]
 } -result {32 1}
 
@@ -304,11 +304,15 @@ case trim-deck-sources {trim sources at 0 and the clock held with the master tra
     lsearch -all -inline -regexp [trim_deck] {^v(trim|clk)}
 } -result {{vclkp clkp 0 0} {vclkn clkn 0 {dvdd}} {vtrim0 trim0 0 0} {vtrim1 trim1 0 0} {vtrim2 trim2 0 0} {vtrim3 trim3 0 0} {vtrim4 trim4 0 0}}
 
+case trim-deck-inputs {each input hangs from vcm through 1 Ohm and the swept source drives current between them} -body {
+    lsearch -all -inline -regexp [trim_deck] {^(vcm|rs[pn]|id) }
+} -result {{vcm cm 0 {vcm}} {rsp cm inp 1} {rsn cm inn 1} {id inn inp 0}}
+
 case trim-deck-code-21 {code 21 sets bits 0, 2 and 4 high and bits 1 and 3 low} -body {
     set lines [trim_deck]
-    set index [lsearch -exact $lines "wrdata sweep_21.txt v(d) v(xdut.pre_p) v(xdut.pre_n)"]
-    lrange $lines [expr {$index - 6}] [expr {$index - 1}]
-} -result {{alter vtrim0 $high} {alter vtrim1 0} {alter vtrim2 $high} {alter vtrim3 0} {alter vtrim4 $high} {dc vd -0.04 0.040625 0.0025}}
+    set index [lsearch -exact $lines "wrdata sweep_21.txt input v(xdut.pre_p) v(xdut.pre_n)"]
+    lrange $lines [expr {$index - 7}] [expr {$index - 1}]
+} -result {{alter vtrim0 $high} {alter vtrim1 0} {alter vtrim2 $high} {alter vtrim3 0} {alter vtrim4 $high} {dc id -0.02 0.0203125 0.00125} {let input = v(inp) - v(inn)}}
 
 # BENCH RUNS
 # The bench run by tclsh in a fresh directory on the stand-in header and

@@ -107,7 +107,7 @@ proc baglet::trim::null {inputs outputs} {
         return $low
     }
     set high [lindex $inputs $second]
-    set a [lindex $outputs $first]
+    set a [expr {double([lindex $outputs $first])}]
     set b [lindex $outputs $second]
     return [expr {$low + ($high - $low) * $a / ($a - $b)}]
 }
@@ -133,7 +133,7 @@ proc baglet::trim::figures {offsets} {
         baglet::fail "trim: the offset is the same at code 0 and code $last"
     }
     set direction [expr {$span > 0 ? 1 : -1}]
-    set lsb [expr {abs($span) / $last}]
+    set lsb [expr {abs($span) / double($last)}]
 
     set monotonic 1
     set dnl 0.0
@@ -148,7 +148,7 @@ proc baglet::trim::figures {offsets} {
     }
 
     set middle [expr {$count / 2}]
-    set untrimmed [expr {([lindex $offsets $middle-1] + [lindex $offsets $middle]) / 2}]
+    set untrimmed [expr {([lindex $offsets $middle-1] + [lindex $offsets $middle]) / 2.0}]
     set low [tcl::mathfunc::min {*}$offsets]
     set high [tcl::mathfunc::max {*}$offsets]
     return [list \
