@@ -25,9 +25,9 @@ BENCHES_cascode := cascode
 BENCHES_tail := tail_dc cascode
 BENCHES_tos := tos_dc
 BENCHES_nmos10 := headroom
-BENCHES_cmp4g := clocked
+BENCHES_cmp4g := clocked trimdac
 
-.PHONY: all setup test check-layout bench signoff clean
+.PHONY: all setup test check-layout bench mc trim-study signoff clean
 .SECONDARY:
 
 all: $(CELLS:%=build/gds/%.gds)
@@ -81,6 +81,27 @@ bench: all
 			$(if $(filter all,$(CORNER)),,--corner $(CORNER)) $(if $(SCHEMATIC),--schematic) || status=1; \
 		cat build/signoff/$(CONFIG).sim.$$name/spec/table.md || exit 1; \
 	done; exit $$status
+
+# MONTE CARLO
+# N samples at every corner of the rows that take samples, for one bench
+# (BENCH) or all of the cell's.
+N ?= 200
+BENCH ?= $(BENCHES_$(CELL))
+mc:
+	@test -n "$(BENCHES_$(CELL))" || { echo "mc: no bench for CELL=$(CELL)"; exit 1; }
+	signoff sim signoff/$(CONFIG).toml $(BENCH) --samples $(N) --out build/mc/$(CELL)
+	cat build/mc/$(CELL)/spec/table.md
+
+# TRIM STUDY
+# The trimdac and reference benches with N samples at the corners and the
+# four hot crossings of signoff/trim_study.toml, on the schematic and on the
+# one with the trim current from ibias (the cmp4g netlist of commit d748d1d).
+STUDY_N ?= 60
+trim-study:
+	@mkdir -p build/study
+	git show d748d1d:cells/cmp4g.spice > build/study/cmp4g_ibias.spice
+	signoff sim signoff/trim_study.toml trimdac gmref --samples $(STUDY_N) --out build/study/reference
+	signoff sim signoff/trim_study.toml trimdac --samples $(STUDY_N) -D netlist=build/study/cmp4g_ibias.spice --out build/study/ibias
 
 # SIGN-OFF
 signoff: all

@@ -109,6 +109,10 @@ proc clocked::deck {header netlist nets dvdd vcm} {
     append memory "tran 2p [lindex [memory_input] end-1]\n"
     append memory "wrdata memory.txt v(clkp) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(xdut.mst_p) v(xdut.mst_n)\n"
 
+    # The run starts with the slave holding a low decision (.ic, released at
+    # the first time point), because the DC solution with clkp low can be
+    # the slave's unstable equilibrium, which a running comparator never
+    # holds. The operating point op1 is solved without it.
     return "cmp4g clocked bench
 .include $header
 .include $netlist
@@ -127,6 +131,7 @@ coutp outp 0 5f
 coutn outn 0 5f
 xdut [join $ports] cmp4g
 .option noopiter
+.ic v(xdut.slv_p)={vdd-0.27} v(xdut.slv_n)={vdd}
 .control
 op
 print [join $saved] > op1.txt

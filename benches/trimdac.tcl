@@ -5,8 +5,8 @@ package require baglet
 
 namespace eval trimdac {
     variable bits 5
-    variable window 40e-3       ;# each code swept from -window to +window, V
-    variable points 33          ;# 2.5 mV apart
+    variable window 30e-3       ;# each code swept from -window to +window, V
+    variable points 25          ;# 2.5 mV apart
     variable ports {vcc dvdd 0 inp inn clkp clkn ibias trim0 trim1 trim2 trim3 trim4 outp outn}
     variable outputs {v(xdut.pre_p) v(xdut.pre_n)}
 }

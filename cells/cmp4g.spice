@@ -109,10 +109,10 @@ XCP snp clkn dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
 XCN snn clkn dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2
 XGP snp clkp snp dvdd sg13_lv_pmos w=2u l=0.13u ng=1
 XGN snn clkp snn dvdd sg13_lv_pmos w=2u l=0.13u ng=1
-XKP snp snn dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-XKN snn snp dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-XBP snp vss dvdd dvdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XBN snn vss dvdd dvdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XKP snp snn dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XKN snn snp dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XBP snp vss dvdd dvdd sg13_lv_pmos w=0.4u l=0.3u ng=1
+XBN snn vss dvdd dvdd sg13_lv_pmos w=0.4u l=0.3u ng=1
 .ends tocmos
 
 * RETIMING LATCH
@@ -155,13 +155,74 @@ XPB out outb vcc vcc sg13_hv_pmos w=0.3u l=0.45u ng=1
 .ends shifter
 
 * BIAS
-.subckt biasgen ibias bias pbias trimref vcc vss
+* The bias line feeds the latch tails, followers and bleeds from ibias. Its
+* diode is a quarter of a tail unit, to save 0.2 mA at fast_hot.
+.subckt biasgen ibias bias pbias vcc vss
 XN0 ibias ibias vss vss sg13_hv_nmos w=20u l=1u ng=1
 XN1 pbias ibias vss vss sg13_hv_nmos w=10u l=1u ng=1
 XP0 pbias pbias vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4
-XP1 bias pbias vcc vcc sg13_hv_pmos w=100u l=0.5u ng=20
-XP2 trimref pbias vcc vcc sg13_hv_pmos w=1.45u l=0.5u ng=1
+XP1 bias pbias vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5
+XN2 bias bias vss vss sg13_hv_nmos w=5u l=1u ng=1
 .ends biasgen
+
+* PREAMP AND TRIM REFERENCE
+* A delta-VBE core: two Nx 1 and two Nx 8 npn13G2, so that each side averages
+* two instances' area draws, and 14 segments of the preamp's RE in series, so
+* that the core current is VT ln 8 / 14 RE. The preamp tail copies it
+* through 11 PMOS units into the tail cell's reference (constant gm times RE),
+* and the trim reference is one sixth of a unit, six units in series, into
+* tos. The PMOS units are wide so that the Nx 8 collector stays within 0.3 V
+* of its base at slow_cold. The start-up device pulls the PMOS gates down
+* until the core conducts and its kill device, whose gate sits on the core's
+* VBE, pulls the start node to ground.
+.subckt gmref tailref trimref vcc vss
+XQA1 vb vb vss vss npn13G2 Nx=1
+XQA2 vb vb vss vss npn13G2 Nx=1
+XQB1 cg vb eb vss npn13G2 Nx=8
+XQB2 cg vb eb vss npn13G2 Nx=8
+XR1 eb r1 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR2 r1 r2 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR3 r2 r3 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR4 r3 r4 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR5 r4 r5 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR6 r5 r6 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR7 r6 r7 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR8 r7 r8 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR9 r8 r9 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR10 r9 r10 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR11 r10 r11 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR12 r11 r12 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR13 r12 r13 vss rppd w=4u l=1.27u b=0 ps=0.18u
+XR14 r13 vss vss rppd w=4u l=1.27u b=0 ps=0.18u
+* core mirror
+XPA1 vb cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPA2 vb cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPB1 cg cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPB2 cg cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+* preamp tail
+XPT1 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT2 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT3 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT4 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT5 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT6 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT7 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT8 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT9 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT10 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+XPT11 tailref cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+* trim reference
+XPS1 trimref cg s1 vcc sg13_hv_pmos w=20u l=1u ng=1
+XPS2 s1 cg s2 vcc sg13_hv_pmos w=20u l=1u ng=1
+XPS3 s2 cg s3 vcc sg13_hv_pmos w=20u l=1u ng=1
+XPS4 s3 cg s4 vcc sg13_hv_pmos w=20u l=1u ng=1
+XPS5 s4 cg s5 vcc sg13_hv_pmos w=20u l=1u ng=1
+XPS6 s5 cg vcc vcc sg13_hv_pmos w=20u l=1u ng=1
+* start-up
+XPU start vss vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1
+XNK start vb vss vss sg13_hv_nmos w=10u l=1u ng=1
+XNS cg start vss vss sg13_hv_nmos w=2u l=1u ng=1
+.ends gmref
 
 .subckt cmp4g vcc dvdd vss inp inn clkp clkn ibias trim0 trim1 trim2 trim3 trim4 outp outn
 * preamp
@@ -169,7 +230,7 @@ XQ1 pre_n inp ea pre_p inn eb vss qin
 XQ2 pre_n inp ea pre_p inn eb vss qin
 XRE ea eb ptail vss degen
 XRL vcc pre_n vcc pre_p vss rl
-XTL bias ptail vss tail
+XTL tailref ptail vss tail
 * trim
 XTOS pre_p pre_n trimref b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vss tos
 XLS0 trim0 b0 b0n dvdd vcc vss shifter
@@ -186,5 +247,6 @@ XEF slv_p slv_n fol_p fol_n bias vcc vss followers
 XCM fol_p fol_n sn_p sn_n pbias clkp clkn vcc dvdd vss tocmos
 XFF sn_p sn_n ff_p ff_n outp outn dvdd vss retime
 * bias
-XBG ibias bias pbias trimref vcc vss biasgen
+XBG ibias bias pbias vcc vss biasgen
+XGR tailref trimref vcc vss gmref
 .ends cmp4g

@@ -312,7 +312,7 @@ case trim-deck-code-21 {code 21 sets bits 0, 2 and 4 high and bits 1 and 3 low} 
     set lines [trim_deck]
     set index [lsearch -exact $lines "wrdata sweep_21.txt input v(xdut.pre_p) v(xdut.pre_n)"]
     lrange $lines [expr {$index - 7}] [expr {$index - 1}]
-} -result {{alter vtrim0 $high} {alter vtrim1 0} {alter vtrim2 $high} {alter vtrim3 0} {alter vtrim4 $high} {dc id -0.02 0.0203125 0.00125} {let input = v(inp) - v(inn)}}
+} -result {{alter vtrim0 $high} {alter vtrim1 0} {alter vtrim2 $high} {alter vtrim3 0} {alter vtrim4 $high} {dc id -0.015 0.0153125 0.00125} {let input = v(inp) - v(inn)}}
 
 # BENCH RUNS
 # The bench run by tclsh in a fresh directory on the stand-in header and
@@ -392,3 +392,88 @@ case trim-standin-figures {the printed figures of the stand-in against the hand 
     }
     return $result
 } -result {range_pos_mv 7.625 range_neg_mv 7.625 monotonic 1 lsb_mv 0.491935 dnl_max_lsb 0.491803 step_max_mv 0.5 offset_mv -1.625}
+
+# HAND CALCULATIONS ON THE SCHEMATIC
+# The reference and trimdac benches at tt without mismatch, on the cmp4g
+# schematic, each run once and compared with V over R by hand.
+proc trim_schematic_run {bench} {
+    set dir [file join [baglet::build_dir] tests trim hand_$bench]
+    file delete -force $dir
+    file mkdir $dir
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    foreach {file section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
+        puts $channel ".lib [file join $models $file] $section"
+    }
+    puts $channel ".temp 27\n.param vdd=1.5 dvdd=1.2 vcm=1.2 ibias=100e-6"
+    close $channel
+    set netlist [file join $dir cells.spice]
+    set channel [open $netlist w]
+    foreach cell {qin rl tail tos cmp4g} {
+        set source [open [file join $::root cells $cell.spice]]
+        puts $channel [read $source]
+        close $source
+    }
+    close $channel
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist]
+    set status [catch {exec tclsh [file join $::root benches $bench.tcl] 2>@1} output]
+    foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        unset ::env($variable)
+    }
+    array set ::env $saved
+    if {$status} {
+        error "$bench: $output"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# "ok" when VALUE lies within the relative TOLERANCE of EXPECTED.
+proc trim_near {value expected tolerance} {
+    if {[string is double -strict $value] && abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return "got $value, expected $expected within [expr {100.0 * $tolerance}] %"
+}
+
+# The core current is VT ln 8 over 14 segments of RE. One segment of rppd,
+# 4 um by 1.27 um, is 260 Ohm/sq times 1.27 / 4.006 plus 35 Ohm um / 4 um at
+# each end, 99.93 Ohm. The tail reference takes 11 core mirror units of 2,
+# and the trim reference one sixth of a unit.
+proc trim_core_hand {} {
+    set vt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set segment [expr {260.0 * 1.27 / 4.006 + 2 * 35e-6 / 4e-6}]
+    return [expr {$vt * log(8) / (14 * $segment)}]
+}
+
+case trim-hand-reference-tail {the preamp tail reference at tt is 5.5 times VT ln 8 over 14 RE, within 5 %} -body {
+    set figures [trim_schematic_run gmref]
+    trim_near [expr {1e-6 * [dict get $figures tail_ua]}] [expr {5.5 * [trim_core_hand]}] 0.05
+} -result ok
+
+case trim-hand-reference-trim {the trim reference at tt is VT ln 8 over 14 RE, over 12, within 5 %} -body {
+    set figures [trim_schematic_run gmref]
+    trim_near [expr {1e-6 * [dict get $figures trim_ua]}] [expr {[trim_core_hand] / 12}] 0.05
+} -result ok
+
+# A code step moves one unit (half the trim reference) from one load to the
+# other, so the LSB is the trim reference times the input-referred
+# resistance: RE, 1/gm at half the tail current (four times the tail
+# reference), and the emitter resistance of four Nx 2 units (re of 28.5 Ohm
+# per Nx 1 emitter, so 3.6 Ohm).
+case trim-hand-lsb {the LSB at tt without mismatch is the trim reference times RE plus 1/gm plus re, within 10 %} -body {
+    set reference [trim_schematic_run gmref]
+    set trim [trim_schematic_run trimdac]
+    set vt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set collector [expr {2e-6 * [dict get $reference tail_ua]}]
+    set resistance [expr {260.0 * 1.27 / 4.006 + 2 * 35e-6 / 4e-6 + $vt / $collector + 28.5 / 8}]
+    set hand [expr {1e-6 * [dict get $reference trim_ua] * $resistance}]
+    trim_near [expr {1e-3 * [dict get $trim lsb_mv]}] $hand 0.10
+} -result ok
