@@ -30,8 +30,10 @@ proc trimdac::read_file {path} {
 # 1 Ohm. The swept current source between them sets the differential input,
 # which is written as measured. Controlled sources on the inputs made the
 # first operating point fail at some mismatch samples at fast_hot.
-# Each code is set on the trim pins at CMOS levels and swept over the same
-# window.
+# Each code is set on the trim pins at CMOS levels and swept from zero up,
+# and from zero down as well where the output at zero is already positive,
+# because sweeps that began at the window's edge did not converge at their
+# first point at some slow_cold samples.
 proc trimdac::deck {header netlist} {
     variable bits
     variable window
@@ -42,7 +44,6 @@ proc trimdac::deck {header netlist} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         append trims "vtrim$bit trim$bit 0 0\n"
     }
-    set from [expr {-$window}]
     set step [expr {2 * $window / ($points - 1)}]
     set sweeps {}
     for {set code 0} {$code < (1 << $bits)} {incr code} {
@@ -50,9 +51,17 @@ proc trimdac::deck {header netlist} {
             set level [expr {($code >> $bit) & 1 ? "\$high" : "0"}]
             append sweeps "alter vtrim$bit $level\n"
         }
-        append sweeps "dc id [format %.9g [expr {$from / 2}]] [format %.9g [expr {($window + $step / 4) / 2}]] [format %.9g [expr {$step / 2}]]\n"
+        set stop [format %.9g [expr {($window + $step / 4) / 2}]]
+        set half [format %.9g [expr {$step / 2}]]
+        append sweeps "dc id 0 $stop $half\n"
         append sweeps "let input = v(inp) - v(inn)\n"
-        append sweeps "wrdata sweep_$code.txt input [join $outputs]\n"
+        append sweeps "wrdata up_$code.txt input [join $outputs]\n"
+        append sweeps "let output = [join $outputs " - "]\n"
+        append sweeps "if output\[0\] > 0\n"
+        append sweeps "dc id 0 -$stop -$half\n"
+        append sweeps "let input = v(inp) - v(inn)\n"
+        append sweeps "wrdata down_$code.txt input [join $outputs]\n"
+        append sweeps "end\n"
     }
 
     return "cmp4g trimdac bench
@@ -99,7 +108,7 @@ proc trimdac::simulate {dir name deck} {
 }
 
 # The nulling input of every code, interpolated between the two swept
-# points around it. On this preamp the interpolation over 2.5 mV differs
+# points around it in the joined sweeps. On this preamp the interpolation over 2.5 mV differs
 # from a second sweep at 1 mV spacing by under 1 uV.
 proc trimdac::offsets {dir header netlist} {
     variable bits
@@ -107,7 +116,15 @@ proc trimdac::offsets {dir header netlist} {
     simulate $dir sweeps [deck $header $netlist]
     set offsets {}
     for {set code 0} {$code < (1 << $bits)} {incr code} {
-        lappend offsets [baglet::trim::null {*}[baglet::trim::read_sweep sweep_$code.txt input {*}$outputs]]
+        lassign [baglet::trim::read_sweep up_$code.txt input {*}$outputs] inputs values
+        if {[lindex $values 0] > 0} {
+            lassign [baglet::trim::read_sweep down_$code.txt input {*}$outputs] below lower
+            set inputs [concat [lrange $below 0 end-1] $inputs]
+            set values [concat [lrange $lower 0 end-1] $values]
+        } elseif {[file exists down_$code.txt]} {
+            error "trimdac: code $code was swept down, though its output at zero is not positive"
+        }
+        lappend offsets [baglet::trim::null $inputs $values]
     }
     return $offsets
 }
@@ -138,7 +155,7 @@ proc trimdac::main {} {
     set channel [open [file join $dir .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
-    foreach old [glob -nocomplain -directory $dir sweep_*.txt] {
+    foreach old [glob -nocomplain -directory $dir up_*.txt down_*.txt] {
         file delete $old
     }
 

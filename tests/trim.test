@@ -234,6 +234,30 @@ case trim-sweep-one-row {a sweep of one row fails} -body {
     trim_try {baglet::trim::read_sweep [trim_case trim_one_row.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)}
 } -match glob -result {baglet: trim: sweep */trim_one_row.txt has 1 rows, at least 2 needed}
 
+case trim-sweep-falling {a sweep that runs down comes back in rising input} -body {
+    set path [file join [baglet::build_dir] tests trim falling.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel " input v(xdut.pre_p) v(xdut.pre_n)"
+    puts $channel " 0.0 0.75 0.74"
+    puts $channel " -1e-3 0.74 0.75"
+    puts $channel " -2e-3 0.73 0.76"
+    close $channel
+    baglet::trim::read_sweep $path input v(xdut.pre_p) v(xdut.pre_n)
+} -result {{-2e-3 -1e-3 0.0} {-0.030000000000000027 -0.010000000000000009 0.010000000000000009}}
+
+case trim-sweep-turns-back {a sweep that runs down and then up fails} -body {
+    set path [file join [baglet::build_dir] tests trim turns.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel " input v(xdut.pre_p) v(xdut.pre_n)"
+    puts $channel " 0.0 0.75 0.74"
+    puts $channel " -1e-3 0.74 0.75"
+    puts $channel " 1e-3 0.76 0.74"
+    close $channel
+    trim_try {baglet::trim::read_sweep $path input v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: sweep */turns.txt does not fall in its input at row 4}
+
 case trim-sweep-not-rising {a sweep whose input repeats a value fails} -body {
     trim_try {baglet::trim::read_sweep [trim_case trim_not_rising.txt] v(d) v(xdut.pre_p) v(xdut.pre_n)}
 } -match glob -result {baglet: trim: sweep */trim_not_rising.txt does not rise in its input at row 4}
@@ -290,15 +314,19 @@ proc trim_deck {} {
     split [trimdac::deck /data/header.spice /data/cells.spice] \n
 }
 
-case trim-deck-sweeps {32 sweeps of id, each written to sweep_N.txt in code order} -body {
+case trim-deck-sweeps {32 sweeps up from zero, each written to up_N.txt in code order, and 32 conditional sweeps down to down_N.txt} -body {
     set lines [trim_deck]
-    set expected {}
+    set up {}
+    set down {}
     for {set code 0} {$code < 32} {incr code} {
-        lappend expected "wrdata sweep_$code.txt input v(xdut.pre_p) v(xdut.pre_n)"
+        lappend up "wrdata up_$code.txt input v(xdut.pre_p) v(xdut.pre_n)"
+        lappend down "wrdata down_$code.txt input v(xdut.pre_p) v(xdut.pre_n)"
     }
-    list [llength [lsearch -all -regexp $lines {^dc id }]] \
-        [expr {[lsearch -all -inline -regexp $lines {^wrdata }] eq $expected}]
-} -result {32 1}
+    list [llength [lsearch -all -exact $lines {dc id 0 0.0153125 0.00125}]] \
+        [llength [lsearch -all -exact $lines {dc id 0 -0.0153125 -0.00125}]] \
+        [expr {[lsearch -all -inline -regexp $lines {^wrdata up_}] eq $up}] \
+        [expr {[lsearch -all -inline -regexp $lines {^wrdata down_}] eq $down}]
+} -result {32 32 1 1}
 
 case trim-deck-sources {trim sources at 0 and the clock held with the master tracking} -body {
     lsearch -all -inline -regexp [trim_deck] {^v(trim|clk)}
@@ -308,11 +336,11 @@ case trim-deck-inputs {each input hangs from vcm through 1 Ohm and the swept sou
     lsearch -all -inline -regexp [trim_deck] {^(vcm|rs[pn]|id) }
 } -result {{vcm cm 0 {vcm}} {rsp cm inp 1} {rsn cm inn 1} {id inn inp 0}}
 
-case trim-deck-code-21 {code 21 sets bits 0, 2 and 4 high and bits 1 and 3 low} -body {
+case trim-deck-code-21 {code 21 sets bits 0, 2 and 4 high and bits 1 and 3 low, sweeps up, and sweeps down only where the output at zero is positive} -body {
     set lines [trim_deck]
-    set index [lsearch -exact $lines "wrdata sweep_21.txt input v(xdut.pre_p) v(xdut.pre_n)"]
-    lrange $lines [expr {$index - 7}] [expr {$index - 1}]
-} -result {{alter vtrim0 $high} {alter vtrim1 0} {alter vtrim2 $high} {alter vtrim3 0} {alter vtrim4 $high} {dc id -0.015 0.0153125 0.00125} {let input = v(inp) - v(inn)}}
+    set index [lsearch -exact $lines "wrdata up_21.txt input v(xdut.pre_p) v(xdut.pre_n)"]
+    lrange $lines [expr {$index - 7}] [expr {$index + 6}]
+} -result {{alter vtrim0 $high} {alter vtrim1 0} {alter vtrim2 $high} {alter vtrim3 0} {alter vtrim4 $high} {dc id 0 0.0153125 0.00125} {let input = v(inp) - v(inn)} {wrdata up_21.txt input v(xdut.pre_p) v(xdut.pre_n)} {let output = v(xdut.pre_p) - v(xdut.pre_n)} {if output[0] > 0} {dc id 0 -0.0153125 -0.00125} {let input = v(inp) - v(inn)} {wrdata down_21.txt input v(xdut.pre_p) v(xdut.pre_n)} end}
 
 # BENCH RUNS
 # The bench run by tclsh in a fresh directory on the stand-in header and

@@ -8,7 +8,7 @@ namespace eval baglet::trim {}
 # SWEEPS
 # A DC sweep written by wrdata with wr_singlescale and wr_vecnames, holding
 # the swept differential input and both preamp outputs. Returns the inputs
-# and the differential outputs, in the order of the sweep.
+# and the differential outputs, in rising input.
 proc baglet::trim::read_sweep {path input output_p output_n} {
     if {![file readable $path]} {
         baglet::fail "trim: no sweep $path"
@@ -52,10 +52,16 @@ proc baglet::trim::read_sweep {path input output_p output_n} {
     if {[llength $inputs] < 2} {
         baglet::fail "trim: sweep $path has [llength $inputs] rows, at least 2 needed"
     }
+    # A sweep may run either way, and comes back in rising input.
+    set falling [expr {[lindex $inputs 1] < [lindex $inputs 0]}]
     for {set index 1} {$index < [llength $inputs]} {incr index} {
-        if {[lindex $inputs $index] <= [lindex $inputs $index-1]} {
-            baglet::fail "trim: sweep $path does not rise in its input at row [expr {$index + 2}]"
+        set step [expr {[lindex $inputs $index] - [lindex $inputs $index-1]}]
+        if {$falling ? $step >= 0 : $step <= 0} {
+            baglet::fail "trim: sweep $path does not [expr {$falling ? "fall" : "rise"}] in its input at row [expr {$index + 2}]"
         }
+    }
+    if {$falling} {
+        return [list [lreverse $inputs] [lreverse $outputs]]
     }
     return [list $inputs $outputs]
 }

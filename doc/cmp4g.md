@@ -6,15 +6,16 @@ cmp4g is drawn at transistor level in cells/cmp4g.spice. The preamp uses the cel
 
 | Stage | Subcircuit | Devices and sizes |
 |---|---|---|
-| preamp | two qin, rl, degen, tail | qin placed twice in parallel (four Nx 2 units a side), one rppd segment of 4 um by 1.27 um per side as RE, rl as loads, tail (1:4, 20/1 um units) |
-| trim | tos, five shifter | tos outa on pre_p and outb on pre_n; each shifter is an hv inverter on dvdd and a cross-coupled hv pair on vcc |
+| preamp | two qin, rl, degen, tail | qin placed twice in parallel (four Nx 2 units a side), one rppd segment of 4 um by 1.27 um per side as RE, rl as loads, tail (1:4, 20/1 um units) with its reference from gmref |
+| trim | tos, five shifter | tos outa on pre_p and outb on pre_n, its reference from gmref; each shifter is an hv inverter on dvdd and a cross-coupled hv pair on vcc |
 | master latch | master | Nx 2 track and cross pairs, Nx 2 neutralization devices, rppd loads of 2 um by 1.7 um, lv switches of 20 um with their gates fed through 450 Ohm of rppd, half-width feedthrough dummies, 30 uA bleeds |
 | slave latch | slave | the same form with rppd loads of 2 um by 2.8 um, lv switches of 12 um, neutralization devices and bleeds of a few uA |
 | latch tails | latchtail | five 20/1 um hv units for the master, three for the slave, gates on the bias line |
 | followers | followers | one Nx 1 npn13G2 per slave output, 24/1 um hv sources |
-| CML to CMOS | tocmos | hv PMOS tail of 180/0.5 um from vcc, lv PMOS pair of 24/0.13 um in an nwell tied to its sources, a 1.75/0.13 um lv NMOS diode on each pair drain, a 7.5 um NMOS mirror of each diode onto a sense node through a 32 um evaluate switch, 4 um precharge devices, 0.8 um cross-coupled keepers, 0.3/0.5 um weak pull-ups, half-width dummies on the switch and sense nodes |
+| CML to CMOS | tocmos | hv PMOS tail of 180/0.5 um from vcc, lv PMOS pair of 24/0.13 um in an nwell tied to its sources, a 1.75/0.13 um lv NMOS diode on each pair drain, a 7.5 um NMOS mirror of each diode onto a sense node through a 32 um evaluate switch, 4 um precharge devices, 1.2 um cross-coupled keepers, 0.4/0.3 um weak pull-ups, half-width dummies on the switch and sense nodes |
 | retiming | retime | set/reset latch on dvdd: 3 um PMOS set devices on the sense nodes, 2 um NMOS set devices through 1.7/0.5 um inverters, half-width dummies, cross-coupled inverters of 1.7/1.1 um, output inverters of 1/0.5 um |
-| bias | biasgen | ibias into a 20/1 um hv diode, 50 uA into an hv PMOS diode, 250 uA into the tail's reference, ibias / 27.5 into the trim reference |
+| bias | biasgen | ibias into a 20/1 um hv diode, 50 uA into an hv PMOS diode, 62.5 uA into the bias line's 5/1 um diode |
+| preamp and trim reference | gmref | delta-VBE core of two Nx 1 against two Nx 8 npn13G2 over 14 RE segments, 20/1 um hv PMOS units (2 and 2 in the core, 11 to the tail's reference, one sixth of a unit as six in series to tos), start-up (Preamp and trim reference) |
 
 The input pair is qin placed twice, which gives four Nx 2 units a side and the 1.98 mV of pair sigma at 27 C that the offset budget counts (baglet architecture, Offset and trim budget). A third placement stays in reserve until the memory and the trim study show whether it is needed, and the area estimate below leaves room for it.
 
@@ -27,9 +28,36 @@ Three changes to the plan's stages came from the first clocked runs:
 
 The converter departs from the plan in one place. The plan's PMOS pair was taken as hv, but an hv PMOS of 10/1 um carries only 47 uA at 1.2 V of VSG, and a pair wide enough for the converter's current loaded the followers so much that no decision reached the flip-flop in a period. The pair is lv instead, in an nwell tied to its common source, so no terminal of it rises above that node, which sits one lv VSG above the lower follower output (1.06 V to 1.18 V at the three corners). The converter and the retiming latch are described in their own section below.
 
+## Preamp and trim reference
+
+The preamp tail and the trim current come from one self-biased reference (gmref), so that neither follows ibias. Its core is a delta-VBE cell: two Nx 1 npn13G2 in parallel, diode-connected at vb, against two Nx 8 whose emitters return to ground through 14 segments of the preamp's own RE (rppd, 4 um by 1.27 um, in series). A mirror of 20/1 um hv PMOS units forces equal collector currents, so the core current is VT ln 8 over 14 RE. The Nx 8 collector is the mirror's diode.
+
+- The preamp tail takes 11 units of that mirror into the tail cell's reference, so the tail current is 22 times VT ln 8 / 14 RE and gm times RE is fixed to first order over temperature, process and the resistor corner. The gain is 2.31 to 2.33 at the three corners (preamp_gain of the clocked bench) where it was 2.19 to 2.56 with the tail from ibias.
+- The trim reference is one sixth of a unit (six units in series) into tos's two reference units, so the trim current is PTAT over RE like the tail (the choice of law is in the trim budget notes).
+- Each side of the core is two instances, because each npn13G2 instance draws its area with 10 % sigma whatever its Nx.
+- The PMOS units are 20 um wide so that they run near weak inversion. With 10 um units the Nx 8 collector sat 0.43 V below its base at slow_cold, and the trimdac sweeps at slow_cold needed gmin stepping at every code. With 20 um units it sits 0.34 V below.
+- Start-up: a 0.3/20 um hv PMOS with its gate at ground pulls the start node up, and a 2/1 um hv NMOS on that node pulls the mirror gate down until the core conducts. A 10/1 um hv NMOS with its gate on vb then holds the start node near 1 mV. An always-on leak into vb alone did not let the DC solve of the whole comparator converge at slow_cold.
+
+The bias line (latch tails, followers and bleeds) keeps ibias. It lost its diode when the tail cell's reference moved to gmref, and now has one of its own, 5/1 um with 62.5 uA at tt, a quarter of a tail unit, which saves 0.2 mA at fast_hot against a 20/1 um diode at 250 uA.
+
+Operating points of the reference alone, its loads copies of the tail cell's reference diode and of tos's reference units (`signoff sim signoff/trim_study.toml gmref --samples 0`, benches/gmref.tcl):
+
+| Corner | tail reference | trim reference | VBE at vb | RE string | start node | tail reference at vcc 1.425 V and 1.575 V |
+|---|---|---|---|---|---|---|
+| tt | 215.8 uA | 3.305 uA | 0.745 V | 55.4 mV | 1.2 mV | 214.9 uA and 216.6 uA |
+| slow_cold | 152.4 uA | 2.331 uA | 0.817 V | 42.5 mV | 1.0 mV | 152.3 uA and 153.3 uA |
+| fast_hot | 317.7 uA | 4.890 uA | 0.635 V | 74.8 mV | 1.5 mV | 310.7 uA and 318.0 uA |
+| 125 C, res wcs | 269.2 uA | 4.130 uA | 0.629 V | 74.8 mV | 1.5 mV | 266.2 uA and 269.3 uA |
+
+The voltage across the RE string follows VT ln 8 (53.8 mV at 27 C, 41.8 mV at -40 C, 71.3 mV at 125 C) plus the drop of the base currents. At 125 C, ibias does not reach the reference, so the crossings at ibias 90 uA and 110 uA are the same as fast_hot and the resistor corner alone moves the currents, by 1/R.
+
+The same bench ramps vcc from 0 to 1.6 V over 20 us and back. The tail reference on the way up and on the way down differs by at most 0.18 uA at tt, 0.30 uA at slow_cold, 0.51 uA at fast_hot and 0.38 uA at 125 C with res wcs over vcc 1.2 V to 1.6 V, so there is no second stable point in the supply range. The reference reaches half its current at vcc 0.98 V to 1.03 V on the way up. Below that the start-up NMOS has too little gate drive, and on the way down the core keeps running to about 0.8 V (slow_cold), so the two ramps part between 0.8 V and 1.0 V, well below the lowest vcc of 1.425 V.
+
+Two hand calculations at tt are tests in tests/trim.test. The core current from VT ln 8 over 14 segments of 99.93 Ohm (260 Ohm/sq times 1.27/4.006 plus 35 Ohm um / 4 um at each end) gives 38.4 uA, so 211 uA for the tail reference and 3.20 uA for the trim reference, against 215.8 uA and 3.305 uA simulated (within 5 %, test trim-hand-reference-tail and trim-hand-reference-trim). The LSB from the trim reference times RE, 1/gm at half the tail current and re of the input units is within 10 % of the trimdac bench's (trim-hand-lsb).
+
 ## Converter and retiming latch
 
-The converter folds the lv PMOS pair into two lv NMOS diodes (da, db) of 1.75/0.13 um, so the current from vcc always lands in a node held by a device, and no pair drain falls below one VGS. Each diode is mirrored by a 7.5 um lv NMOS onto a sense node on dvdd (db onto sn_p, da onto sn_n). The sense nodes are precharged to dvdd by 4 um PMOS devices while clkp is high, and the mirrors pull them down through 32 um evaluate switches while clkn is high. Evaluation starts 125 ps after the latching edge, when the diodes already carry the decision, so the side that carries the tail current pulls its sense node through half of dvdd 13 ps to 18 ps after that edge at every corner, and the fold's slow turn-off tail no longer sits in the capture path. The losing sense node is held up against its mirror's leftover current by a cross-coupled 0.8 um PMOS and a weak 0.3/0.5 um PMOS that is always on. Half-width dummies with drain and source tied, clocked in antiphase, sit on the switch nodes (ep, en) and on the sense nodes, and take up the charge that the switches and the precharge devices release at the clock edges.
+The converter folds the lv PMOS pair into two lv NMOS diodes (da, db) of 1.75/0.13 um, so the current from vcc always lands in a node held by a device, and no pair drain falls below one VGS. Each diode is mirrored by a 7.5 um lv NMOS onto a sense node on dvdd (db onto sn_p, da onto sn_n). The sense nodes are precharged to dvdd by 4 um PMOS devices while clkp is high, and the mirrors pull them down through 32 um evaluate switches while clkn is high. Evaluation starts 125 ps after the latching edge, when the diodes already carry the decision, so the side that carries the tail current pulls its sense node through half of dvdd 13 ps to 18 ps after that edge at every corner, and the fold's slow turn-off tail no longer sits in the capture path. The losing sense node is held up against its mirror's leftover current by a cross-coupled 1.2 um PMOS and a weak 0.4/0.3 um PMOS that is always on. Keepers of 0.8 um and 0.3/0.5 um, the first sizing, let the losing node sag to about 0.2 V when the clock stops in evaluation at ss, 85 C and 125 C with vcc 1.425 V, and on restart the outputs stood 1.5 % to 1.9 % above dvdd at the first edge (Settled lv stress). Half-width dummies with drain and source tied, clocked in antiphase, sit on the switch nodes (ep, en) and on the sense nodes, and take up the charge that the switches and the precharge devices release at the clock edges.
 
 The retiming latch (retime) holds the decision while the sense nodes precharge. A falling sense node sets its own latch node high through a 3 um PMOS and, through a 1.7/0.5 um inverter, pulls the other latch node low with a 2 um NMOS. The latch nodes ff_p and ff_n are cross-coupled by inverters of 1.7/1.1 um and drive the output inverters (1/0.5 um). A decision high pulls sn_p low and sets ff_p high, ff_n low and outp high. Each set device has a half-width dummy driven by the opposite signal (the other inverter's output, or the other sense node), which takes up the charge the set device releases when its sense node precharges. No node of the latch sits between two series devices, so none floats.
 
