@@ -167,8 +167,8 @@ That change, the tail sizing and the trim current were then given with the speci
    * - PR1
      - The trim current follows ibias and RE follows the resistor corner. On the preamp's own resistances the range is +/-10.17 mV at fast_hot and +/-9.04 mV at ff, 125 C and ibias 90 uA, against 10.5 mV (3.5 sigma), so 9% to 40% of 200-sample runs hold a sample beyond the range. At res wcs, 125 C and ibias 110 uA the LSB is 0.74 mV, and half an LSB plus 0.15 LSB of DNL leaves 22 uV for memory and measurement. A constant ratio of range to LSB (15.5) means no trim current from ibias meets both ends.
      - high
-     - Not fixed yet. The trim current should come from a reference that tracks RE, for example a voltage across an rppd matched to RE, which removes both the ibias spread and the resistor spread from the product of current and RE. tos takes its reference at a port and does not change.
-     - Open: the cmp4g trim bench at every corner and the corner crossings study (cmp4g:spec:residual_offset in signoff/pending).
+     - The trim current and the preamp tail come from one delta-VBE reference over 14 segments of RE (gmref in cells/cmp4g.spice), so both are VT ln 8 over RE and neither follows ibias. tos takes the trim reference at its port and does not change.
+     - The trimdac bench at every corner with 8 samples in ``signoff run signoff/cmp4g.toml`` (rows trim_range_pos, trim_range_neg and trim_monotonic on the schematic) and the trim study at the four crossings (cmp4g trim budget notes). Without mismatch the LSB at 125 C is 0.753 mV to 0.760 mV over ibias 90 uA to 110 uA and both resistor corners, where the trim current from ibias gave 0.630 mV to 0.773 mV.
    * - PR2
      - The level shifters delay a code change. Kit-topology shifters driving tos settled to 5% of an LSB in 4 ns to 5.7 ns, with a glitch larger than full scale, while a calibration trial is three clock cycles (750 ps). The search would decide on the previous code.
      - medium
@@ -215,7 +215,7 @@ The first cmp4g schematic and a folded form of its converter were given, with th
      - A V/R trim reference on an rppd matched to RE leaves the spread of 1/gm, which follows the preamp tail and so ibias: 1.164 of spread against 1.104 that the residual budget allows.
      - high
      - One reference sets the preamp tail as a constant-gm current and the trim current as V/R on a matched rppd.
-     - Open: comes with the trim reference and its study at the corners and the four PR1 crossings. The supply at fast_hot is 5.24 mA with this converter, leaving 0.76 mA for the constant-gm tail and the reference (about 0.36 mA by the plan).
+     - The trim study at the corners and the four PR1 crossings (cmp4g trim budget notes). The preamp gain is 2.31 to 2.33 at the three corners, and the supply at fast_hot is 5.64 mA with the reference (``signoff run signoff/cmp4g.toml``).
    * - RV3
      - A sense amplifier on dvdd fed straight from the followers has no input headroom, 0.48 V of VSG for a PMOS input at ss, 125 C, vcc 1.575 V.
      - medium
@@ -225,5 +225,5 @@ The first cmp4g schematic and a folded form of its converter were given, with th
      - A PTAT core of two npn13G2 instances spreads by 6.8% of its PTAT share per sample, because each instance draws its area with 10% sigma whatever its Nx.
      - medium
      - The smallest PTAT share that works, the reference's spread carried in the residual budget, and the area its units need.
-     - Open: comes with the trim reference and its study with mismatch.
+     - The core has two Nx 1 against two Nx 8 instances. 60 samples at tt gave a trim reference sigma of 5.4 % and an LSB sigma of 3.3 %, less than the reference alone because the tail, and with it 1/gm, moves with it (cmp4g trim budget notes). The reference's area, about 3000 um2 by the drawn cells' densities, is far over its 400 um2 line (cmp4g design notes, Area estimate).
 

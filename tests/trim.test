@@ -505,3 +505,45 @@ case trim-hand-lsb {the LSB at tt without mismatch is the trim reference times R
     set hand [expr {1e-6 * [dict get $reference trim_ua] * $resistance}]
     trim_near [expr {1e-3 * [dict get $trim lsb_mv]}] $hand 0.10
 } -result ok
+
+# REFERENCE BENCH
+# benches/gmref.tcl at tt on a stand-in whose tail current is 100 uA/V of
+# vcc: no gap between the ramps, half the current at 1.6 V reached at 0.8 V
+# on the way up, and 142.5 uA at 1.425 V.
+proc trim_gmref {netlist} {
+    set dir [file join [baglet::build_dir] tests trim gmref_standin]
+    file delete -force $dir
+    file mkdir $dir
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel ".lib [file join $models cornerMOShv.lib] mos_tt\n.temp 27\n.param vdd=1.5"
+    close $channel
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist]
+    set status [catch {exec tclsh [file join $::root benches gmref.tcl] 2>@1} output]
+    foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        unset ::env($variable)
+    }
+    array set ::env $saved
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+case trim-gmref-standin {the ramp figures of a stand-in with no second state} -body {
+    lassign [trim_gmref [trim_case gmref_standin.spice]] status figures
+    list $status [expr {[dict get $figures sweep_gap_ua] < 0.01}] \
+        [trim_near [dict get $figures start_vcc_v] 0.8 0.02] \
+        [trim_near [dict get $figures tail_at_1v425_ua] 142.5 0.005] \
+        [trim_near [dict get $figures tail_ua] 150.0 0.005]
+} -result {0 1 ok ok ok}
+
+case trim-gmref-no-netlist {the reference bench on a missing netlist fails} -body {
+    lassign [trim_gmref [trim_case absent.spice]] status figures
+    list $status [dict size $figures]
+} -result {1 0}

@@ -282,9 +282,10 @@ No part of cmp4g beyond the primitives is drawn. The estimate takes the drawn ce
 | tails, bias, bleeds and trim current mirrors | 1230 um2 | 900 um2 |
 | trim DAC and its level shifters | 1760 um2 | 1500 um2 |
 | CML-to-CMOS and retiming latch | 250 um2 | 400 um2 |
-| sum before wiring | 7727 um2 | 7200 um2 |
+| preamp and trim reference (gmref) | 3080 um2 | 400 um2 |
+| sum before wiring | 10807 um2 | 7600 um2 |
 
-Three parts are over their lines, as the review of the primitives found (design review, case PR3). With the plan's 1700 um2 for wiring and rings the estimate is 9427 um2, which leaves 573 um2 under the limit, about one more qin. The converter and retiming latch line counts about 205 um of lv gate width (64 um of it in the evaluate switches and 32 um in their dummies) and the 180/0.5 um hv tail, at about the density of the drawn tail cell.
+Four parts are over their lines. Three of them were found by the review of the primitives (design review, case PR3). The fourth is the reference, whose estimate is 560 um2 for its four npn13G2 (71 um2 per Nx 1 and 209 um2 per Nx 8, scaled from the qin unit by the PCell's box), 1204 um2 for 14 rppd segments and 1320 um2 for 21 hv PMOS units of 20/1 um and the start-up devices, each at the density of the drawn cells with their rings. With the plan's 1700 um2 for wiring and rings the estimate is 12507 um2, which is over the specification's 10000 um2, so the reference cannot be drawn as it stands. The ways to pay for it, none tried yet, are PMOS units of 10/0.5 um (a quarter of the area, with about twice the threshold mismatch), a string of plain segments with two dummies in one ring instead of the rl density, and fewer segments at more core current, which the 0.36 mA left at fast_hot limits. This is listed in signoff/pending with the area row. The converter and retiming latch line counts about 205 um of lv gate width (64 um of it in the evaluate switches and 32 um in their dummies) and the 180/0.5 um hv tail, at about the density of the drawn tail cell.
 
 ## Simulation rate and CI time
 
