@@ -30,9 +30,10 @@ proc trimdac::read_file {path} {
 # 1 Ohm. The swept current source between them sets the differential input,
 # which is written as measured. Controlled sources on the inputs made the
 # first operating point fail at some mismatch samples at fast_hot.
-# The 1 TOhm shunt from every node to ground, about 1 pA a node, lets the
-# operating point of each sweep converge where the input pair's dummy units,
-# whose terminals all sit on vss, stopped it at a slow_cold sample.
+# The 1 TOhm shunt from every node to ground, about 1 pA a node, and 500
+# iterations a sweep point let the sweeps converge at slow_cold mismatch
+# samples, where the input pair's dummy units, whose terminals all sit on
+# vss, stopped them once gmin stepping began.
 # Each code is set on the trim pins at CMOS levels and swept from zero up,
 # and from zero down as well where the output at zero is already positive,
 # because sweeps that began at the window's edge did not converge at their
@@ -81,7 +82,7 @@ rsn cm inn 1
 id inn inp 0
 $trims
 xdut [join $ports] cmp4g
-.option noopiter rshunt=1e12
+.option noopiter rshunt=1e12 itl2=500
 .control
 set wr_singlescale
 set wr_vecnames

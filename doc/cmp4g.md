@@ -65,7 +65,9 @@ The outputs change 80 ps (fast_hot) to 170 ps (ss, 125 C, vcc 1.425 V) after the
 
 ### Settled lv stress
 
-`signoff run signoff/cmp4g.toml` gives lv_settled_ratio 1.0099 at tt, 1.0095 at slow_cold and 1.0052 at fast_hot, and 1.0048 to 1.0085 at the four ss crossings of the row crossing_lv_settled, so both rows are met on the schematic. The margin at tt and slow_cold is under 0.2 mV. At tt the largest reading is an output inverter 5 ps before an evaluate edge, whose input, the low latch node, is still carried 11 mV to 12 mV below vss by the charge its NMOS set device released during the precharge (1.0099 in the first period, 1.0090 later). At slow_cold it is an output inverter 5 ps before the first evaluate edge, while the latch leaves the operating point. The same ratio is above 1.01 at three of the seven crossings of Corner crossings (1.011 to 1.016), which are listed in signoff/pending.
+`signoff run signoff/cmp4g.toml` gives lv_settled_ratio SETTLED_FIGURES, so both rows are met on the schematic.
+
+The run reads every clock edge from the first, so the state it starts from matters. The DC solution with clkp low can be the slave's unstable equilibrium, with both outputs at one level, and it was at tt once the preamp tail came from the reference. The retiming latch then starts half set, and an output still resolving was read at 1.0149 of dvdd 5 ps before the first falling edge. The bench therefore starts the transient with the slave holding a low decision (an .ic on slv_p and slv_n, released at the first time point). The operating point op1 is still solved without it. From that start, the first keepers (0.8 um, with 0.3/0.5 um weak pull-ups) let the losing sense node sag to about 0.2 V during the held evaluation at ss, 85 C and 125 C with vcc 1.425 V, and the outputs were read at 1.015 to 1.019 of dvdd at the first edge, on the first converter and the present one alike. The starts from a metastable slave had hidden this. Keepers of 1.2 um and weak pull-ups of 0.4/0.3 um hold the node, and every corner and crossing row is met from the resolved start. Other starts were tried with the first keepers on scratch copies of the bench: the slave high gave 1.014 and 1.017 at those two crossings, and the slave, sense nodes and latch all set gave 1.019 at slow_cold, where the first real decision then overturned the preset latch. The figure read from the first edge still depends on the start, which is an open risk for the extracted netlist.
 
 With the clock stopped, the slave's bleeds hold its off switch node at 1.065 V with clkp low and 1.067 V with clkp high at fast_hot, against 0.838 V on the on side, with +/-100 mV at the input. At ff, 125 C, vcc 1.575 V and dvdd 1.08 V the off node is 1.066 V with either phase held, so its drain-to-bulk voltage is 0.987 of dvdd. These are the bench's held operating points (op2 to op5 in the run folders of `signoff run signoff/cmp4g.toml` at fast_hot and of `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner fast_hot --at dvdd=1.08`).
 
