@@ -205,12 +205,12 @@ The first cmp4g schematic and a folded form of its converter were given, with th
      - The first converter's lv PMOS pair sits on a common node fed from vcc, 1.10 V to 1.13 V at slow_cold. With its output low, the pair device on that side holds the whole common node, 1.02 times dvdd, and with it high the output settles at 1.14 times dvdd with a keeper as its only path.
      - high
      - Both pair drains land in lv NMOS diodes, so the current from vcc always reaches a node held by a device and no pair drain falls below one VGS. The diodes' NMOS mirrors pull down two sense nodes on dvdd, precharged by PMOS devices on dvdd, and a set/reset latch on dvdd holds the decision. No stack node of the latch floats.
-     - lv_settled_ratio from the clocked bench at every corner (1.0099 at tt, 1.0095 at slow_cold, 1.0052 at fast_hot) and at the project row crossing_lv_settled (1.0048 to 1.0085 at ss with 85 C and 125 C, dvdd 1.08 V, both vcc ends), all met on the schematic in ``signoff run signoff/cmp4g.toml``. The margin is under 0.2 mV at tt and slow_cold. The fault lv_on_vcc puts the sense nodes' PMOS devices on vcc and gives 1.25, 1.32 and 1.19, which signoff counts as caught.
+     - lv_settled_ratio from the clocked bench at every corner (1.0099 at tt, 1.0060 at slow_cold, 1.0034 at fast_hot) and at the project row crossing_lv_settled (1.0065 to 1.0095 at ss with 85 C and 125 C, dvdd 1.08 V, both vcc ends), all met on the schematic in ``signoff run signoff/cmp4g.toml``. The run now starts with the slave resolved, because the DC solution could be its unstable equilibrium, and from that start the first keepers let the outputs stand 1.5 % to 1.9 % above dvdd at the first edge at ss with vcc 1.425 V, so the keepers were strengthened (cmp4g design notes, Settled lv stress). The margin is under 0.2 mV at tt. The fault lv_on_vcc puts the sense nodes' PMOS devices on vcc and gives 1.19 to 1.32, which signoff counts as caught.
    * - RV1
      - The folded converter with 1:2 mirrors and the clocked-inverter flip-flop missed 7 of 15 decisions at ss from 85 C up with dvdd 1.08 V, at both vcc ends.
      - high
      - The sense nodes evaluate the fold's diodes from the falling clkp edge, 125 ps after the latching edge, when the diodes have crossed (67 ps to 95 ps after it over the corners and ss crossings), so the fold's slow turn-off no longer delays the capture. Every design and sizing tried is listed in the cmp4g design notes (Converter and retiming latch, Attempts).
-     - The project rows crossing_wrong and crossing_lv_settled in signoff/cmp4g.toml, both met on the schematic, and the seven crossings of the design notes, all with 0 wrong. The setup margin is measured at the retiming latch node ff_p before the precharge edge (tests clocked-figures-master-late and clocked-figures-master-just-in-time). It is 0 ps to 3.5 ps at the ss corners with dvdd 1.08 V, where the latch finishes its transition while the sense nodes start to precharge, and the losing sense node sags to 0.33 V (below half of dvdd) at ss, 125 C and vcc 1.425 V before its keeper holds it, while the winning one is already at vss. Both are open risks for the extracted wiring and for mismatch, which has not been run.
+     - The project rows crossing_wrong and crossing_lv_settled in signoff/cmp4g.toml, both met on the schematic, and the seven crossings of the design notes, all with 0 wrong. The setup margin is measured at the retiming latch node ff_p before the precharge edge (tests clocked-figures-master-late and clocked-figures-master-just-in-time). It is 0 ps to 1.5 ps at the ss corners with dvdd 1.08 V (with the 1.2 um keepers), where the latch finishes its transition while the sense nodes start to precharge, and the losing sense node sags to 0.47 V (below half of dvdd) at ss, 125 C and vcc 1.425 V before its keeper holds it, while the winning one is already at vss. Both are open risks for the extracted wiring and for mismatch, which has not been run.
    * - RV2
      - A V/R trim reference on an rppd matched to RE leaves the spread of 1/gm, which follows the preamp tail and so ibias: 1.164 of spread against 1.104 that the residual budget allows.
      - high
@@ -225,5 +225,5 @@ The first cmp4g schematic and a folded form of its converter were given, with th
      - A PTAT core of two npn13G2 instances spreads by 6.8% of its PTAT share per sample, because each instance draws its area with 10% sigma whatever its Nx.
      - medium
      - The smallest PTAT share that works, the reference's spread carried in the residual budget, and the area its units need.
-     - The core has two Nx 1 against two Nx 8 instances. 60 samples at tt gave a trim reference sigma of 5.4 % and an LSB sigma of 3.3 %, less than the reference alone because the tail, and with it 1/gm, moves with it (cmp4g trim budget notes). The reference's area, about 3000 um2 by the drawn cells' densities, is far over its 400 um2 line (cmp4g design notes, Area estimate).
+     - The core has two Nx 1 against two Nx 8 instances. The trim study's test holds on the LSB's sigma at every corner and crossing, but on the trim current's own sigma the range at slow_cold is 5.76 mV against 6.03 mV (cmp4g trim budget notes), listed in signoff/pending. 60 samples gave a trim reference sigma of 4.4 % to 4.5 % at the corners and an LSB sigma of 3.0 % to 3.3 %, less than the reference alone because the tail, and with it 1/gm, moves with it (cmp4g trim budget notes). The reference's area, about 3000 um2 by the drawn cells' densities, is far over its 400 um2 line (cmp4g design notes, Area estimate).
 

@@ -65,7 +65,7 @@ The outputs change 80 ps (fast_hot) to 170 ps (ss, 125 C, vcc 1.425 V) after the
 
 ### Settled lv stress
 
-`signoff run signoff/cmp4g.toml` gives lv_settled_ratio SETTLED_FIGURES, so both rows are met on the schematic.
+`signoff run signoff/cmp4g.toml` gives lv_settled_ratio 1.0099 at tt, 1.0060 at slow_cold and 1.0034 at fast_hot, and 1.0065 to 1.0095 at the four ss crossings of the row crossing_lv_settled, so both rows are met on the schematic. The margin at tt is under 0.2 mV.
 
 The run reads every clock edge from the first, so the state it starts from matters. The DC solution with clkp low can be the slave's unstable equilibrium, with both outputs at one level, and it was at tt once the preamp tail came from the reference. The retiming latch then starts half set, and an output still resolving was read at 1.0149 of dvdd 5 ps before the first falling edge. The bench therefore starts the transient with the slave holding a low decision (an .ic on slv_p and slv_n, released at the first time point). The operating point op1 is still solved without it. From that start, the first keepers (0.8 um, with 0.3/0.5 um weak pull-ups) let the losing sense node sag to about 0.2 V during the held evaluation at ss, 85 C and 125 C with vcc 1.425 V, and the outputs were read at 1.015 to 1.019 of dvdd at the first edge, on the first converter and the present one alike. The starts from a metastable slave had hidden this. Keepers of 1.2 um and weak pull-ups of 0.4/0.3 um hold the node, and every corner and crossing row is met from the resolved start. Other starts were tried with the first keepers on scratch copies of the bench: the slave high gave 1.014 and 1.017 at those two crossings, and the slave, sense nodes and latch all set gave 1.019 at slow_cold, where the first real decision then overturned the preset latch. The figure read from the first edge still depends on the start, which is an open risk for the extracted netlist.
 
@@ -75,10 +75,10 @@ The fault lv_on_vcc puts the sources and nwell of the sense nodes' PMOS devices 
 
 ### Open risks
 
-- The losing sense node sags while its mirror's leftover current flows and before the keeper is fully on. The lowest it reaches in a period is 0.84 V at tt, 0.62 V at slow_cold, 0.95 V at fast_hot, and 0.33 V to 0.52 V at the four ss crossings, the lowest at 125 C with vcc 1.425 V, below half of dvdd. Every decision is right, because the winning node is at vss first and its set devices win, but the inverter of the losing side is partly on for tens of picoseconds. Mismatch has not been run.
-- setup_margin_ps, taken at ff_p before the next latching edge, is 35.5 ps at tt and 55.5 ps at fast_hot but 2.5 ps at slow_cold and 0 ps at the ss crossings: there the latch node reaches its 10% band only after the sense nodes begin to precharge, and the cross-coupled inverters finish the transition. The fold's diodes cross 67 ps to 98 ps after the latching edge over the corners and ss crossings, 27 ps to 58 ps before evaluation starts.
+- The losing sense node sags while its mirror's leftover current flows and before the keeper is fully on. With the 1.2 um keepers the lowest it reaches in an evaluation after the first nanosecond is 0.92 V at tt, 0.71 V at slow_cold, 1.05 V at fast_hot, and 0.47 V to 0.63 V at the four ss crossings, the lowest at 125 C with vcc 1.425 V, below half of dvdd (0.84 V, 0.62 V, 0.95 V and 0.33 V to 0.52 V with the first keepers). Every decision is right, because the winning node is at vss first and its set devices win, but the inverter of the losing side is partly on for tens of picoseconds. Mismatch has not been run on the clocked bench.
+- setup_margin_ps, taken at ff_p before the next latching edge, is 34.5 ps at tt and 54.5 ps at fast_hot but 0.5 ps at slow_cold and 0 ps at the ss crossings: there the latch node reaches its 10% band only after the sense nodes begin to precharge, and the cross-coupled inverters finish the transition. The fold's diodes cross 67 ps to 98 ps after the latching edge over the corners and ss crossings, 27 ps to 58 ps before evaluation starts.
 - The on-side diode of the fold peaks at 1.057 V at slow_cold and 1.065 V at ss with vcc 1.575 V (dvdd 1.08 V), 0.986 of dvdd, because the diode is small enough to give the mirrors their gate drive. Diodes of 1.5 um went past dvdd.
-- The operating point with the clock held low can leave the slave latch metastable (at fast_hot in the DC deck of Current per branch). The fold is then balanced, both sense nodes are pulled down and the latch's set devices fight.
+- The operating point with the clock held low can leave the slave latch metastable (at tt and fast_hot in the DC deck of Current per branch, and at tt in the clocked bench's op1). The fold is then balanced, both sense nodes are pulled down and the latch's set devices fight. The clocked run starts from a resolved slave (Settled lv stress), and the test clocked-supply-bench, which compares the run's supply with that DC point, is a listed miss in tests/misses.
 
 Figures in this section come from the signoff run above and from the waveforms in its run folders (build/signoff/cmp4g/spec/clocked/CORNER/run.txt), read with scratch scripts that are not kept.
 
@@ -174,6 +174,8 @@ DC operating point with the clock held low (the evaluate phase), inputs at vcm l
 
 At tt the DC solve resolves the slave latch, the losing sense node sits at 0.68 V and the dvdd branches draw 0.21 mA. At fast_hot it leaves the slave latch at its metastable point (slv_p and slv_n both at 1.435 V), so the fold is balanced, both sense nodes are pulled down to 0.064 V and the latch's set devices fight, which is where the 1.85 mA comes from. None of the clocked runs reached that state, because the slave resolves at every edge (Open risks). The clocked bench's supply_ma, the mean over whole periods at 4 GHz, is 4.500 mA at tt, 3.767 mA at slow_cold and 5.235 mA at fast_hot (`signoff run signoff/cmp4g.toml`). That leaves 0.76 mA at fast_hot for the constant-gm preamp tail and the trim reference, about 0.36 mA by the plan's current budget.
 
+The table above is from the schematic before the preamp tail moved to the reference, and the DC deck now lands on the slave's metastable point at tt as well. With the reference the preamp tail is 4 times the tail reference (0.86 mA at tt, 0.61 mA at slow_cold, 1.27 mA at fast_hot), the reference's own branches draw twice the core current plus the tail and trim references (about 0.30 mA at tt and 0.44 mA at fast_hot, from benches/gmref.tcl), and the bias line's diode draws 62.5 uA at tt instead of 250 uA. The clocked bench's supply_ma is 4.50 mA at tt, 3.56 mA at slow_cold and 5.64 mA at fast_hot (`signoff run signoff/cmp4g.toml`), which leaves 0.36 mA at fast_hot.
+
 ## Timing
 
 From the same runs, over the latching edges after the first four periods. The CML rows were measured on the first schematic and the latches have not changed; the converter rows are from `signoff run signoff/cmp4g.toml`, read from run.txt in its run folders with a scratch script. The evaluate edge is 125 ps after the latching edge.
@@ -199,17 +201,19 @@ The setup margin is taken at the latch node ff_p, which must hold the decision b
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
-| kick_mv | 3.04 | 2.24 | 3.62 | at most 5 |
-| supply_ma | 4.50 | 3.77 | 5.24 | at most 6 |
-| vce_max_v | 1.121 | 1.149 | 1.044 | at most 1.5 |
-| lv_vmax_v | 1.305 | 1.198 | 1.431 | at most 1.6 |
-| lv_settled_ratio | 1.0099 | 1.0095 | 1.0052 | at most 1.01 |
-| bias_min_v | 1.087 | 1.114 | 1.071 | none |
-| tau_ps | 5.70 | 6.80 | 5.28 | at most 3, stretch |
-| setup_margin_ps | 35.5 | 2.5 | 55.5 | none |
+| kick_mv | 3.70 | 3.08 | 3.97 | at most 5 |
+| supply_ma | 4.50 | 3.56 | 5.64 | at most 6 |
+| vce_max_v | 1.115 | 1.149 | 1.046 | at most 1.5 |
+| lv_vmax_v | 1.295 | 1.196 | 1.427 | at most 1.6 |
+| lv_settled_ratio | 1.0099 | 1.0060 | 1.0034 | at most 1.01 |
+| bias_min_v | 1.077 | 1.099 | 1.066 | none |
+| tau_ps | 5.62 | 6.57 | 5.30 | at most 3, stretch |
+| setup_margin_ps | 34.5 | 0.5 | 54.5 | none |
 | wrong | 0 | 0 | 0 | none |
-| memory_mv | 0.0077 | 0.0107 | 0.0067 | at most 0.05, stretch |
-| preamp_gain | 2.404 | 2.557 | 2.187 | none |
+| memory_mv | 0.0077 | 0.0100 | 0.0068 | at most 0.05, stretch |
+| preamp_gain | 2.326 | 2.312 | 2.325 | none |
+
+With the preamp tail from the reference the kick rose from 3.04 mV, 2.24 mV and 3.62 mV to the figures above, and the setup margin at slow_cold fell from 2.5 ps to 0.5 ps with the stronger keepers.
 
 The kick is common mode. Most of it comes from the master track pair turning on at the falling clock edge, which pulls charge from the preamp outputs, and the input pair's base-collector capacitance carries part of that to both inputs. We tried the following, each at all three corners unless noted.
 
@@ -261,15 +265,15 @@ The clocked bench was run once at these crossings on the schematic, outside CI, 
 
 | Corner and crossing | kick_mv | lv_vmax_v | lv_settled_ratio | tau_ps | setup_margin_ps | wrong |
 |---|---|---|---|---|---|---|
-| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 2.88 | 1.155 | 1.012 | 6.11 | 38.5 | 0 |
-| fast_hot with dvdd 1.08 V | 2.95 | 1.160 | 1.012 | 5.88 | 41.5 | 0 |
-| fast_hot at vdd 1.425 V | 3.26 | 1.424 | 1.005 | 5.56 | 55.5 | 0 |
-| slow_cold at vdd 1.575 V and dvdd 1.08 V | 2.32 | 1.194 | 1.011 | 6.83 | 3.5 | 0 |
-| slow_cold with dvdd 1.32 V | 2.75 | 1.413 | 1.016 | 5.91 | 35.5 | 0 |
-| fast_hot at -40 C | 2.87 | 1.424 | 1.008 | 6.28 | 58.5 | 0 |
-| slow_cold at 125 C | 3.14 | 1.168 | 1.005 | 9.34 | 0 | 0 |
+| fast_hot at vdd 1.425 V and dvdd 1.08 V (fast and hot at low supply) | 3.29 | 1.154 | 1.012 | 6.11 | 39.5 | 0 |
+| fast_hot with dvdd 1.08 V | 3.54 | 1.164 | 1.012 | 5.94 | 39.5 | 0 |
+| fast_hot at vdd 1.425 V | 3.15 | 1.426 | 1.003 | 5.56 | 54.5 | 0 |
+| slow_cold at vdd 1.575 V and dvdd 1.08 V | 3.17 | 1.193 | 1.006 | 6.48 | 1.5 | 0 |
+| slow_cold with dvdd 1.32 V | 3.34 | 1.409 | 1.007 | 5.76 | 33.5 | 0 |
+| fast_hot at -40 C | 3.69 | 1.420 | 1.007 | 6.28 | 56.5 | 0 |
+| slow_cold at 125 C | 3.63 | 1.178 | 1.007 | 9.39 | 0 | 0 |
 
-Every decision is right. lv_settled_ratio is above 1.01 at four crossings, where the output inverters still move near an edge, and those cases are listed in signoff/pending with the crossings study. The project rows crossing_wrong, crossing_lv_settled and crossing_lv_stress in signoff/cmp4g.toml hold the cases that failed before in CI: ss at 85 C and 125 C with dvdd 1.08 V at both vcc ends, and slow_cold with dvdd 1.32 V. In `signoff run signoff/cmp4g.toml` every decision is right at the four ss crossings, lv_settled_ratio is 1.0048 to 1.0085 there, and lv_vmax_v is 1.413 V with dvdd 1.32 V at slow_cold.
+These figures come from scratch copies of the bench with corner headers written like signoff's, on the schematic of this issue (the runs are not kept). Every decision is right. lv_settled_ratio is above 1.01 only at fast_hot with dvdd 1.08 V, at either vcc, which is listed in signoff/pending with the crossings study. The 1.016 at slow_cold with dvdd 1.32 V of the first converter sizing came from a start at the slave's unstable equilibrium (Settled lv stress). The project rows crossing_wrong, crossing_lv_settled and crossing_lv_stress in signoff/cmp4g.toml hold the cases that failed before in CI: ss at 85 C and 125 C with dvdd 1.08 V at both vcc ends, and slow_cold with dvdd 1.32 V. In `signoff run signoff/cmp4g.toml` every decision is right at the four ss crossings, lv_settled_ratio is 1.0065 to 1.0095 there, and lv_vmax_v is 1.409 V with dvdd 1.32 V at slow_cold.
 
 ## Area estimate
 
@@ -292,3 +296,5 @@ Four parts are over their lines. Three of them were found by the review of the p
 ## Simulation rate and CI time
 
 The clocked bench now runs ngspice on one thread (the kit's OSDI models took two until `set num_threads=1` was added to the bench's .spiceinit) and adds the memory transient (2.6 ns at 2 ps). `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner tt -j 1` ran its six tt runs (the corner and the crossing rows' settings) in 110 s, about 18 s a run. `signoff run signoff/cmp4g.toml` makes eleven such runs, the three corners, the five crossings and the fault's three, and took 41 s on a machine of eight cores. The whole of .ci/run took 165 s on a clean clone there (CI wall time printed by .ci/run), and the closing note of each issue records it again.
+
+The trimdac bench runs 32 DC sweeps of up to 13 points each, and each sweep starts from its own operating point with gmin stepping. Before the sweeps were split at zero and given 500 iterations a point, a run took about 15 s at tt and fast_hot and 37 s at slow_cold. The present form was not timed on an idle machine, and slow_cold runs took 1.5 to 3 minutes while other runs shared it. `signoff run signoff/cmp4g.toml` adds 24 such runs and 24 more for the fault trim_msb_half. On a clean clone .ci/run took 2051 s (CI wall time) while the trim study's runs shared the same eight cores, so the figure for an idle two-core machine is not measured yet.
