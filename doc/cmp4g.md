@@ -273,7 +273,7 @@ The clocked bench was run once at these crossings on the schematic, outside CI, 
 | fast_hot at -40 C | 3.69 | 1.420 | 1.007 | 6.28 | 56.5 | 0 |
 | slow_cold at 125 C | 3.63 | 1.178 | 1.007 | 9.39 | 0 | 0 |
 
-These figures come from scratch copies of the bench with corner headers written like signoff's, on the schematic of this issue (the runs are not kept). Every decision is right. lv_settled_ratio is above 1.01 only at fast_hot with dvdd 1.08 V, at either vcc, which is listed in signoff/pending with the crossings study. The 1.016 at slow_cold with dvdd 1.32 V of the first converter sizing came from a start at the slave's unstable equilibrium (Settled lv stress). The project rows crossing_wrong, crossing_lv_settled and crossing_lv_stress in signoff/cmp4g.toml hold the cases that failed before in CI: ss at 85 C and 125 C with dvdd 1.08 V at both vcc ends, and slow_cold with dvdd 1.32 V. In `signoff run signoff/cmp4g.toml` every decision is right at the four ss crossings, lv_settled_ratio is 1.0065 to 1.0095 there, and lv_vmax_v is 1.409 V with dvdd 1.32 V at slow_cold.
+These figures come from scratch copies of the bench with corner headers written like signoff's, on the present schematic (the runs are not kept). Every decision is right. lv_settled_ratio is above 1.01 only at fast_hot with dvdd 1.08 V, at either vcc, which is listed in signoff/pending with the crossings study. The 1.016 at slow_cold with dvdd 1.32 V of the first converter sizing came from a start at the slave's unstable equilibrium (Settled lv stress). The project rows crossing_wrong, crossing_lv_settled and crossing_lv_stress in signoff/cmp4g.toml hold the cases that failed before in CI: ss at 85 C and 125 C with dvdd 1.08 V at both vcc ends, and slow_cold with dvdd 1.32 V. In `signoff run signoff/cmp4g.toml` every decision is right at the four ss crossings, lv_settled_ratio is 1.0065 to 1.0095 there, and lv_vmax_v is 1.409 V with dvdd 1.32 V at slow_cold.
 
 ## Area estimate
 
