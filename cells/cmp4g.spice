@@ -171,7 +171,7 @@ XN2 bias bias vss vss sg13_hv_nmos w=5u l=1u ng=1
 * that the core current is VT ln 8 / 14 RE. The preamp tail copies it
 * through 11 PMOS units into the tail cell's reference (constant gm times RE),
 * and the trim reference is one sixth of a unit, six units in series, into
-* tos. The PMOS units are wide so that the Nx 8 collector stays within 0.3 V
+* tos. The PMOS units are wide so that the Nx 8 collector stays within 0.35 V
 * of its base at slow_cold. The start-up device pulls the PMOS gates down
 * until the core conducts and its kill device, whose gate sits on the core's
 * VBE, pulls the start node to ground.
