@@ -20,20 +20,6 @@ namespace eval clocked {
     variable memory_before 2e-12    ;# preamp read before the edge
 }
 
-proc clocked::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        error "clocked: $name is not set"
-    }
-    return $::env($name)
-}
-
-proc clocked::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # DECK
 # The alter lines that hold clkp at CLOCK and the differential input at
 # INPUT, for an operating point.
@@ -352,42 +338,21 @@ proc clocked::report {figures} {
 # RUN
 proc clocked::main {} {
     variable ports
-    set dir [env SIGNOFF_DIR]
-    set header [env SIGNOFF_HEADER]
-    set netlist [env SIGNOFF_NETLIST]
-    set dvdd [env SIGNOFF_DVDD]
-    set vcm [env SIGNOFF_VCM]
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set dir [baglet::spice::setting clocked SIGNOFF_DIR]
+    set header [baglet::spice::setting clocked SIGNOFF_HEADER]
+    set netlist [baglet::spice::setting clocked SIGNOFF_NETLIST]
+    set dvdd [baglet::spice::setting clocked SIGNOFF_DVDD]
+    set vcm [baglet::spice::setting clocked SIGNOFF_VCM]
 
-    set devices [baglet::clocked::devices [read_file $netlist] cmp4g xdut $ports]
+    set devices [baglet::clocked::devices [baglet::spice::read_file $netlist] cmp4g xdut $ports]
     set nets [baglet::clocked::nets $devices]
-    set channel [open [file join $dir run.sp] w]
-    puts $channel [deck $header $netlist $nets $dvdd $vcm]
-    close $channel
-    file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-
-    # The kit's OSDI models run on two threads unless num_threads is set
-    # before the deck loads; OMP_NUM_THREADS does not reach them.
-    set channel [open [file join $dir .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
+    baglet::spice::prepare clocked $dir
     foreach old [glob -nocomplain -directory $dir run.txt op*.txt gain_*.txt memory.txt] {
         file delete $old
     }
+    baglet::spice::run clocked $dir run [deck $header $netlist $nets $dvdd $vcm]
 
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    set log [file join $dir run.log]
     cd $dir
-    if {[catch {exec ngspice -b run.sp > $log 2>@1} message]} {
-        error "clocked: ngspice failed, see $log: $message"
-    }
-    foreach line [split [read_file $log] \n] {
-        if {[regexp -nocase {^\s*error\M|simulation\(s\) aborted|timestep too small} $line]} {
-            error "clocked: ngspice reported \"[string trim $line]\", see $log"
-        }
-    }
-
     set table [baglet::clocked::read_table run.txt]
     set points {}
     foreach index {1 2 3 4 5} {
@@ -399,7 +364,7 @@ proc clocked::main {} {
 
     # The source resistance as ngspice was given it, the smaller of the two.
     set resistances {}
-    foreach line [split [read_file run.sp] \n] {
+    foreach line [split [baglet::spice::read_file run.sp] \n] {
         if {[regexp {^rs[pn]\s+\S+\s+\S+\s+(\S+)\s*$} $line -> value] && [string is double -strict $value]} {
             lappend resistances $value
         }

@@ -1,20 +1,23 @@
 # Preamp and trim reference of cmp4g alone, its currents into fixed loads:
 # tclsh benches/gmref.tcl
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        puts stderr "gmref: $name is not set"
-        exit 1
-    }
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require baglet
+
+if {[catch {
+    set dir [baglet::spice::setting gmref SIGNOFF_DIR]
+    set header [baglet::spice::setting gmref SIGNOFF_HEADER]
+    set netlist [baglet::spice::setting gmref SIGNOFF_NETLIST]
+    baglet::spice::prepare gmref $dir
+} message]} {
+    puts stderr $message
+    exit 1
 }
-set dir $::env(SIGNOFF_DIR)
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 
 # The loads are copies of the tail cell's reference diode and tos's two
 # reference units, each behind a 0 V source.
-set channel [open [file join $dir gmref.sp] w]
-puts $channel "cmp4g reference bench
-.include $::env(SIGNOFF_HEADER)
-.include $::env(SIGNOFF_NETLIST)
+set deck "cmp4g reference bench
+.include $header
+.include $netlist
 vvcc vcc 0 dc {vdd} pwl(0 0 20u 1.6 22u 1.6 42u 0)
 vtail tailref taildiode 0
 xtaildiode taildiode taildiode 0 0 sg13_hv_nmos w=20u l=1u ng=1
@@ -36,24 +39,13 @@ tran 20n 42u
 wrdata ramp.txt v(vcc) i(vtail)
 .endc
 .end"
-close $channel
-file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-set channel [open [file join $dir .spiceinit] a]
-puts $channel "set num_threads=1"
-close $channel
-
-set ::env(PDK) ihp-sg13g2
-cd $dir
-if {[catch {exec ngspice -b gmref.sp 2>@1} output]} {
-    puts stderr "gmref: ngspice failed: $output"
+file delete [file join $dir ramp.txt]
+if {[catch {baglet::spice::run gmref $dir gmref $deck} output]} {
+    puts stderr $output
     exit 1
 }
 set count 0
 foreach line [split $output \n] {
-    if {[regexp -nocase {^\s*error\M} $line]} {
-        puts stderr "gmref: ngspice reported \"[string trim $line]\""
-        exit 1
-    }
     if {[regexp {^(tail_ua|trim_ua|vbe_v|emitter_mv|start_v) = (\S+)$} [string trim $line] -> name value]} {
         puts "$name = $value"
         incr count
@@ -72,6 +64,7 @@ if {$count != 5} {
 # start_vcc_v is the vcc at which the tail current on the way up first
 # reaches half its value at 1.6 V. Below about 1 V the start-up device has
 # too little gate drive, so the two ramps part there.
+cd $dir
 if {![file readable ramp.txt]} {
     puts stderr "gmref: no ramp.txt"
     exit 1

@@ -190,7 +190,7 @@ proc baglet::write {name} {
 }
 
 # PRIMITIVES
-foreach part {units hbtpair respair mirror trimdac testcells ring inspect check models clocked trim} {
+foreach part {units hbtpair respair mirror trimdac testcells ring inspect check models clocked trim spice} {
     source [file join $baglet::home $part.tcl]
 }
 unset part
