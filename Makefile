@@ -27,7 +27,7 @@ BENCHES_tos := tos_dc
 BENCHES_nmos10 := headroom
 BENCHES_cmp4g := clocked trimdac
 
-.PHONY: all setup test check-layout bench mc trim-study signoff clean
+.PHONY: all setup test check-layout bench mc trim-study trim-compare signoff clean
 .SECONDARY:
 
 all: $(CELLS:%=build/gds/%.gds)
@@ -102,6 +102,15 @@ trim-study:
 	git show d748d1d:cells/cmp4g.spice > build/study/cmp4g_ibias.spice
 	signoff sim signoff/trim_study.toml trimdac gmref --samples $(STUDY_N) --out build/study/reference
 	signoff sim signoff/trim_study.toml trimdac --samples $(STUDY_N) -D netlist=build/study/cmp4g_ibias.spice --out build/study/ibias
+
+# TRIMDAC SECOND SIMULATION
+# The trimdac bench's nulls against a 2.5 mV DC sweep of every code, at tt
+# without mismatch and at the first slow_cold sample, outside CI.
+trim-compare:
+	signoff sim signoff/cmp4g.toml trimdac --corner tt --samples 0 --out build/compare/tt
+	signoff sim signoff/cmp4g.toml trimdac --corner slow_cold --samples 2 --out build/compare/slow_cold
+	tclsh benches/trimdac_sweep.tcl build/compare/tt/spec/trimdac/tt
+	tclsh benches/trimdac_sweep.tcl build/compare/slow_cold/spec/trimdac/slow_cold_sample_1
 
 # SIGN-OFF
 signoff: all

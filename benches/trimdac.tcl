@@ -5,71 +5,89 @@ package require baglet
 
 namespace eval trimdac {
     variable bits 5
-    variable window 30e-3       ;# each code swept from -window to +window, V
-    variable points 25          ;# 2.5 mV apart
+    variable window 30e-3       ;# largest null accepted, V
+    variable step 2.5e-3        ;# second input of the first pass, V
+    variable half_span 0.25e-3  ;# second pass, either side of the estimate, V
     variable ports {vcc dvdd 0 inp inn clkp clkn ibias trim0 trim1 trim2 trim3 trim4 outp outn}
     variable outputs {v(xdut.pre_p) v(xdut.pre_n)}
+    variable options {noopiter rshunt=1e12}
+    variable retry {itl2=500}   ;# added for a pass's second attempt
+    variable notes {}           ;# comment lines of the report
 }
 
-proc trimdac::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        error "trimdac: $name is not set"
+# POINTS
+# Both passes visit the codes in Gray order, two inputs a code, and the
+# second input of one code is the first of the next, so that a point differs
+# from the one before in one trim bit or in the input alone.
+proc trimdac::visit {inputs} {
+    variable bits
+    set points {}
+    set index 0
+    foreach code [baglet::trim::gray_order $bits] {
+        set pair [dict get $inputs $code]
+        if {$index % 2} {
+            set pair [lreverse $pair]
+        }
+        foreach input $pair {
+            lappend points [list $code $input]
+        }
+        incr index
     }
-    return $::env($name)
+    return $points
 }
 
-proc trimdac::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+# The first pass puts every code at zero and at one step, the second either
+# side of the null that the first pass's line through them gives.
+proc trimdac::first_points {} {
+    variable bits
+    variable step
+    set inputs {}
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        dict set inputs $code [list 0.0 $step]
+    }
+    return [visit $inputs]
+}
+
+proc trimdac::second_points {estimates} {
+    variable half_span
+    set inputs {}
+    dict for {code estimate} $estimates {
+        dict set inputs $code [list [expr {$estimate - $half_span}] [expr {$estimate + $half_span}]]
+    }
+    return [visit $inputs]
 }
 
 # DECK
 # The master latch tracks (clkp low) and each input hangs from vcm through
-# 1 Ohm. The swept current source between them sets the differential input,
-# which is written as measured. Controlled sources on the inputs made the
-# first operating point fail at some mismatch samples at fast_hot.
-# The 1 TOhm shunt from every node to ground, about 1 pA a node, and 500
-# iterations a sweep point let the sweeps converge at slow_cold mismatch
-# samples, where the input pair's dummy units, whose terminals all sit on
-# vss, stopped them once gmin stepping began.
-# Each code is set on the trim pins at CMOS levels and swept from zero up,
-# and from zero down as well where the output at zero is already positive,
-# because sweeps that began at the window's edge did not converge at their
-# first point at some slow_cold samples.
-proc trimdac::deck {header netlist} {
-    variable bits
-    variable window
-    variable points
-    variable ports
-    variable outputs
-    set trims {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        append trims "vtrim$bit trim$bit 0 0\n"
+# 1 Ohm. One DC sweep of the point index sets the trim pins and the current
+# between the inputs from tables, so that every point starts from the
+# solution of the one before, and the differential input is written as
+# measured. Controlled sources on the inputs made the first operating point
+# fail at some mismatch samples at fast_hot.
+# Convergence aids (trim budget notes, Trimdac bench, where each was run
+# with and without the others on 24 mismatch samples): noopiter starts a
+# failed point's operating point with gmin stepping, and the 1 TOhm shunt
+# from every node to ground, about 1 pA a node, shortened the runs by a
+# third and moved the nulls by at most 0.13 uV. Neither decides whether a
+# pass converges; see the second attempt below.
+proc trimdac::table {values} {
+    set pairs {}
+    set index 0
+    foreach value $values {
+        lappend pairs "$index, [format %.12g $value]"
+        incr index
     }
-    set step [expr {2 * $window / ($points - 1)}]
-    set sweeps {}
-    for {set code 0} {$code < (1 << $bits)} {incr code} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set level [expr {($code >> $bit) & 1 ? "\$high" : "0"}]
-            append sweeps "alter vtrim$bit $level\n"
-        }
-        set stop [format %.9g [expr {($window + $step / 4) / 2}]]
-        set half [format %.9g [expr {$step / 2}]]
-        append sweeps "dc id 0 $stop $half\n"
-        append sweeps "let input = v(inp) - v(inn)\n"
-        append sweeps "wrdata up_$code.txt input [join $outputs]\n"
-        append sweeps "let output = [join $outputs " - "]\n"
-        append sweeps "if output\[0\] > 0\n"
-        append sweeps "dc id 0 -$stop -$half\n"
-        append sweeps "let input = v(inp) - v(inn)\n"
-        append sweeps "wrdata down_$code.txt input [join $outputs]\n"
-        append sweeps "end\n"
+    set lines {}
+    for {set first 0} {$first < [llength $pairs]} {incr first 8} {
+        lappend lines "+ [join [lrange $pairs $first [expr {$first + 7}]] {, }]"
     }
+    return [join $lines ",\n"]
+}
 
-    return "cmp4g trimdac bench
-.include $header
+# The includes, supplies, clocks and inputs around the comparator, which the
+# sweep of benches/trimdac_sweep.tcl shares.
+proc trimdac::fixture {header netlist} {
+    return ".include $header
 .include $netlist
 vvcc vcc 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -78,63 +96,103 @@ vclkp clkp 0 0
 vclkn clkn 0 {dvdd}
 vcm cm 0 {vcm}
 rsp cm inp 1
-rsn cm inn 1
-id inn inp 0
-$trims
+rsn cm inn 1"
+}
+
+proc trimdac::deck {header netlist points name} {
+    variable bits
+    variable ports
+    variable outputs
+    variable options
+    set currents [lmap point $points {expr {[lindex $point 1] / 2.0}}]
+    set sources "bid inn inp i = pwl(v(point),\n[table $currents])\n"
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set levels [lmap point $points {expr {([lindex $point 0] >> $bit) & 1}}]
+        append sources "btrim$bit trim$bit 0 v = v(dvdd) * pwl(v(point),\n[table $levels])\n"
+    }
+
+    return "cmp4g trimdac bench
+[fixture $header $netlist]
+vpoint point 0 0
+$sources
 xdut [join $ports] cmp4g
-.option noopiter rshunt=1e12 itl2=500
+[expr {[llength $options] ? ".option [join $options]" : "* no convergence aids"}]
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let level = v(dvdd)
-set high = $&level
-$sweeps
+dc vpoint 0 [expr {[llength $points] - 1}] 1
+let input = v(inp) - v(inn)
+wrdata $name.txt input [join $outputs]
 .endc
 .end
 "
 }
 
 # RUN
-proc trimdac::simulate {dir name deck} {
-    set channel [open [file join $dir $name.sp] w]
-    puts $channel $deck
-    close $channel
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $name.sp > $log 2>@1} message]} {
-        error "trimdac: ngspice failed, see $log: $message"
-    }
-    foreach line [split [read_file $log] \n] {
-        if {[regexp -nocase {^\s*error\M|simulation\(s\) aborted|timestep too small} $line]} {
-            error "trimdac: ngspice reported \"[string trim $line]\", see $log"
+# A pass whose DC sweep stops (ngspice fails or reports an error) runs once
+# more with 500 iterations a point, and the report says so. Which samples
+# stop depends on the aids in a way that no set of them removes (trim budget
+# notes, Trimdac bench), and the longer iteration limit costs up to four
+# times as much at fast_hot, so it is kept for the pass that needs it.
+proc trimdac::pass {dir header netlist points name} {
+    variable outputs
+    variable options
+    variable retry
+    variable notes
+    file delete [file join $dir $name.txt] [file join $dir ${name}_retry.txt]
+    if {[catch {baglet::spice::run trimdac $dir $name [deck $header $netlist $points $name]} first]} {
+        if {![llength $retry]} {
+            error $first
         }
+        set saved $options
+        set options [concat $options $retry]
+        set status [catch {baglet::spice::run trimdac $dir ${name}_retry [deck $header $netlist $points ${name}_retry]} second]
+        set options $saved
+        if {$status} {
+            error "$first; with [join $retry] as well: $second"
+        }
+        lappend notes "# $name pass run again with [join $retry] after: $first"
+        set name ${name}_retry
     }
+    return [baglet::trim::read_points [file join $dir $name.txt] [llength $points] input {*}$outputs]
 }
 
-# The nulling input of every code, interpolated between the two swept
-# points around it in the joined sweeps. On this preamp the interpolation over 2.5 mV differs
-# from a second sweep at 1 mV spacing by under 1 uV.
+# The nulling input of every code, in code order. The first pass's line
+# through each code's two points lands within a few microvolts of the null,
+# and the second pass brackets it closely and interpolates as a sweep would.
 proc trimdac::offsets {dir header netlist} {
     variable bits
-    variable outputs
-    simulate $dir sweeps [deck $header $netlist]
+    variable window
+    set points [first_points]
+    set measured [pass $dir $header $netlist $points first]
+    set estimates {}
+    foreach {a b} $measured {code -} [lmap point $points {lindex $point 0}] {
+        set estimate [baglet::trim::secant $a $b]
+        if {abs($estimate) > $window} {
+            error "trimdac: code $code nulls near [format %.3f [expr {1e3 * $estimate}]] mV, beyond the [format %g [expr {1e3 * $window}]] mV window"
+        }
+        dict set estimates $code $estimate
+    }
+
+    set points [second_points $estimates]
+    set measured [pass $dir $header $netlist $points second]
+    set nulls {}
+    foreach {a b} $measured {code -} [lmap point $points {lindex $point 0}] {
+        if {[catch {baglet::trim::pair_null $a $b} message]} {
+            error "trimdac: code $code, second pass: $message"
+        }
+        dict set nulls $code $message
+    }
     set offsets {}
     for {set code 0} {$code < (1 << $bits)} {incr code} {
-        lassign [baglet::trim::read_sweep up_$code.txt input {*}$outputs] inputs values
-        if {[lindex $values 0] > 0} {
-            lassign [baglet::trim::read_sweep down_$code.txt input {*}$outputs] below lower
-            set inputs [concat [lrange $below 0 end-1] $inputs]
-            set values [concat [lrange $lower 0 end-1] $values]
-        } elseif {[file exists down_$code.txt]} {
-            error "trimdac: code $code was swept down, though its output at zero is not positive"
-        }
-        lappend offsets [baglet::trim::null $inputs $values]
+        lappend offsets [dict get $nulls $code]
     }
     return $offsets
 }
 
 # REPORT
 proc trimdac::report {figures offsets} {
+    variable notes
     set lines {}
     foreach name {range_pos_mv range_neg_mv monotonic lsb_mv dnl_max_lsb step_max_mv offset_mv} {
         lappend lines "$name = [format %.6g [dict get $figures $name]]"
@@ -144,28 +202,14 @@ proc trimdac::report {figures offsets} {
         lappend values [format %.5f [expr {1e3 * $value}]]
     }
     lappend lines "# offset by code, mV: [join $values]"
-    return $lines
+    return [concat $lines $notes]
 }
 
 proc trimdac::main {} {
-    set dir [env SIGNOFF_DIR]
-    set header [env SIGNOFF_HEADER]
-    set netlist [env SIGNOFF_NETLIST]
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-
-    file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    # The kit's OSDI models run on two threads unless num_threads is set
-    # before the deck loads.
-    set channel [open [file join $dir .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
-    foreach old [glob -nocomplain -directory $dir up_*.txt down_*.txt] {
-        file delete $old
-    }
-
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    cd $dir
+    set dir [baglet::spice::setting trimdac SIGNOFF_DIR]
+    set header [baglet::spice::setting trimdac SIGNOFF_HEADER]
+    set netlist [baglet::spice::setting trimdac SIGNOFF_NETLIST]
+    baglet::spice::prepare trimdac $dir
     set offsets [offsets $dir $header $netlist]
     puts [join [report [baglet::trim::figures $offsets] $offsets] \n]
 }

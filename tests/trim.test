@@ -309,38 +309,222 @@ case trim-null-whole-numbers {inputs and outputs written without a decimal point
     format %.6g [baglet::trim::null {0 2 4} {-1 2 3}]
 } -result 0.666667
 
+# POINTS
+case trim-gray-order {every code once, each differing from the one before in one bit} -body {
+    set codes [baglet::trim::gray_order 5]
+    set changes {}
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
+        set flipped [expr {$a ^ $b}]
+        lappend changes [expr {$flipped && ($flipped & ($flipped - 1)) == 0}]
+    }
+    list [llength $codes] [lsort -integer -unique $codes] [lsort -unique $changes] [lrange $codes 0 7]
+} -result [list 32 [lsort -integer [baglet::trim::gray_order 5]] 1 {0 1 3 2 6 7 5 4}]
+
+case trim-gray-order-covers {the sorted codes are 0 to 31} -body {
+    set expected {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend expected $code
+    }
+    expr {[lsort -integer [baglet::trim::gray_order 5]] eq $expected}
+} -result 1
+
+case trim-points-first {the first pass: each code at 0 and 2.5 mV, the shared input between codes} -body {
+    set points [trimdac::first_points]
+    list [llength $points] [lmap point [lrange $points 0 5] {list [lindex $point 0] [format %.6g [lindex $point 1]]}]
+} -result {64 {{0 0} {0 0.0025} {1 0.0025} {1 0} {3 0} {3 0.0025}}}
+
+case trim-points-second {the second pass: 0.25 mV either side of each estimate} -body {
+    set estimates {}
+    for {set code 0} {$code < 32} {incr code} {
+        dict set estimates $code [expr {1e-3 * $code}]
+    }
+    set points [trimdac::second_points $estimates]
+    list [llength $points] [lmap point [lrange $points 0 3] {list [lindex $point 0] [format %.6g [lindex $point 1]]}]
+} -result {64 {{0 -0.00025} {0 0.00025} {1 0.00125} {1 0.00075}}}
+
 # BENCH DECK
 proc trim_deck {} {
-    split [trimdac::deck /data/header.spice /data/cells.spice] \n
+    split [trimdac::deck /data/header.spice /data/cells.spice [trimdac::first_points] first] \n
 }
 
-case trim-deck-sweeps {32 sweeps up from zero, each written to up_N.txt in code order, and 32 conditional sweeps down to down_N.txt} -body {
-    set lines [trim_deck]
-    set up {}
-    set down {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend up "wrdata up_$code.txt input v(xdut.pre_p) v(xdut.pre_n)"
-        lappend down "wrdata down_$code.txt input v(xdut.pre_p) v(xdut.pre_n)"
+# The table of one source as {point value ...}, read back from the deck.
+proc trim_table {lines name} {
+    set start [lsearch -glob $lines "$name *"]
+    if {$start < 0} {
+        error "no source $name in the deck"
     }
-    list [llength [lsearch -all -exact $lines {dc id 0 0.0153125 0.00125}]] \
-        [llength [lsearch -all -exact $lines {dc id 0 -0.0153125 -0.00125}]] \
-        [expr {[lsearch -all -inline -regexp $lines {^wrdata up_}] eq $up}] \
-        [expr {[lsearch -all -inline -regexp $lines {^wrdata down_}] eq $down}]
-} -result {32 32 1 1}
+    set text {}
+    for {set index [expr {$start + 1}]} {[string index [lindex $lines $index] 0] eq "+"} {incr index} {
+        append text [string range [lindex $lines $index] 1 end]
+    }
+    return [regexp -all -inline {[-0-9.e]+} $text]
+}
 
-case trim-deck-sources {trim sources at 0 and the clock held with the master tracking} -body {
-    lsearch -all -inline -regexp [trim_deck] {^v(trim|clk)}
-} -result {{vclkp clkp 0 0} {vclkn clkn 0 {dvdd}} {vtrim0 trim0 0 0} {vtrim1 trim1 0 0} {vtrim2 trim2 0 0} {vtrim3 trim3 0 0} {vtrim4 trim4 0 0}}
-
-case trim-deck-inputs {each input hangs from vcm through 1 Ohm and the swept source drives current between them} -body {
-    lsearch -all -inline -regexp [trim_deck] {^(vcm|rs[pn]|id) }
-} -result {{vcm cm 0 {vcm}} {rsp cm inp 1} {rsn cm inn 1} {id inn inp 0}}
-
-case trim-deck-code-21 {code 21 sets bits 0, 2 and 4 high and bits 1 and 3 low, sweeps up, and sweeps down only where the output at zero is positive} -body {
+case trim-deck-sweep {one sweep of the point index over all 64 points, written to first.txt} -body {
     set lines [trim_deck]
-    set index [lsearch -exact $lines "wrdata up_21.txt input v(xdut.pre_p) v(xdut.pre_n)"]
-    lrange $lines [expr {$index - 7}] [expr {$index + 6}]
-} -result {{alter vtrim0 $high} {alter vtrim1 0} {alter vtrim2 $high} {alter vtrim3 0} {alter vtrim4 $high} {dc id 0 0.0153125 0.00125} {let input = v(inp) - v(inn)} {wrdata up_21.txt input v(xdut.pre_p) v(xdut.pre_n)} {let output = v(xdut.pre_p) - v(xdut.pre_n)} {if output[0] > 0} {dc id 0 -0.0153125 -0.00125} {let input = v(inp) - v(inn)} {wrdata down_21.txt input v(xdut.pre_p) v(xdut.pre_n)} end}
+    list [lsearch -inline -glob $lines {dc *}] [lsearch -inline -glob $lines {wrdata *}]
+} -result {{dc vpoint 0 63 1} {wrdata first.txt input v(xdut.pre_p) v(xdut.pre_n)}}
+
+case trim-deck-sources {the clock held with the master tracking, and each trim pin at dvdd times its table} -body {
+    lsearch -all -inline -regexp [trim_deck] {^(v(trim|clk|point)|btrim)}
+} -result {{vclkp clkp 0 0} {vclkn clkn 0 {dvdd}} {vpoint point 0 0} {btrim0 trim0 0 v = v(dvdd) * pwl(v(point),} {btrim1 trim1 0 v = v(dvdd) * pwl(v(point),} {btrim2 trim2 0 v = v(dvdd) * pwl(v(point),} {btrim3 trim3 0 v = v(dvdd) * pwl(v(point),} {btrim4 trim4 0 v = v(dvdd) * pwl(v(point),}}
+
+case trim-deck-inputs {each input hangs from vcm through 1 Ohm and the tabled current flows between them} -body {
+    lsearch -all -inline -regexp [trim_deck] {^(vcm|rs[pn]|bid) }
+} -result {{vcm cm 0 {vcm}} {rsp cm inp 1} {rsn cm inn 1} {bid inn inp i = pwl(v(point),}}
+
+case trim-deck-code-3 {points 4 and 5 hold code 3, bits 0 and 1 high, at 0 and 2.5 mV} -body {
+    set lines [trim_deck]
+    set result {}
+    foreach name {btrim0 btrim1 btrim2 btrim3 btrim4 bid} {
+        set table [trim_table $lines $name]
+        lappend result $name [lrange $table 8 11]
+    }
+    return $result
+} -result {btrim0 {4 1 5 1} btrim1 {4 1 5 1} btrim2 {4 0 5 0} btrim3 {4 0 5 0} btrim4 {4 0 5 0} bid {4 0 5 0.00125}}
+
+case trim-deck-last-point {the tables end at point 63, code 16 at 0 mV} -body {
+    set lines [trim_deck]
+    set result {}
+    foreach name {btrim0 btrim4 bid} {
+        lappend result $name [lrange [trim_table $lines $name] end-1 end]
+    }
+    return $result
+} -result {btrim0 {63 0} btrim4 {63 1} bid {63 0}}
+
+# SECOND ATTEMPT
+# trimdac::pass with baglet::spice::run replaced by a stand-in that fails
+# the attempts named in FAILS and writes trim_points.txt for the others, so
+# that the retry is seen without a sweep that stops.
+proc trim_pass {fails} {
+    set dir [file join [baglet::build_dir] tests trim retry]
+    file delete -force $dir
+    file mkdir $dir
+    set ::trim_calls {}
+    set ::trim_fails $fails
+    rename ::baglet::spice::run ::trim_saved_run
+    proc ::baglet::spice::run {bench dir name deck} {
+        set option [lsearch -inline -regexp [split $deck \n] {^(\.option|\* no convergence aids)}]
+        lappend ::trim_calls $name $option
+        if {$name in $::trim_fails} {
+            error "$bench: ngspice reported \"Error: stand-in\", see $name.log"
+        }
+        file copy -force [file join $::tests cases trim_points.txt] [file join $dir $name.txt]
+        return {}
+    }
+    set saved_notes $trimdac::notes
+    set trimdac::notes {}
+    set points [lrange [trimdac::first_points] 0 3]
+    set status [catch {trimdac::pass $dir /data/header.spice /data/cells.spice $points first} result]
+    set notes $trimdac::notes
+    set trimdac::notes $saved_notes
+    rename ::baglet::spice::run {}
+    rename ::trim_saved_run ::baglet::spice::run
+    return [list $status $result $::trim_calls $notes]
+}
+
+case trim-pass-once {a pass that converges runs once, with the bench's aids and no note} -body {
+    lassign [trim_pass {}] status result calls notes
+    list $status [llength $result] $calls $notes
+} -result {0 4 {first {.option noopiter rshunt=1e12}} {}}
+
+case trim-pass-retry {a pass that stops runs again with 500 iterations a point, and the report says so} -body {
+    lassign [trim_pass first] status result calls notes
+    list $status [lindex $result 1] $calls $notes
+} -result {0 {2.50000000e-03 0.015625} {first {.option noopiter rshunt=1e12} first_retry {.option noopiter rshunt=1e12 itl2=500}} {{# first pass run again with itl2=500 after: trimdac: ngspice reported "Error: stand-in", see first.log}}}
+
+case trim-pass-retry-fails {a pass that stops twice fails with both messages} -body {
+    lassign [trim_pass {first first_retry}] status result calls notes
+    list $status $result $notes
+} -result {1 {trimdac: ngspice reported "Error: stand-in", see first.log; with itl2=500 as well: trimdac: ngspice reported "Error: stand-in", see first_retry.log} {}}
+
+case trim-pass-retry-options {the retry leaves the bench's aids as they were for the next pass} -body {
+    trim_pass first
+    set trimdac::options
+} -result {noopiter rshunt=1e12}
+
+case trim-report-notes {the note of a second attempt follows the figures in the report} -body {
+    set trimdac::notes {{# first pass run again with itl2=500 after: stand-in}}
+    set offsets {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend offsets [expr {1e-3 * (8 - 0.5 * $code)}]
+    }
+    set lines [trimdac::report [baglet::trim::figures $offsets] $offsets]
+    set trimdac::notes {}
+    list [llength $lines] [string range [lindex $lines end-1] 0 20] [lindex $lines end]
+} -result {9 {# offset by code, mV:} {# first pass run again with itl2=500 after: stand-in}}
+
+# OPERATING POINTS
+# trim_points.txt holds 12.5 (input - 1.25 mV) as pre_p - pre_n at four
+# points, in binary fractions.
+case trim-points-read {the input and pre_p - pre_n of each point, found by name} -body {
+    baglet::trim::read_points [trim_case trim_points.txt] 4 input v(xdut.pre_p) v(xdut.pre_n)
+} -result {{0.00000000e+00 -0.015625} {2.50000000e-03 0.015625} {2.50000000e-03 0.046875} {0.00000000e+00 0.015625}}
+
+case trim-points-missing {a table that was not written fails} -body {
+    trim_try {baglet::trim::read_points [trim_case trim_absent.txt] 4 input v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: no table */trim_absent.txt}
+
+case trim-points-no-column {a table without the input column fails} -body {
+    trim_try {baglet::trim::read_points [trim_case trim_points.txt] 4 v(d) v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: table */trim_points.txt has no column v(d)}
+
+case trim-points-scale-column {the sweep scale is not taken for the input} -body {
+    trim_try {baglet::trim::read_points [trim_case trim_points.txt] 4 v-sweep v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: table */trim_points.txt has no column v-sweep}
+
+case trim-points-fewer {a table with one point fewer than the deck asked for fails} -body {
+    trim_try {baglet::trim::read_points [trim_case trim_points.txt] 5 input v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: table */trim_points.txt holds 4 points, 5 expected}
+
+case trim-points-more {a table with one point more than the deck asked for fails} -body {
+    trim_try {baglet::trim::read_points [trim_case trim_points.txt] 3 input v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: table */trim_points.txt holds 4 points, 3 expected}
+
+case trim-points-skipped {a table that skips point 1 fails} -body {
+    trim_try {baglet::trim::read_points [trim_case trim_points_skipped.txt] 4 input v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: table */trim_points_skipped.txt row 3 is point 2.00000000e+00, 1 expected}
+
+case trim-points-nan {a point holding nan fails} -body {
+    trim_try {baglet::trim::read_points [trim_case trim_points_nan.txt] 2 input v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: table */trim_points_nan.txt row 3 holds "nan"}
+
+case trim-points-short-row {a row with one value missing fails} -body {
+    trim_try {baglet::trim::read_points [trim_case trim_points_short.txt] 2 input v(xdut.pre_p) v(xdut.pre_n)}
+} -match glob -result {baglet: trim: table */trim_points_short.txt row 3 has 3 values for 4 columns}
+
+# ESTIMATE AND NULL
+case trim-secant-rising {the zero of a rising line beyond both points} -body {
+    format %.9g [baglet::trim::secant {0.0 -0.02} {0.0025 -0.015}]
+} -result 0.01
+
+case trim-secant-reversed {the same two points in the other order} -body {
+    format %.9g [baglet::trim::secant {0.0025 -0.015} {0.0 -0.02}]
+} -result 0.01
+
+case trim-secant-falling {the zero of a falling line} -body {
+    format %.9g [baglet::trim::secant {0.0 0.01} {0.0025 0.005}]
+} -result 0.005
+
+case trim-secant-flat {two equal outputs fail} -body {
+    trim_try {baglet::trim::secant {0.0 0.01} {0.0025 0.01}}
+} -result {baglet: trim: equal outputs 0.01 at inputs 0.0 and 0.0025 give no zero}
+
+case trim-pair-null {the null between two bracketing points} -body {
+    format %.9g [baglet::trim::pair_null {0.001 -0.01} {0.0015 0.015}]
+} -result 0.0012
+
+case trim-pair-null-reversed {the same points with the higher input first} -body {
+    format %.9g [baglet::trim::pair_null {0.0015 0.015} {0.001 -0.01}]
+} -result 0.0012
+
+case trim-pair-null-no-bracket {two points on one side of the null fail} -body {
+    trim_try {baglet::trim::pair_null {0.001 0.01} {0.0015 0.015}}
+} -result {baglet: trim: the output does not cross zero between inputs 0.001 and 0.0015}
+
+case trim-pair-null-same-input {two points at one input fail} -body {
+    trim_try {baglet::trim::pair_null {0.001 -0.01} {0.001 0.015}}
+} -result {baglet: trim: two points at the same input 0.001}
 
 # BENCH RUNS
 # The bench run by tclsh in a fresh directory on the stand-in header and
@@ -365,12 +549,22 @@ case trim-bench-no-netlist {an unset netlist fails before ngspice runs} -body {
 
 case trim-bench-missing-netlist {a netlist that does not exist fails} -body {
     trim_bench missing [trim_case trim_absent.spice]
-} -match glob -result {1 {trimdac: ngspice failed, see */sweeps.log*}}
+} -match glob -result {1 {trimdac: ngspice failed, see */first.log*}}
 
 case trim-bench-no-pre-p {a cmp4g without pre_p fails and prints no figures} -body {
     lassign [trim_bench no_pre [trim_case trim_no_pre.spice]] status output
     list $status [regexp -line {^\w+ = } $output] $output
 } -match glob -result {1 0 {trimdac: ngspice reported "Error: no such vector xdut.pre_p"*}}
+
+case trim-bench-curved {a transfer that bends the first pass's estimate off by more than 0.25 mV fails at the second pass} -body {
+    lassign [trim_bench curved [trim_case trim_standin_curved.spice]] status output
+    list $status [regexp -line {^\w+ = } $output] $output
+} -match glob -result {1 0 {trimdac: code *, second pass: baglet: trim: the output does not cross zero between inputs *}}
+
+case trim-bench-far {a null beyond the 30 mV window fails after the first pass} -body {
+    lassign [trim_bench far [trim_case trim_standin_far.spice]] status output
+    list $status [regexp -line {^\w+ = } $output] $output
+} -match glob -result {1 0 {trimdac: code 0 nulls near 60.000 mV, beyond the 30 mV window*}}
 
 # STAND-IN RUN
 # trim_standin.spice has a gain of 10 and a preamp offset of -0.04 vcc, or

@@ -1,32 +1,33 @@
 # TRIM TRANSFER MEASUREMENTS
 # Figures of the trimdac bench: the input that nulls the preamp output at
-# each code, found in a swept table, and the range, steps and monotonicity
-# over the codes. Each procedure fails on input it cannot read.
+# each code, found from operating points around it or in a swept table, and
+# the range, steps and monotonicity over the codes. Each procedure fails on
+# input it cannot read.
 
 namespace eval baglet::trim {}
 
-# SWEEPS
-# A DC sweep written by wrdata with wr_singlescale and wr_vecnames, holding
-# the swept differential input and both preamp outputs. Returns the inputs
-# and the differential outputs, in rising input.
-proc baglet::trim::read_sweep {path input output_p output_n} {
+# TABLES
+# A table written by wrdata with wr_singlescale and wr_vecnames, called a
+# KIND (sweep or table) in messages. Returns the indices of the columns
+# NAMES, each at FIRST or later, and the rows, each a list of numbers. A
+# missing file or column, a row of another length and a value that is not
+# a number fail.
+proc baglet::trim::read_rows {path kind names first} {
     if {![file readable $path]} {
-        baglet::fail "trim: no sweep $path"
+        baglet::fail "trim: no $kind $path"
     }
     set channel [open $path]
-    set header [gets $channel]
-    set names [regexp -all -inline {\S+} [string tolower $header]]
+    set header [regexp -all -inline {\S+} [string tolower [gets $channel]]]
     set columns {}
-    foreach name [list $input $output_p $output_n] {
-        set index [lsearch -exact $names [string tolower $name]]
-        if {$index < 0} {
+    foreach name $names {
+        set index [lsearch -exact $header [string tolower $name]]
+        if {$index < $first} {
             close $channel
-            baglet::fail "trim: sweep $path has no column $name"
+            baglet::fail "trim: $kind $path has no column $name"
         }
         lappend columns $index
     }
-    set inputs {}
-    set outputs {}
+    set rows {}
     set row 1
     while {[gets $channel line] >= 0} {
         incr row
@@ -34,21 +35,35 @@ proc baglet::trim::read_sweep {path input output_p output_n} {
         if {![llength $values]} {
             continue
         }
-        if {[llength $values] != [llength $names]} {
+        if {[llength $values] != [llength $header]} {
             close $channel
-            baglet::fail "trim: sweep $path row $row has [llength $values] values for [llength $names] columns"
+            baglet::fail "trim: $kind $path row $row has [llength $values] values for [llength $header] columns"
         }
         foreach value $values {
             if {![baglet::clocked::finite $value]} {
                 close $channel
-                baglet::fail "trim: sweep $path row $row holds \"$value\""
+                baglet::fail "trim: $kind $path row $row holds \"$value\""
             }
         }
-        lassign $columns a b c
+        lappend rows $values
+    }
+    close $channel
+    return [list $columns $rows]
+}
+
+# SWEEPS
+# A DC sweep written by wrdata with wr_singlescale and wr_vecnames, holding
+# the swept differential input and both preamp outputs. Returns the inputs
+# and the differential outputs, in rising input.
+proc baglet::trim::read_sweep {path input output_p output_n} {
+    lassign [read_rows $path sweep [list $input $output_p $output_n] 0] columns rows
+    lassign $columns a b c
+    set inputs {}
+    set outputs {}
+    foreach values $rows {
         lappend inputs [lindex $values $a]
         lappend outputs [expr {[lindex $values $b] - [lindex $values $c]}]
     }
-    close $channel
     if {[llength $inputs] < 2} {
         baglet::fail "trim: sweep $path has [llength $inputs] rows, at least 2 needed"
     }
@@ -116,6 +131,60 @@ proc baglet::trim::null {inputs outputs} {
     set a [expr {double([lindex $outputs $first])}]
     set b [lindex $outputs $second]
     return [expr {$low + ($high - $low) * $a / ($a - $b)}]
+}
+
+# POINTS
+# The codes in Gray order, so that one trim bit changes between neighbours.
+proc baglet::trim::gray_order {bits} {
+    set codes {}
+    for {set index 0} {$index < (1 << $bits)} {incr index} {
+        lappend codes [expr {$index ^ ($index >> 1)}]
+    }
+    return $codes
+}
+
+# A DC operating point table written by wrdata with wr_singlescale and
+# wr_vecnames, one row per point of a sweep of the point index from 0 up.
+# Returns {input output} of every point, the output being OUTPUT_P less
+# OUTPUT_N. A table that holds another count of points, skips an index or
+# holds a value that is not a number fails.
+proc baglet::trim::read_points {path count input output_p output_n} {
+    lassign [read_rows $path table [list $input $output_p $output_n] 1] columns rows
+    lassign $columns a b c
+    set points {}
+    set row 1
+    foreach values $rows {
+        incr row
+        if {abs([lindex $values 0] - [llength $points]) > 1e-6} {
+            baglet::fail "trim: table $path row $row is point [lindex $values 0], [llength $points] expected"
+        }
+        lappend points [list [lindex $values $a] [expr {[lindex $values $b] - [lindex $values $c]}]]
+    }
+    if {[llength $points] != $count} {
+        baglet::fail "trim: table $path holds [llength $points] points, $count expected"
+    }
+    return $points
+}
+
+# The zero of the line through two points {input output}, which may lie
+# outside them. Two equal outputs fail.
+proc baglet::trim::secant {first second} {
+    lassign $first xa ya
+    lassign $second xb yb
+    if {$ya == $yb} {
+        baglet::fail "trim: equal outputs [format %.6g $ya] at inputs $xa and $xb give no zero"
+    }
+    return [expr {$xa - double($ya) * ($xb - $xa) / ($yb - $ya)}]
+}
+
+# The null between two points {input output} that bracket it, in either
+# order, interpolated as in a sweep.
+proc baglet::trim::pair_null {first second} {
+    lassign [lsort -real -index 0 [list $first $second]] low high
+    if {[lindex $low 0] == [lindex $high 0]} {
+        baglet::fail "trim: two points at the same input [lindex $low 0]"
+    }
+    return [null [list [lindex $low 0] [lindex $high 0]] [list [lindex $low 1] [lindex $high 1]]]
 }
 
 # FIGURES

@@ -4,7 +4,10 @@ The 5-bit trim steers 31 unit currents of tos between the preamp loads. Its rang
 
 ## Trimdac bench
 
-benches/trimdac.tcl holds the master in track (clkp low) and feeds each input from vcm through 1 Ohm, with a swept current source between the inputs. For each of the 32 codes, set on the trim pins at CMOS levels, it sweeps the differential input from zero up to +30 mV in 2.5 mV steps, and from zero down to -30 mV as well where the output at zero is already positive. The nulling input is interpolated between the two swept points around the zero of pre_p - pre_n, and a second sweep at 1 mV spacing moved it by under 1 uV. A code with no zero in its window, or with two, fails the run.
+benches/trimdac.tcl holds the master in track (clkp low) and feeds each input from vcm through 1 Ohm, with a current source between the inputs. It finds the 32 nulls in two DC sweeps of 64 points each. The swept variable is a point index: behavioural sources read the current between the inputs, and each trim pin's level (0 or dvdd), from tables of the index, so that every point starts from the solution of the one before. The codes come in Gray order, two inputs a code, and the second input of one code is the first of the next, so consecutive points differ in one trim bit or in the input alone.
+
+- The first pass puts every code at 0 and at +2.5 mV, and the line through the two points estimates its null. An estimate beyond 30 mV either way fails the run.
+- The second pass puts every code 0.25 mV either side of its estimate, and the null is interpolated between the two points. A pair with no zero between its points fails the run, as does a table with a point missing, a point too many or an output that is not a number.
 
 | Figure | Meaning |
 |---|---|
@@ -17,6 +20,42 @@ benches/trimdac.tcl holds the master in track (clkp low) and feeds each input fr
 | offset_mv | the untrimmed offset, the mean of codes 15 and 16 |
 
 signoff holds trim_range_pos, trim_range_neg and trim_monotonic with 8 samples at every corner on the schematic. In `signoff run signoff/cmp4g.toml` on a clean clone (.ci/run) the smallest range was 6.652 mV (slow_cold, sample 4) and every sample was monotonic. The fault trim_msb_half draws every MSB unit of tos at half width, and monotonic is 0 on all 24 samples, which signoff counts as caught. The patch touches only the netlist, because cmp4g has no layout yet.
+
+### Against the earlier bench
+
+The earlier bench swept every code's input from zero in 2.5 mV steps, each sweep from its own operating point, and interpolated the null between the two points around the zero. benches/trimdac_sweep.tcl runs that method again in a folder the bench has filled, and `make trim-compare` runs both at tt without mismatch and at the first slow_cold mismatch sample. On 2026-12-26 the largest difference over the 32 codes was 0.274 uV at tt (code 0) and 0.283 uV at slow_cold sample 1 (code 28), against the 2 uV allowed (Trimdac comparison run). The sweep's nulls lie a little further out at the ends of the range, as a line through points 2.5 mV apart does on a gently curved transfer. The earlier notes said that a sweep at 1 mV spacing had moved the nulls by under 1 uV; no record of that run was kept, and it was not run again. The comparison above is the check of the interpolation that was run.
+
+### Convergence
+
+Each point of a pass continues from the one before, but where a trim bit changes, ngspice's iteration often fails within its 50 iterations a point and the point falls back to gmin stepping from scratch: about 4 times a pass at tt and 20 to 25 times at slow_cold and fast_hot, most of a run's time. After such a fallback the slave latch and the retiming latch, which hold in DC and take no part in the null, stand in either state or at their unstable balance (the equilibrium of the listed miss clocked-supply-bench), and a later point can fail to converge at all.
+
+benches/trimdac_aids.tcl ran the two passes again with each set of options below on the 24 mismatch samples of `signoff sim signoff/cmp4g.toml trimdac --samples 8 --out /tmp/new8`, eight runs at a time on eight cores, with no second attempt. The bench's own row is that signoff run.
+
+| Options | Passes that stopped | Time for 8 samples, tt / slow_cold / fast_hot |
+|---|---|---|
+| noopiter rshunt=1e12 (the bench's) | slow_cold sample 1 | 86 / 150 / 235 s |
+| rshunt=1e12 | slow_cold sample 6 | 102 / 171 / 272 s |
+| noopiter | none | 165 / 285 / 298 s |
+| none | slow_cold samples 5 and 6 | 118 / 246 / 259 s |
+| noopiter rshunt=1e12 itl2=500 | none | 347 / 369 / 1070 s |
+| itl2=500 | none | 417 / 614 / 993 s |
+
+What each aid does to the figures, as the largest change of any null between two sets that differ by that aid alone, over the samples where both converged: the 1 TOhm shunt, 0.09 to 0.11 uV with noopiter (23 samples) and 0.09 to 0.13 uV without it (22); noopiter, at most 0.04 uV with the shunt (22) and 0.01 uV without it (22); itl2=500, at most 0.02 uV with both (23) and 0.01 uV alone (22). The nulls are printed to 0.01 uV.
+
+Which sample stops changes with every set, and only the sets with itl2=500, and noopiter alone, converged at all 24 samples. So the bench keeps noopiter and the shunt, the cheapest set, and runs a pass that stops once more with itl2=500 added, which costs up to four times as much at fast_hot when given to every pass. The report then carries a comment line that names the pass and the failure. At slow_cold sample 1 the first pass stopped at point 48 (gmin stepping, source stepping and the transient operating point all failed there), and its second attempt gave nulls within 0.28 uV of the 2.5 mV sweep (above).
+
+### Time on one core
+
+Each ngspice run of `signoff sim signoff/cmp4g.toml clocked --corner slow_cold --samples 0` and `signoff sim signoff/cmp4g.toml trimdac --corner slow_cold --samples 0` (and `--samples 2`) was run again in its folder with `taskset -c 2 ngspice -b`, one after another on an otherwise idle machine, on 2026-12-26:
+
+| Run at slow_cold | ngspice time | against the clocked run |
+|---|---|---|
+| clocked (5.25 ns and 2.645 ns of transient) | 21.2 s | 1 |
+| trimdac without mismatch (two passes) | 8.2 s + 6.3 s = 14.4 s | 0.68 |
+| trimdac, sample 2 | 12.2 s + 11.1 s = 23.3 s | 1.10 |
+| trimdac, sample 1, first pass run twice | 30.9 s + 12.4 s + 5.4 s = 48.7 s | 2.30 |
+
+The clocked run simulates 7.9 ns, 2.7 s per simulated ns on one core. The earlier bench took about 2.5 minutes a slow_cold sample. A run with a second attempt is over 2 to 1, the bound this bench was redone for; the others are under it.
 
 The LSB against a hand calculation at tt without mismatch (test trim-hand-lsb): one step moves one unit, half the trim reference of 3.305 uA, from one load to the other, so the LSB is the trim reference times RE (99.93 Ohm), plus VT over half the tail current (59.9 Ohm at 0.432 mA), plus re of four Nx 2 units (3.6 Ohm), 0.540 mV, against 0.559 mV from the bench (3.4 % apart).
 
