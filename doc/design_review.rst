@@ -227,3 +227,23 @@ The first cmp4g schematic and a folded form of its converter were given, with th
      - The smallest PTAT share that works, the reference's spread carried in the residual budget, and the area its units need.
      - The core has two Nx 1 against two Nx 8 instances. The trim study's test holds on the LSB's sigma at every corner and crossing, but on the trim current's own sigma the range at slow_cold is 5.76 mV against 6.03 mV (cmp4g trim budget notes), listed in signoff/pending. 60 samples gave a trim reference sigma of 4.4 % to 4.5 % at the corners and an LSB sigma of 3.0 % to 3.3 %, less than the reference alone because the tail, and with it 1/gm, moves with it (cmp4g trim budget notes). The reference's area, about 3000 um2 by the drawn cells' densities, is far over its 400 um2 line (cmp4g design notes, Area estimate).
 
+
+Review of the schematic's cost and crossings
+--------------------------------------------
+
+A reviewer who had no part in the schematic ran .ci/run on a clean clone pinned to two cores and the clocked bench at crossings that the project's configurations do not run. The rows below are added as each is worked; the others of that review stand in the plan (Design review of the cmp4g plan, cases HB1, HB2, RW1 to RW5, TL1 and AR1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI1
+     - .ci/run on a clean clone pinned to two cores took 4985 s (83 minutes) against the 60 minutes allowed, green otherwise: 1672 s in spec and 3043 s in faults, where signoff ran the 24 trimdac samples of trim_msb_half one after another. A trimdac run at slow_cold took two to three minutes against about 20 s for a clocked run.
+     - high
+     - The trimdac bench finds the 32 nulls in two DC sweeps of a point index, a secant estimate and then a 0.5 mV bracket per code, with nulls within 0.28 uV of the earlier bench's sweep at tt and at slow_cold sample 1 (make trim-compare). A pass that stops runs once more with 500 iterations a point.
+     - .ci/run on a clean clone pinned to two cores, 2026-12-26: green in 881 s, 319 s in spec and 380 s in faults, with the same trim verdicts. On one core at slow_cold a trimdac run took 14.4 s to 23.3 s against 21.2 s for a clocked run, and 48.7 s at the sample whose first pass ran twice (cmp4g trim budget notes, Time on one core).

@@ -297,4 +297,6 @@ Four parts are over their lines. Three of them were found by the review of the p
 
 The clocked bench now runs ngspice on one thread (the kit's OSDI models took two until `set num_threads=1` was added to the bench's .spiceinit) and adds the memory transient (2.6 ns at 2 ps). `signoff sim signoff/cmp4g.toml clocked --samples 0 --corner tt -j 1` ran its six tt runs (the corner and the crossing rows' settings) in 110 s, about 18 s a run. `signoff run signoff/cmp4g.toml` makes eleven such runs, the three corners, the five crossings and the fault's three, and took 41 s on a machine of eight cores. The whole of .ci/run took 165 s on a clean clone there (CI wall time printed by .ci/run), and the closing note of each issue records it again.
 
-The trimdac bench runs 32 DC sweeps of up to 13 points each, and each sweep starts from its own operating point with gmin stepping. Before the sweeps were split at zero and given 500 iterations a point, a run took about 15 s at tt and fast_hot and 37 s at slow_cold. The present form was not timed on an idle machine, and slow_cold runs took 1.5 to 3 minutes while other runs shared it. `signoff run signoff/cmp4g.toml` adds 24 such runs and 24 more for the fault trim_msb_half. On a clean clone .ci/run took 2051 s (CI wall time) while the trim study's runs shared the same eight cores, so the figure for an idle two-core machine is not measured yet.
+The trimdac bench finds the 32 nulls in two DC sweeps of 64 points (cmp4g trim budget notes, Trimdac bench). On one core at slow_cold a run takes 14.4 s without mismatch and 23.3 s at sample 2, against 21.2 s for a clocked run, 2.7 s per simulated ns; sample 1, whose first pass stops and runs again with 500 iterations a point, takes 48.7 s (same notes, Time on one core). The earlier bench took about 2.5 minutes a slow_cold sample.
+
+On 2026-12-26 `.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), was green in 881 s (CI wall time), while a crossing study ran on six other cores of the same machine: `signoff run signoff/cmp4g.toml` spent 319 s in spec and 380 s in faults, where the 24 trimdac runs of trim_msb_half go one after another. In spec the trimdac runs took 6 s to 54 s (19 s on average) and the clocked runs 19 s to 24 s, two at a time. The verdicts were those of the earlier bench: the smallest range 6.652 mV at slow_cold sample 4, every sample monotonic, and trim_msb_half caught on all 24 samples.

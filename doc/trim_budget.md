@@ -19,7 +19,7 @@ benches/trimdac.tcl holds the master in track (clkp low) and feeds each input fr
 | step_max_mv | the largest step |
 | offset_mv | the untrimmed offset, the mean of codes 15 and 16 |
 
-signoff holds trim_range_pos, trim_range_neg and trim_monotonic with 8 samples at every corner on the schematic. In `signoff run signoff/cmp4g.toml` on a clean clone (.ci/run) the smallest range was 6.652 mV (slow_cold, sample 4) and every sample was monotonic. The fault trim_msb_half draws every MSB unit of tos at half width, and monotonic is 0 on all 24 samples, which signoff counts as caught. The patch touches only the netlist, because cmp4g has no layout yet.
+signoff holds trim_range_pos, trim_range_neg and trim_monotonic with 8 samples at every corner on the schematic. In `signoff run signoff/cmp4g.toml` on a clean clone (.ci/run on two cores, 2026-12-26, with the bench in its present form) the smallest range was 6.652 mV (slow_cold, sample 4), as with the earlier bench, and every sample was monotonic. The fault trim_msb_half draws every MSB unit of tos at half width, and monotonic is 0 on all 24 samples, which signoff counts as caught. The patch touches only the netlist, because cmp4g has no layout yet.
 
 ### Against the earlier bench
 
