@@ -27,7 +27,7 @@ BENCHES_tos := tos_dc
 BENCHES_nmos10 := headroom
 BENCHES_cmp4g := clocked trimdac
 
-.PHONY: all setup test check-layout bench mc trim-study trim-compare signoff clean
+.PHONY: all setup test check-layout bench mc trim-study trim-compare crossing-study signoff clean
 .SECONDARY:
 
 all: $(CELLS:%=build/gds/%.gds)
@@ -111,6 +111,15 @@ trim-compare:
 	signoff sim signoff/cmp4g.toml trimdac --corner slow_cold --samples 2 --out build/compare/slow_cold
 	tclsh benches/trimdac_sweep.tcl build/compare/tt/spec/trimdac/tt
 	tclsh benches/trimdac_sweep.tcl build/compare/slow_cold/spec/trimdac/slow_cold_sample_1
+
+# CROSSING STUDY
+# The clocked bench from both of the slave's starts at the 145 crossings of
+# benches/crossing_study.tcl, on the schematic (or NETLIST), outside CI.
+NETLIST ?= cells/cmp4g.spice
+crossing-study:
+	tclsh benches/crossing_study.tcl config signoff/crossing_study.toml
+	signoff sim signoff/crossing_study.toml clocked clocked_high --samples 0 -D netlist=$(NETLIST) --out build/crossings
+	tclsh benches/crossing_study.tcl table build/crossings doc/crossing_study.md
 
 # SIGN-OFF
 signoff: all

@@ -1,5 +1,9 @@
 # Clocked bench of cmp4g, run by signoff once per corner and sample:
-# tclsh benches/clocked.tcl
+# tclsh benches/clocked.tcl [--slave-start low|high] [--load-ff FF] [--clock-ghz GHZ]
+# --slave-start sets the decision the slave holds when the run starts (low
+# by default), --load-ff adds that many femtofarads to vss on every net of
+# the converter and the retiming latch (none by default), and --clock-ghz
+# sets the clock (4 GHz by default).
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require baglet
 
@@ -18,6 +22,74 @@ namespace eval clocked {
     # pair of conditioning decisions follows one of the other sign.
     variable memory_pattern {1 -1 1 -1 1 1 0 1 -1 -1 0}
     variable memory_before 2e-12    ;# preamp read before the edge
+    variable start low              ;# the slave's decision at the start
+    variable load 0.0               ;# added to every net of the output stages, F
+    variable loaded {xdut.xcm. xdut.xff.}  ;# device prefixes of those stages
+    variable rails {0 vcc dvdd clkp clkn}  ;# bench nodes that take no load
+}
+
+# OPTIONS
+proc clocked::configure {arguments} {
+    variable period
+    variable start
+    variable load
+    set usage "usage: tclsh benches/clocked.tcl \[--slave-start low|high\] \[--load-ff FF\] \[--clock-ghz GHZ\]"
+    if {[llength $arguments] % 2} {
+        error "clocked: [lindex $arguments end] has no value; $usage"
+    }
+    # Every option is checked before any setting changes.
+    set settings [list start $start load $load period $period]
+    foreach {name value} $arguments {
+        switch -- $name {
+            --slave-start {
+                if {$value ni {low high}} {
+                    error "clocked: --slave-start must be low or high, not \"$value\""
+                }
+                dict set settings start $value
+            }
+            --load-ff {
+                if {![string is double -strict $value] || $value <= 0 || $value > 100} {
+                    error "clocked: --load-ff must be a number of femtofarads above 0 and at most 100, not \"$value\""
+                }
+                dict set settings load [expr {1e-15 * $value}]
+            }
+            --clock-ghz {
+                if {![string is double -strict $value] || $value < 1 || $value > 10} {
+                    error "clocked: --clock-ghz must be a number from 1 to 10, not \"$value\""
+                }
+                dict set settings period [expr {1e-9 / $value}]
+            }
+            default {
+                error "clocked: unknown option \"$name\"; $usage"
+            }
+        }
+    }
+    dict with settings {}
+}
+
+# The nets of the devices under the prefixes in loaded, without the bench's
+# rails and clocks, each once, in the netlist's order.
+proc clocked::loaded_nets {devices} {
+    variable loaded
+    variable rails
+    set nets {}
+    foreach device $devices {
+        set inside 0
+        foreach prefix $loaded {
+            if {[string match $prefix* [lindex $device 1]]} {
+                set inside 1
+            }
+        }
+        if {!$inside} {
+            continue
+        }
+        foreach net [lindex $device 2] {
+            if {$net ni $rails && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
 }
 
 # DECK
@@ -33,7 +105,9 @@ proc clocked::hold {clock dvdd vcm input} {
     return $lines
 }
 
-proc clocked::deck {header netlist nets dvdd vcm} {
+proc clocked::deck {header netlist nets dvdd vcm {loads {}}} {
+    variable start
+    variable load
     variable period
     variable periods
     variable source_ohm
@@ -95,10 +169,17 @@ proc clocked::deck {header netlist nets dvdd vcm} {
     append memory "tran 2p [lindex [memory_input] end-1]\n"
     append memory "wrdata memory.txt v(clkp) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(xdut.mst_p) v(xdut.mst_n)\n"
 
-    # The run starts with the slave holding a low decision (.ic, released at
-    # the first time point), because the DC solution with clkp low can be
-    # the slave's unstable equilibrium, which a running comparator never
-    # holds. The operating point op1 is solved without it.
+    # The run starts with the slave holding a decision (.ic, released at
+    # the first time point), low unless --slave-start high, because the DC
+    # solution with clkp low can be the slave's unstable equilibrium, which
+    # a running comparator never holds. The operating point op1 is solved
+    # without it.
+    set ic [expr {$start eq "low" ? "v(xdut.slv_p)={vdd-0.27} v(xdut.slv_n)={vdd}" : "v(xdut.slv_p)={vdd} v(xdut.slv_n)={vdd-0.27}"}]
+    set added {}
+    set index 0
+    foreach net [expr {$load > 0 ? $loads : {}}] {
+        append added "cw[incr index] $net 0 [format %.6g $load]\n"
+    }
     return "cmp4g clocked bench
 .include $header
 .include $netlist
@@ -116,8 +197,8 @@ $trims
 coutp outp 0 5f
 coutn outn 0 5f
 xdut [join $ports] cmp4g
-.option noopiter
-.ic v(xdut.slv_p)={vdd-0.27} v(xdut.slv_n)={vdd}
+$added.option noopiter
+.ic $ic
 .control
 op
 print [join $saved] > op1.txt
@@ -323,6 +404,8 @@ proc clocked::figures {devices table points dvdd} {
 
 # REPORT
 proc clocked::report {figures} {
+    variable start
+    variable load
     set lines {}
     foreach name {kick_mv source_ohm supply_ma clock_ghz vce_max_v lv_vmax_v lv_settled_ratio bias_min_v tau_ps setup_margin_ps wrong memory_mv memory_sign preamp_gain} {
         lappend lines "$name = [format %.6g [dict get $figures $name]]"
@@ -332,12 +415,15 @@ proc clocked::report {figures} {
     lappend lines "# largest vce on [join [dict get $figures vce_device]]"
     lappend lines "# largest lv voltage on [join [dict get $figures lv_device]]"
     lappend lines "# largest settled lv voltage on [join [dict get $figures settled_device]]"
+    lappend lines "# slave start: $start; added load: [expr {$load > 0 ? "[format %g [expr {1e15 * $load}]] fF on each net of the converter and the retiming latch" : "none"}]"
     return $lines
 }
 
 # RUN
-proc clocked::main {} {
+proc clocked::main {arguments} {
     variable ports
+    variable load
+    configure $arguments
     set dir [baglet::spice::setting clocked SIGNOFF_DIR]
     set header [baglet::spice::setting clocked SIGNOFF_HEADER]
     set netlist [baglet::spice::setting clocked SIGNOFF_NETLIST]
@@ -350,7 +436,11 @@ proc clocked::main {} {
     foreach old [glob -nocomplain -directory $dir run.txt op*.txt gain_*.txt memory.txt] {
         file delete $old
     }
-    baglet::spice::run clocked $dir run [deck $header $netlist $nets $dvdd $vcm]
+    set loads [expr {$load > 0 ? [loaded_nets $devices] : {}}]
+    if {$load > 0 && ![llength $loads]} {
+        error "clocked: no net of the converter or the retiming latch to load in $netlist"
+    }
+    baglet::spice::run clocked $dir run [deck $header $netlist $nets $dvdd $vcm $loads]
 
     cd $dir
     set table [baglet::clocked::read_table run.txt]
@@ -377,7 +467,7 @@ proc clocked::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch clocked::main message]} {
+    if {[catch {clocked::main $argv} message]} {
         puts stderr $message
         exit 1
     }

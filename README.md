@@ -23,6 +23,8 @@ Outside CI, `make mc CELL=cmp4g N=200 BENCH=trimdac` runs one bench with N misma
 
 Two scripts check the trimdac bench outside CI, in a run folder that the bench has filled. `make trim-compare` runs the bench at tt without mismatch and at the first slow_cold sample, then benches/trimdac_sweep.tcl in each folder, which sweeps every code's input in 2.5 mV steps as the earlier bench did and prints the largest difference between the two sets of nulls. `tclsh benches/trimdac_aids.tcl RUN_FOLDER LABEL [OPTION ...]` runs the bench's two passes again with the ngspice options given in place of its convergence aids, with no second attempt, and prints the figures and their largest difference from the bench's run (cmp4g trim budget notes, Trimdac bench).
 
+`make crossing-study` runs the clocked bench from both of the slave's starts at the 145 crossings of MOS corner, passives, temperature, supplies and ibias that benches/crossing_study.tcl lists, and writes the table worst first to the crossing study notes (doc/crossing_study.md); NETLIST=PATH runs a trial schematic. The clocked bench takes `--slave-start low|high`, `--load-ff FF` (added to vss on every net of the converter and the retiming latch) and `--clock-ghz GHZ`.
+
 The clocked, trimdac and reference benches run ngspice through one procedure of the package, `baglet::spice::run` (tcl/baglet/spice.tcl): it puts the kit's .spiceinit with one thread beside the deck, runs ngspice in batch and fails on an error that ngspice reports without failing.
 
 ## Tools

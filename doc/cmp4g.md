@@ -275,6 +275,16 @@ The clocked bench was run once at these crossings on the schematic, outside CI, 
 
 These figures come from scratch copies of the bench with corner headers written like signoff's, on the present schematic (the runs are not kept). Every decision is right. lv_settled_ratio is above 1.01 only at fast_hot with dvdd 1.08 V, at either vcc, which is listed in signoff/pending with the crossings study. The 1.016 at slow_cold with dvdd 1.32 V of the first converter sizing came from a start at the slave's unstable equilibrium (Settled lv stress). The project rows crossing_wrong, crossing_lv_settled and crossing_lv_stress in signoff/cmp4g.toml hold the cases that failed before in CI: ss at 85 C and 125 C with dvdd 1.08 V at both vcc ends, and slow_cold with dvdd 1.32 V. In `signoff run signoff/cmp4g.toml` every decision is right at the four ss crossings, lv_settled_ratio is 1.0065 to 1.0095 there, and lv_vmax_v is 1.409 V with dvdd 1.32 V at slow_cold.
 
+### Crossing study
+
+`make crossing-study` runs the clocked bench at the 145 crossings of benches/crossing_study.tcl (MOS tt, ss, ff, sf and fs; res, cap and hbt together at typ, bcs and wcs; -40 C, 27 C and 125 C; vcc and dvdd at 1.575 V and 1.08 V, 1.425 V and 1.08 V, and 1.425 V and 1.32 V; ibias 110 uA, and 90 uA at -40 C; and res against cap at 125 C with vcc 1.575 V and dvdd 1.08 V for every MOS corner), each from both of the slave's starts, through signoff/crossing_study.toml, which the script writes. It writes the table of the Crossing study of the clocked bench, worst first.
+
+On the schematic before the repair of the converter and the retiming latch (run of 2026-12-26, six runs at a time, 17 minutes), every decision of the 286 runs that finished was right, and the memory, supply (at most 5.49 mA), lv peak (at most 1.440 V) and Vce (at most 1.196 V) held. lv_settled_ratio was above 1.01 at 76 of the 145 crossings, from either start:
+- on the retiming latch at every MOS corner with dvdd 1.08 V, worst 1.065 at sf, bcs, -40 C, vcc 1.425 V, on its input inverter (xff.xipp). There the losing sense node sags to 0.66 V in the evaluate phase, the latch nodes finish their transition about 15 ps before the next edge, and the falling latch node pulls the inverter output to -0.1 V through the set device's dummy, whose gate it drives;
+- on the fold's diode and its mirror at ss with vcc 1.575 V, worst 1.033 at res wcs with cap bcs, 125 C (xcm.xna);
+- setup_margin_ps was 0 ps at 36 of the ss runs.
+Four runs at two crossings did not finish: ss, typ, 27 C, vcc 1.425 V, dvdd 1.32 V, and ss, bcs, -40 C, vcc 1.575 V, dvdd 1.08 V, where one of the bench's held operating points failed to converge from either start.
+
 ## Area estimate
 
 No part of cmp4g beyond the primitives is drawn. The estimate takes the drawn cells' areas (qin 546 um2, rl 861 um2, tail 421 um2, tos 1612 um2, in Primitives) and, for the rest, the area per unit of those cells with their rings: 91 um2 per npn13G2 unit (qin), 60 um2 per 20/1 um hv unit (tail) and 86 um2 per rppd segment (rl).
