@@ -247,3 +247,23 @@ A reviewer who had no part in the schematic ran .ci/run on a clean clone pinned 
      - high
      - The trimdac bench finds the 32 nulls in two DC sweeps of a point index, a secant estimate and then a 0.5 mV bracket per code, with nulls within 0.28 uV of the earlier bench's sweep at tt and at slow_cold sample 1 (make trim-compare). A pass that stops runs once more with 500 iterations a point.
      - .ci/run on a clean clone pinned to two cores, 2026-12-26: green in 881 s, 319 s in spec and 380 s in faults, with the same trim verdicts. On one core at slow_cold a trimdac run took 14.4 s to 23.3 s against 21.2 s for a clocked run, and 48.7 s at the sample whose first pass ran twice (cmp4g trim budget notes, Time on one core).
+   * - HB1
+     - The fold's 1.75/0.13 um diodes carry the whole vcc-fed tail current, so their VGS, not dvdd, sets their voltage: at ss, hbt, res and cap wcs, 125 C, vcc 1.575 V, dvdd 1.08 V and ibias 110 uA they reach 1.13 V and lv_settled reads 1.029.
+     - high
+     - The fold current, the diode size and the mirror ratio are chosen together, so that the diodes stay below the lowest dvdd with margin at the top of ibias and 125 C at every MOS corner. Not done yet: 2.5 um diodes with 10.7 um mirrors moved the worst reading off the diode but broke lv_settled at tt and slow_cold (cmp4g design notes, Converter and retiming latch: attempts).
+     - The crossing study (cmp4g design notes, Crossing study): 1.033 on the diode at ss, res wcs against cap bcs, 125 C, vcc 1.575 V, dvdd 1.08 V, which is the corner ss_rwcs_cbcs_hot of signoff/cmp4g_crossings.toml, listed in signoff/pending.
+   * - HB2
+     - At 4.4 GHz every decision was right at the three corners and at ss with 125 C, but lv_settled rose to 1.04 to 1.05 at the ss corners.
+     - medium
+     - Every decision must be right at 4.4 GHz without the added load; only wrong is held there.
+     - The clocked_fast entry of signoff/cmp4g.toml, rows clock_margin, clock_margin_crossing and clock_margin_dvdd: 0 wrong at the three corners, the four ss crossings and slow_cold with dvdd 1.32 V on the schematic (signoff sim signoff/cmp4g.toml clocked_fast --samples 0, 2026-12-26).
+   * - RW1
+     - At tt with dvdd at its low end the retiming latch misses lv_settled: 1.024 at 27 C with vcc 1.5 V, on its input inverter, whose output stands below ground 5 ps before a latching edge while the losing sense node sags.
+     - high
+     - The retiming latch is sized for settled margin at dvdd 1.08 V first, then the fold. Not done yet: resizing the converter's keepers and the latch's keepers, set and reset devices moved the worst reading between the latch's devices and corners, and no sizing tried kept every corner row (cmp4g design notes, Converter and retiming latch: attempts).
+     - The crossing study: 76 of 145 crossings above 1.01, worst 1.065 at sf, bcs, -40 C, vcc 1.425 V, dvdd 1.08 V on the input inverter; the six corners of signoff/cmp4g_crossings.toml hold the worst of them in CI, listed in signoff/pending.
+   * - RW4
+     - With 2 fF on each of sn_p, sn_n, ff_p and ff_n at ss, 125 C, vcc 1.575 V, dvdd 1.08 V, lv_settled read 1.018 at 4 GHz while every 4.4 GHz decision was right.
+     - high
+     - The clocked rows are also held on the schematic with 4 fF to vss on every net of the converter and the retiming latch, at 4 GHz, at every corner and at the crossing rows.
+     - The clocked_loaded entry of signoff/cmp4g.toml (rows loaded_wrong, loaded_lv_settled, loaded_lv_stress, loaded_kickback, loaded_supply and their crossing rows): with the load, 8 to 16 wrong decisions at ss with 85 C and 125 C, dvdd 1.08 V, and lv_settled_ratio up to 1.030 at slow_cold (signoff sim signoff/cmp4g.toml clocked_loaded --samples 0, 2026-12-26), listed in signoff/pending.

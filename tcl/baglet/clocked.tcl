@@ -541,7 +541,9 @@ proc baglet::clocked::supply {times currents period start} {
     if {$count < 1} {
         baglet::fail "supply: no whole period after [format %.4g $start] s"
     }
-    return [mean $times $currents $start [expr {$start + $count * $period}]]
+    # A run that stops at a whole period (a clock of 4.4 GHz) may end a
+    # rounding error before it; the window then ends with the run.
+    return [mean $times $currents $start [expr {min($start + $count * $period, $stop)}]]
 }
 
 # Regeneration time constant after one latching edge: the slope of ln|dv|

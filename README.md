@@ -17,7 +17,7 @@ The model benches of one cell run through `signoff sim` at every corner, or at o
 
 Each prints the table of its rows (also in build/signoff/prims.sim.BENCH/spec/table.md). SCHEMATIC=1 runs on the schematic netlists in cells/ in place of the extracted ones.
 
-The unit tests end with a line `N passed, N failed`, and the layout check (`make check-layout` on its own) with `layout check: N cells, N failed checks`. `.ci/run` runs `make`, `make test`, `signoff run signoff/prims.toml` and `signoff run signoff/cmp4g.toml`, prints signoff/pending and fails when any of them fails. cmp4g has no layout yet, so its rows are held on the schematic (cells/cmp4g.spice), and `make bench CELL=cmp4g` runs the clocked and trimdac benches on it.
+The unit tests end with a line `N passed, N failed`, and the layout check (`make check-layout` on its own) with `layout check: N cells, N failed checks`. `.ci/run` runs `make`, `make test`, `signoff run signoff/prims.toml`, `signoff run signoff/cmp4g.toml` and `signoff run signoff/cmp4g_crossings.toml` (the crossings of the ranges that need a model section of their own, with the clocked bench's rows only), prints signoff/pending and fails when any of them fails. cmp4g has no layout yet, so its rows are held on the schematic (cells/cmp4g.spice), and `make bench CELL=cmp4g` runs the clocked and trimdac benches on it. signoff/cmp4g.toml also runs the clocked bench with 4 fF to vss on every net of the converter and the retiming latch (clocked_loaded, standing in for the extracted wiring) and with a 4.4 GHz clock (clocked_fast).
 
 Outside CI, `make mc CELL=cmp4g N=200 BENCH=trimdac` runs one bench with N mismatch samples at every corner of its rows, and `make trim-study` runs the trim budget study (signoff/trim_study.toml, cmp4g trim budget notes), 60 samples by default (STUDY_N).
 

@@ -279,11 +279,40 @@ These figures come from scratch copies of the bench with corner headers written 
 
 `make crossing-study` runs the clocked bench at the 145 crossings of benches/crossing_study.tcl (MOS tt, ss, ff, sf and fs; res, cap and hbt together at typ, bcs and wcs; -40 C, 27 C and 125 C; vcc and dvdd at 1.575 V and 1.08 V, 1.425 V and 1.08 V, and 1.425 V and 1.32 V; ibias 110 uA, and 90 uA at -40 C; and res against cap at 125 C with vcc 1.575 V and dvdd 1.08 V for every MOS corner), each from both of the slave's starts, through signoff/crossing_study.toml, which the script writes. It writes the table of the Crossing study of the clocked bench, worst first.
 
-On the schematic before the repair of the converter and the retiming latch (run of 2026-12-26, six runs at a time, 17 minutes), every decision of the 286 runs that finished was right, and the memory, supply (at most 5.49 mA), lv peak (at most 1.440 V) and Vce (at most 1.196 V) held. lv_settled_ratio was above 1.01 at 76 of the 145 crossings, from either start:
+On the present schematic (run of 2026-12-26, six runs at a time, 17 minutes), every decision of the 286 runs that finished was right, and the memory, supply (at most 5.49 mA), lv peak (at most 1.440 V) and Vce (at most 1.196 V) held. lv_settled_ratio was above 1.01 at 76 of the 145 crossings, from either start:
 - on the retiming latch at every MOS corner with dvdd 1.08 V, worst 1.065 at sf, bcs, -40 C, vcc 1.425 V, on its input inverter (xff.xipp). There the losing sense node sags to 0.66 V in the evaluate phase, the latch nodes finish their transition about 15 ps before the next edge, and the falling latch node pulls the inverter output to -0.1 V through the set device's dummy, whose gate it drives;
 - on the fold's diode and its mirror at ss with vcc 1.575 V, worst 1.033 at res wcs with cap bcs, 125 C (xcm.xna);
 - setup_margin_ps was 0 ps at 36 of the ss runs.
 Four runs at two crossings did not finish: ss, typ, 27 C, vcc 1.425 V, dvdd 1.32 V, and ss, bcs, -40 C, vcc 1.575 V, dvdd 1.08 V, where one of the bench's held operating points failed to converge from either start.
+
+### Loaded and 4.4 GHz entries
+
+signoff/cmp4g.toml runs the clocked bench twice more: clocked_loaded with `--load-ff 4`, 4 fF to vss on every net of the converter and the retiming latch (their devices' nets other than the rails and clocks, 24 nets), which stands in for the extracted wiring (design review RW4), and clocked_fast with `--clock-ghz 4.4` (HB2). Their rows hold at the three corners and at the crossing rows. On the schematic (`signoff sim signoff/cmp4g.toml clocked clocked_loaded clocked_fast --samples 0`, 2026-12-26) every decision at 4.4 GHz is right, but with the load the comparator makes 8 to 16 wrong decisions of 16 at ss with 85 C and 125 C and dvdd 1.08 V, and lv_settled_ratio reaches 1.030 at slow_cold and 1.018 to 1.023 at those crossings. The supply (at most 5.76 mA), kick (at most 3.97 mV) and lv peak (at most 1.393 V) hold with the load. The misses are listed in signoff/pending.
+
+### Converter and retiming latch: attempts
+
+Each attempt ran the clocked bench from both slave starts at twelve of the worst crossings of the study (`signoff sim signoff/crossing_study.toml clocked clocked_high --corner C -D netlist=TRIAL`), 24 runs. The trial netlists were copies of the schematic with the sizes below changed and are not kept. Every decision was right in every attempt.
+
+| Attempt | Change | Worst lv_settled_ratio, where | Smallest setup margin |
+|---|---|---|---|
+| present schematic | | 1.065, sf, bcs, -40 C, vcc 1.425 V, input inverter | 0 ps |
+| 1 | sense-node keepers 2.4 um (from 1.2 um) | 1.035, ss, bcs, -40 C, output inverter | 0 ps |
+| 1a | and input inverter NMOS 1 um (from 0.5 um) | 1.058, same crossing, output inverter | 0 ps |
+| 1b | and set 4 um, reset 3 um (from 3 um and 2 um) | 1.058, same | 0 ps |
+| 1c | attempt 1 with output inverters twice as wide | 1.060, same | 0 ps |
+| 1d | 1c with the latch 1.5 times as wide | 1.070, same | 0 ps |
+| 2 | attempt 1 with the latch's keepers at half width | 1.033, ss, res wcs, cap bcs, 125 C, vcc 1.575 V, fold diode | 11.5 ps |
+| 2a | the present schematic with the latch's keepers at half width | 1.055, sf, bcs, -40 C, input inverter | 15.5 ps |
+| 2b | attempt 2 without the four latch dummies | 1.049, fs, bcs, 27 C, latch keeper | 25.5 ps |
+| 2c | attempt 2 with precharge devices twice as wide | 1.075, ss, bcs, -40 C, input inverter | 8.5 ps |
+| 2d | 2b and 2c together | 1.052, ss, bcs, -40 C, set device | 19.5 ps |
+| 3 | attempt 2 with fold diodes 2.5 um and mirrors 10.7 um (ratio kept) | 1.026, ss, wcs, 125 C, vcc 1.575 V, reset device | 6.5 ps |
+| 3a | attempt 2 with fold diodes 2.5 um, mirrors as they are | 1.037, ss, bcs, -40 C, output inverter | 3.5 ps |
+| 3b | attempt 2 with fold diodes 3.5 um and mirrors 15 um | 1.055, same | 1.5 ps |
+| 3c to 3i | attempt 3 with the latch's keepers at 0.7 and 1.0 of their width, set 3 or 4 um, reset 2 or 3 um, sense-node keepers 1.8 or 2.4 um, seven sizings | 1.031 to 1.067, at ss or sf, -40 C | 0 ps to 1.5 ps |
+| 3j | attempt 3 with the latch's keepers at 0.6 of their width; stopped after 10 of its 24 runs | 1.024 in those runs, sf, bcs, -40 C, input inverter | 22.5 ps in those runs |
+
+Attempt 3, the best on those twelve crossings, was then run on the rows of signoff/cmp4g.toml and broke rows met today: lv_settled_ratio 1.022 at tt and 1.018 at slow_cold, and 1.021 to 1.023 at the four ss crossing rows, with the load 8 wrong decisions at ss, 125 C, vcc 1.425 V. So the schematic stays as it is. What the attempts show: the losing sense node sags to 0.64 V to 0.71 V in the evaluate phase, because the losing fold diode still carries current that its mirror copies about four times, and a stronger sense-node keeper holds it up but slows the winner at ss, -40 C. The latch's keepers set how fast it flips and how far a sense node's slow precharge ramp drives the held latch node past dvdd through the set device's gate; no width serves both at every MOS corner. And the input inverter's output is driven below ground or above dvdd through the gate of the set device's dummy, whose channel the latch node swings. The next attempts are in the converter: less leftover current from the losing diode (a fold pair that switches fully at the followers' smallest swing, or a threshold current on each sense node), and a latch whose dummies do not load the inverter outputs.
 
 ## Area estimate
 
