@@ -26,6 +26,8 @@ namespace eval clocked {
     variable load 0.0               ;# added to every net of the output stages, F
     variable loaded {xdut.xcm. xdut.xff.}  ;# device prefixes of those stages
     variable rails {0 vcc dvdd clkp clkn}  ;# bench nodes that take no load
+    variable nodeset 0              ;# set for a run's second attempt
+    variable notes {}               ;# comment lines of the report
 }
 
 # OPTIONS
@@ -106,6 +108,7 @@ proc clocked::hold {clock dvdd vcm input} {
 }
 
 proc clocked::deck {header netlist nets dvdd vcm {loads {}}} {
+    variable nodeset
     variable start
     variable load
     variable period
@@ -199,6 +202,7 @@ coutn outn 0 5f
 xdut [join $ports] cmp4g
 $added.option noopiter
 .ic $ic
+[expr {$nodeset ? ".nodeset $ic" : "* the operating points start without a nodeset"}]
 .control
 op
 print [join $saved] > op1.txt
@@ -404,6 +408,7 @@ proc clocked::figures {devices table points dvdd} {
 
 # REPORT
 proc clocked::report {figures} {
+    variable notes
     variable start
     variable load
     set lines {}
@@ -416,10 +421,34 @@ proc clocked::report {figures} {
     lappend lines "# largest lv voltage on [join [dict get $figures lv_device]]"
     lappend lines "# largest settled lv voltage on [join [dict get $figures settled_device]]"
     lappend lines "# slave start: $start; added load: [expr {$load > 0 ? "[format %g [expr {1e15 * $load}]] fF on each net of the converter and the retiming latch" : "none"}]"
-    return $lines
+    return [concat $lines $notes]
 }
 
 # RUN
+# A run in which an operating point fails runs once more with the slave's
+# starting decision also given as a .nodeset, which every operating point
+# then starts from, and the report says so. Which crossings fail depends on
+# it both ways (cmp4g design notes, Crossing study), and at the crossings
+# where both runs finished the figures were the same.
+proc clocked::simulate {dir arguments} {
+    variable nodeset
+    variable notes
+    set outputs {run.txt op*.txt gain_*.txt memory.txt}
+    if {![catch {baglet::spice::run clocked $dir run [deck {*}$arguments]} first]} {
+        return
+    }
+    foreach old [glob -nocomplain -directory $dir {*}$outputs] {
+        file delete $old
+    }
+    set nodeset 1
+    set status [catch {baglet::spice::run clocked $dir run_retry [deck {*}$arguments]} second]
+    set nodeset 0
+    if {$status} {
+        error "$first; with the slave's start as a .nodeset as well: $second"
+    }
+    lappend notes "# run again with the slave's start as a .nodeset after: $first"
+}
+
 proc clocked::main {arguments} {
     variable ports
     variable load
@@ -440,7 +469,7 @@ proc clocked::main {arguments} {
     if {$load > 0 && ![llength $loads]} {
         error "clocked: no net of the converter or the retiming latch to load in $netlist"
     }
-    baglet::spice::run clocked $dir run [deck $header $netlist $nets $dvdd $vcm $loads]
+    simulate $dir [list $header $netlist $nets $dvdd $vcm $loads]
 
     cd $dir
     set table [baglet::clocked::read_table run.txt]

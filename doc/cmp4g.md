@@ -279,11 +279,11 @@ These figures come from scratch copies of the bench with corner headers written 
 
 `make crossing-study` runs the clocked bench at the 145 crossings of benches/crossing_study.tcl (MOS tt, ss, ff, sf and fs; res, cap and hbt together at typ, bcs and wcs; -40 C, 27 C and 125 C; vcc and dvdd at 1.575 V and 1.08 V, 1.425 V and 1.08 V, and 1.425 V and 1.32 V; ibias 110 uA, and 90 uA at -40 C; and res against cap at 125 C with vcc 1.575 V and dvdd 1.08 V for every MOS corner), each from both of the slave's starts, through signoff/crossing_study.toml, which the script writes. It writes the table of the Crossing study of the clocked bench, worst first.
 
-On the present schematic (run of 2026-12-26, six runs at a time, 17 minutes), every decision of the 286 runs that finished was right, and the memory, supply (at most 5.49 mA), lv peak (at most 1.440 V) and Vce (at most 1.196 V) held. lv_settled_ratio was above 1.01 at 76 of the 145 crossings, from either start:
+On the present schematic (run of 2026-12-26, six runs at a time, 20 minutes), every decision of the 290 runs was right, and the supply (at most 5.49 mA), lv peak (at most 1.440 V) and Vce (at most 1.196 V) held. lv_settled_ratio was above 1.01 at 77 of the 145 crossings, from either start:
 - on the retiming latch at every MOS corner with dvdd 1.08 V, worst 1.065 at sf, bcs, -40 C, vcc 1.425 V, on its input inverter (xff.xipp). There the losing sense node sags to 0.66 V in the evaluate phase, the latch nodes finish their transition about 15 ps before the next edge, and the falling latch node pulls the inverter output to -0.1 V through the set device's dummy, whose gate it drives;
 - on the fold's diode and its mirror at ss with vcc 1.575 V, worst 1.033 at res wcs with cap bcs, 125 C (xcm.xna);
-- setup_margin_ps was 0 ps at 36 of the ss runs.
-Four runs at two crossings did not finish: ss, typ, 27 C, vcc 1.425 V, dvdd 1.32 V, and ss, bcs, -40 C, vcc 1.575 V, dvdd 1.08 V, where one of the bench's held operating points failed to converge from either start.
+- setup_margin_ps was 0 ps at 28 runs, all at ss.
+At two crossings, ss, typ, 27 C, vcc 1.425 V, dvdd 1.32 V, and ss, bcs, -40 C, vcc 1.575 V, dvdd 1.08 V, one of the bench's operating points failed to converge from either start. The bench now runs such a run once more with the slave's starting decision also given as a .nodeset (its report says so), and those four runs finished that way; the first study, without the second attempt, had the same figures at every other run. With the .nodeset on every run instead, a run at fs, bcs, 27 C failed, and at the 37 runs of the attempts' trial set that finished both ways the worst figures and the wrong decisions were the same.
 
 ### Loaded and 4.4 GHz entries
 
@@ -339,3 +339,5 @@ The clocked bench now runs ngspice on one thread (the kit's OSDI models took two
 The trimdac bench finds the 32 nulls in two DC sweeps of 64 points (cmp4g trim budget notes, Trimdac bench). On one core at slow_cold a run takes 14.4 s without mismatch and 23.3 s at sample 2, against 21.2 s for a clocked run, 2.7 s per simulated ns; sample 1, whose first pass stops and runs again with 500 iterations a point, takes 48.7 s (same notes, Time on one core). The earlier bench took about 2.5 minutes a slow_cold sample.
 
 On 2026-12-26 `.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), was green in 881 s (CI wall time), while a crossing study ran on six other cores of the same machine: `signoff run signoff/cmp4g.toml` spent 319 s in spec and 380 s in faults, where the 24 trimdac runs of trim_msb_half go one after another. In spec the trimdac runs took 6 s to 54 s (19 s on average) and the clocked runs 19 s to 24 s, two at a time. The verdicts were those of the earlier bench: the smallest range 6.652 mV at slow_cold sample 4, every sample monotonic, and trim_msb_half caught on all 24 samples.
+
+With the loaded and 4.4 GHz entries and signoff/cmp4g_crossings.toml added, `.ci/run` on a clean clone pinned to two cores was green in 1177 s (2026-12-26, with other runs on four more cores of the machine for part of it): `signoff run signoff/cmp4g.toml` spent 501 s in spec and 400 s in faults, and `signoff run signoff/cmp4g_crossings.toml` 65 s in spec.

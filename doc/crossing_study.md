@@ -1,13 +1,9 @@
 # Crossing study of the clocked bench
 
-Made by `signoff sim signoff/crossing_study.toml clocked clocked_high --samples 0 --out build/crossings` (benches/crossing_study.tcl, make crossing-study) on the cmp4g schematic, one run a crossing and slave start, worst first: more wrong decisions, then the larger lv_settled_ratio. The settled reading is taken 5 ps before the edge named, counted from the first rising clock edge, or at an operating point (op N).
+Made by `signoff sim signoff/crossing_study.toml clocked clocked_high --samples 0 --out build/crossings2` (benches/crossing_study.tcl, make crossing-study) on the cmp4g schematic, one run a crossing and slave start, worst first: more wrong decisions, then the larger lv_settled_ratio. The settled reading is taken 5 ps before the edge named, counted from the first rising clock edge, or at an operating point (op N).
 
 | Crossing | Slave start | wrong | lv_settled_ratio | on | at | lv_vmax_v | vce_max_v | setup_margin_ps | supply_ma |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_typ_27_v1425_d132 | low | run failed: crossing study: build/crossings/spec/clocked/ss_typ_27_v1425_d132/command.log gives no wrong; its last line: clocked: ngspice reported "Error: Transient op failed, timestep too small", see /work/main/build/crossings/spec/clocked/ss_typ_27_v1425_d132/run.log | | | | | | | |
-| ss_typ_27_v1425_d132 | high | run failed: crossing study: build/crossings/spec/clocked_high/ss_typ_27_v1425_d132/command.log gives no wrong; its last line: clocked: ngspice reported "Error: Transient op failed, timestep too small", see /work/main/build/crossings/spec/clocked_high/ss_typ_27_v1425_d132/run.log | | | | | | | |
-| ss_bcs_m40_v1575_d108 | low | run failed: crossing study: build/crossings/spec/clocked/ss_bcs_m40_v1575_d108/command.log gives no wrong; its last line: clocked: ngspice reported "Error: Transient op failed, timestep too small", see /work/main/build/crossings/spec/clocked/ss_bcs_m40_v1575_d108/run.log | | | | | | | |
-| ss_bcs_m40_v1575_d108 | high | run failed: crossing study: build/crossings/spec/clocked_high/ss_bcs_m40_v1575_d108/command.log gives no wrong; its last line: clocked: ngspice reported "Error: Transient op failed, timestep too small", see /work/main/build/crossings/spec/clocked_high/ss_bcs_m40_v1575_d108/run.log | | | | | | | |
 | sf_bcs_m40_v1425_d108 | low | 0 | 1.06548 | xdut.xff.xipp | edge 7 (rising) | 1.17935 | 1.13573 | 22.5 | 3.8493 |
 | sf_bcs_m40_v1425_d108 | high | 0 | 1.06532 | xdut.xff.xipp | edge 7 (rising) | 1.1794 | 1.13573 | 22.5 | 3.84926 |
 | sf_typ_m40_v1425_d108 | low | 0 | 1.0593 | xdut.xff.xipp | edge 7 (rising) | 1.17786 | 1.1422 | 24.5 | 3.76062 |
@@ -50,9 +46,11 @@ Made by `signoff sim signoff/crossing_study.toml clocked clocked_high --samples 
 | ss_wcs_125_v1575_d108 | high | 0 | 1.02261 | xdut.xcm.xmp | edge 1 (rising) | 1.17642 | 1.05574 | 0 | 4.75921 |
 | ss_wcs_27_v1575_d108 | low | 0 | 1.02256 | xdut.xcm.xna | edge 2 (falling) | 1.19376 | 1.14879 | 3.5 | 4.37406 |
 | ss_typ_27_v1425_d108 | low | 0 | 1.02119 | xdut.xff.xopn | edge 2 (falling) | 1.19538 | 1.09236 | 0.5 | 4.32772 |
+| ss_bcs_m40_v1575_d108 | high | 0 | 1.02112 | xdut.xff.xopn | edge 3 (rising) | 1.19018 | 1.18866 | 0 | 3.81233 |
 | ss_bcs_m40_v1425_d108 | low | 0 | 1.02109 | xdut.xff.xonn | edge 5 (rising) | 1.19201 | 1.13511 | 0 | 3.72374 |
 | ss_bcs_27_v1425_d108 | low | 0 | 1.02093 | xdut.xff.xopn | edge 2 (falling) | 1.19276 | 1.08108 | 0 | 4.43999 |
 | ss_wcs_27_v1425_d108 | low | 0 | 1.02089 | xdut.xff.xopn | edge 2 (falling) | 1.19759 | 1.12268 | 1.5 | 4.22772 |
+| ss_bcs_m40_v1575_d108 | low | 0 | 1.0201 | xdut.xff.xopn | edge 7 (rising) | 1.19014 | 1.18866 | 0 | 3.81233 |
 | ss_wcs_27_v1575_d108 | high | 0 | 1.01988 | xdut.xcm.xmp | edge 1 (rising) | 1.19442 | 1.14848 | 3.5 | 4.37402 |
 | fs_typ_27_v1425_d108 | low | 0 | 1.01887 | xdut.xff.xipp | edge 7 (rising) | 1.18474 | 1.11858 | 16.5 | 4.53866 |
 | fs_typ_27_v1425_d108 | high | 0 | 1.01868 | xdut.xff.xipp | edge 7 (rising) | 1.18477 | 1.1184 | 16.5 | 4.53863 |
@@ -156,6 +154,7 @@ Made by `signoff sim signoff/crossing_study.toml clocked clocked_high --samples 
 | ff_bcs_27_v1575_d108 | high | 0 | 1.00996 | xdut.xff.xonp | edge 24 (falling) | 1.17286 | 1.11562 | 38.5 | 4.90853 |
 | tt_bcs_125_v1425_d108 | high | 0 | 1.00996 | xdut.xff.xsnp | edge 6 (falling) | 1.16784 | 0.989859 | 20.5 | 5.03724 |
 | tt_bcs_125_v1425_d108 | low | 0 | 1.00994 | xdut.xff.xsnp | edge 6 (falling) | 1.16783 | 0.989859 | 20.5 | 5.03722 |
+| ss_typ_27_v1425_d132 | low | 0 | 1.00986 | xdut.xff.xspp | edge 2 (falling) | 1.42256 | 1.11812 | 33.5 | 4.62453 |
 | sf_rbcs_cwcs_125_v1575_d108 | low | 0 | 1.00982 | xdut.xff.xspp | edge 4 (falling) | 1.16426 | 1.00659 | 26.5 | 5.17798 |
 | sf_rbcs_cwcs_125_v1575_d108 | high | 0 | 1.00977 | xdut.xff.xspp | edge 4 (falling) | 1.16423 | 1.00628 | 26.5 | 5.17798 |
 | ff_wcs_m40_v1575_d108 | low | 0 | 1.00975 | xdut.xff.xspp | edge 2 (falling) | 1.16031 | 1.1961 | 37.5 | 3.87304 |
@@ -198,6 +197,7 @@ Made by `signoff sim signoff/crossing_study.toml clocked clocked_high --samples 
 | fs_wcs_125_v1425_d108 | high | 0 | 1.00883 | xdut.xff.xspp | edge 4 (falling) | 1.17594 | 1.06296 | 17.5 | 4.80736 |
 | fs_wcs_125_v1575_d108 | low | 0 | 1.00878 | xdut.xff.xspp | edge 8 (falling) | 1.17393 | 1.08768 | 19.5 | 4.96131 |
 | fs_wcs_125_v1575_d108 | high | 0 | 1.00878 | xdut.xff.xspp | edge 8 (falling) | 1.17387 | 1.08733 | 19.5 | 4.96131 |
+| ss_typ_27_v1425_d132 | high | 0 | 1.00873 | xdut.xff.xonp | edge 4 (falling) | 1.42268 | 1.11808 | 33.5 | 4.62444 |
 | fs_typ_125_v1575_d108 | high | 0 | 1.00872 | xdut.xff.xsnp | edge 6 (falling) | 1.17231 | 1.0492 | 17.5 | 5.09426 |
 | fs_typ_125_v1575_d108 | low | 0 | 1.00871 | xdut.xff.xspp | edge 4 (falling) | 1.17235 | 1.04959 | 17.5 | 5.09428 |
 | ff_bcs_m40_v1425_d108 | high | 0 | 1.00866 | xdut.xff.xinp | edge 17 (rising) | 1.17608 | 1.13645 | 34.5 | 3.97239 |
