@@ -287,7 +287,7 @@ At two crossings, ss, typ, 27 C, vcc 1.425 V, dvdd 1.32 V, and ss, bcs, -40 C, v
 
 ### Loaded and 4.4 GHz entries
 
-signoff/cmp4g.toml runs the clocked bench twice more: clocked_loaded with `--load-ff 4`, 4 fF to vss on every net of the converter and the retiming latch (their devices' nets other than the rails and clocks, 24 nets), which stands in for the extracted wiring (design review RW4), and clocked_fast with `--clock-ghz 4.4` (HB2). Their rows hold at the three corners and at the crossing rows. On the schematic (`signoff sim signoff/cmp4g.toml clocked clocked_loaded clocked_fast --samples 0`, 2026-12-26) every decision at 4.4 GHz is right, but with the load the comparator makes 8 to 16 wrong decisions of 16 at ss with 85 C and 125 C and dvdd 1.08 V, and lv_settled_ratio reaches 1.030 at slow_cold and 1.018 to 1.023 at those crossings. The supply (at most 5.76 mA), kick (at most 3.97 mV) and lv peak (at most 1.393 V) hold with the load. The misses are listed in signoff/pending.
+signoff/cmp4g.toml runs the clocked bench twice more: clocked_loaded with `--load-ff 4`, 4 fF to vss on every net of the converter and the retiming latch (their devices' nets other than the rails and clocks, 24 nets), which stands in for the extracted wiring (design review RW4), and clocked_fast with `--clock-ghz 4.4` (HB2). Their rows hold at the three corners and at the crossing rows. On the schematic (`signoff sim signoff/cmp4g.toml clocked clocked_loaded clocked_fast --samples 0`, 2026-12-26) every decision at 4.4 GHz is right, but with the load the comparator makes 8 to 16 wrong decisions of 16 at ss with 85 C and 125 C and dvdd 1.08 V, and lv_settled_ratio reaches 1.030 at slow_cold and 1.018 to 1.023 at those crossings. The supply (at most 5.76 mA), kick (at most 3.97 mV) and lv peak (at most 1.393 V) hold with the load. The misses are listed in signoff/pending. In the loaded run at ss, 125 C, vcc 1.425 V (the run of the attempts' trial set, corner ci_ss125_1425) the followers differ by only 0.24 V, so the losing fold diode still stands at 0.63 V and carries a large share of the tail; its mirror pulls the losing sense node down to 0.45 V in the evaluate phase, the precharge takes the whole of the other phase, the inverter on the losing side never goes low, and the latch nodes and the outputs stay between the rails.
 
 ### Converter and retiming latch: attempts
 
