@@ -343,4 +343,4 @@ The trimdac bench finds the 32 nulls in two DC sweeps of 64 points (cmp4g trim b
 
 On 2026-12-26 `.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), was green in 881 s (CI wall time), while a crossing study ran on six other cores of the same machine: `signoff run signoff/cmp4g.toml` spent 319 s in spec and 380 s in faults, where the 24 trimdac runs of trim_msb_half go one after another. In spec the trimdac runs took 6 s to 54 s (19 s on average) and the clocked runs 19 s to 24 s, two at a time. The verdicts were those of the earlier bench: the smallest range 6.652 mV at slow_cold sample 4, every sample monotonic, and trim_msb_half caught on all 24 samples.
 
-With the loaded and 4.4 GHz entries and signoff/cmp4g_crossings.toml added, `.ci/run` on a clean clone pinned to two cores was green in 1177 s (2026-12-26, with other runs on four more cores of the machine for part of it): `signoff run signoff/cmp4g.toml` spent 501 s in spec and 400 s in faults, and `signoff run signoff/cmp4g_crossings.toml` 65 s in spec.
+With the loaded and 4.4 GHz entries and signoff/cmp4g_crossings.toml added, `.ci/run` on a clean clone pinned to two cores was green in 1177 s (2026-12-26, with other runs on four more cores of the machine for part of it): `signoff run signoff/cmp4g.toml` spent 501 s in spec and 400 s in faults, and `signoff run signoff/cmp4g_crossings.toml` 65 s in spec. Run again on the same checks with nothing else on the machine (commit baec05d), it was green in 1144 s: 502 s in spec and 362 s in faults for cmp4g, 54 s for cmp4g_crossings, and about 230 s for make, make test and prims.
