@@ -314,6 +314,8 @@ Each attempt but the last ran the clocked bench from both slave starts at twelve
 | 3c to 3i | attempt 3 with the latch's keepers at 0.7 and 1.0 of their width, set 3 or 4 um, reset 2 or 3 um, sense-node keepers 1.8 or 2.4 um, seven sizings | 1.031 to 1.067, at ss or sf, -40 C | 0 ps to 1.5 ps |
 | 3j | attempt 3 with the latch's keepers at 0.6 of their width; stopped after 10 of its 24 runs | 1.024 in those runs, sf, bcs, -40 C, input inverter | 22.5 ps in those runs |
 | 4 | the present schematic with the fold pair 48 um wide (from 24 um), run on the twelve crossings and on the seven corners and ss crossing rows of signoff/cmp4g.toml with and without the load, 38 runs | 1.044, ss, res wcs, cap bcs, 125 C, vcc 1.575 V, fold mirror; 8 wrong decisions without the load at ss, 125 C, vcc 1.425 V | 0 ps |
+| 5 | the present schematic with a fourth slave tail unit, for a larger follower swing; the same 38 runs as attempt 4 | 1.049, ss, res wcs, cap bcs, 125 C, vcc 1.575 V, fold diode; 1.010 at tt and 1.012 at ss, 125 C, vcc 1.575 V on rows met today; with the load 8 wrong decisions at three ss crossing rows | 0 ps |
+| 6 | attempt 5 with fold diodes 2.5 um and mirrors 10.7 um; the same 38 runs | 1.037, ss, bcs, -40 C, output inverter; 1.013 at slow_cold and 1.011 at tt on rows met today; with the load 8 to 16 wrong decisions at the four ss crossing rows | 0 ps |
 
 Attempt 3, the best on those twelve crossings, was then run on the rows of signoff/cmp4g.toml and broke rows met today: lv_settled_ratio 1.022 at tt and 1.018 at slow_cold, and 1.021 to 1.023 at the four ss crossing rows, with the load 8 wrong decisions at ss, 125 C, vcc 1.425 V. So the schematic stays as it is. What the attempts show: the losing sense node sags to 0.64 V to 0.71 V in the evaluate phase, because the losing fold diode still carries current that its mirror copies about four times, and a stronger sense-node keeper holds it up but slows the winner at ss, -40 C. The latch's keepers set how fast it flips and how far a sense node's slow precharge ramp drives the held latch node past dvdd through the set device's gate; no width serves both at every MOS corner. And the input inverter's output is driven below ground or above dvdd through the gate of the set device's dummy, whose channel the latch node swings. The next attempts are in the converter: less leftover current from the losing diode (a fold pair that switches fully at the followers' smallest swing, or a threshold current on each sense node), and a latch whose dummies do not load the inverter outputs.
 
