@@ -285,7 +285,7 @@ On the present schematic (run of 2026-12-26, six runs at a time, 20 minutes), ev
 - setup_margin_ps, the retiming latch's settled margin before the next latching edge, was 0 ps at 28 runs, both starts of 14 ss crossings, every one with dvdd 1.08 V, at all three temperatures; away from ss the smallest was 11.5 ps (fs, bcs, -40 C, vcc 1.425 V).
 
 The fold's diodes stand highest at 1.138 V, above the lowest dvdd of 1.08 V, at ss, wcs, 125 C, vcc 1.575 V, dvdd 1.08 V, 10 ps after the first latching edge, and at 1.137 V at ss with res wcs against cap bcs there (the largest of v(xdut.xcm.da) and v(xdut.xcm.db) in each run's table, run.txt, of the study's run folders, found with a short NumPy script that is not kept; the study's table does not carry it).
-At two crossings, ss, typ, 27 C, vcc 1.425 V, dvdd 1.32 V, and ss, bcs, -40 C, vcc 1.575 V, dvdd 1.08 V, one of the bench's operating points failed to converge from either start. The bench now runs such a run once more with the slave's starting decision also given as a .nodeset (its report says so), and those four runs finished that way; the first study, without the second attempt, had the same figures at every other run. With the .nodeset on every run instead, a run at fs, bcs, 27 C failed, and at the 37 runs of the attempts' trial set that finished both ways the worst figures and the wrong decisions were the same.
+At two crossings, ss, typ, 27 C, vcc 1.425 V, dvdd 1.32 V, and ss, bcs, -40 C, vcc 1.575 V, dvdd 1.08 V, one of the bench's operating points failed to converge from either start. The bench now runs such a run once more with the slave's starting decision also given as a .nodeset (its report says so), and those four runs finished that way; the first study, without the second attempt, had the same figures at every other run. With the .nodeset on every run instead, a run at fs, bcs, 27 C failed, and at the 37 runs of the attempts' trial set that finished both ways the wrong decisions and lv_settled_ratio were the same, and no other figure of the bench moved by more than 0.01 % (memory_mv and tau_ps in their fifth or sixth digit).
 
 ### Loaded and 4.4 GHz entries
 
