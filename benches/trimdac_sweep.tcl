@@ -146,6 +146,16 @@ proc sweep::main {run} {
     puts "largest_difference_uv = [format %.4g [expr {1e6 * $difference}]]"
     puts "at_code = $code"
     puts "agree = [expr {$difference <= $agreement}]"
+    verdict $code $difference
+}
+
+# A difference beyond the agreement fails the run, after the figures.
+proc sweep::verdict {code difference} {
+    variable agreement
+    if {$difference > $agreement} {
+        error "sweep: the nulls differ by [format %.4g [expr {1e6 * $difference}]] uV at code $code, more than [format %g [expr {1e6 * $agreement}]] uV"
+    }
+    return ok
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

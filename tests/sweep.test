@@ -28,6 +28,15 @@ case sweep-largest-empty {two empty lists fail} -body {
     sweep_try {sweep::largest {} {}}
 } -result {sweep: 0 and 0 nulls cannot be compared}
 
+# VERDICT
+case sweep-verdict-at-limit {a difference of exactly 2 uV agrees} -body {
+    sweep::verdict 3 2e-6
+} -result ok
+
+case sweep-verdict-past-limit {a difference just past 2 uV fails} -body {
+    sweep_try {sweep::verdict 3 2.01e-6}
+} -result {sweep: the nulls differ by 2.01 uV at code 3, more than 2 uV}
+
 # THE BENCH'S NULLS
 case sweep-bench-offsets {32 nulls read from the bench's comment line, in volts} -body {
     set offsets [sweep::bench_offsets [file join $::tests cases trim_command.txt]]

@@ -21,7 +21,7 @@ The unit tests end with a line `N passed, N failed`, and the layout check (`make
 
 Outside CI, `make mc CELL=cmp4g N=200 BENCH=trimdac` runs one bench with N mismatch samples at every corner of its rows, and `make trim-study` runs the trim budget study (signoff/trim_study.toml, cmp4g trim budget notes), 60 samples by default (STUDY_N).
 
-Two scripts check the trimdac bench outside CI, in a run folder that the bench has filled. `make trim-compare` runs the bench at tt without mismatch and at the first slow_cold sample, then benches/trimdac_sweep.tcl in each folder, which sweeps every code's input in 2.5 mV steps as the earlier bench did and prints the largest difference between the two sets of nulls. `tclsh benches/trimdac_aids.tcl RUN_FOLDER LABEL [OPTION ...]` runs the bench's two passes again with the ngspice options given in place of its convergence aids, with no second attempt, and prints the figures and their largest difference from the bench's run (cmp4g trim budget notes, Trimdac bench).
+Two scripts check the trimdac bench outside CI, in a run folder that the bench has filled. `make trim-compare` runs the bench at tt without mismatch and at the first slow_cold sample, then benches/trimdac_sweep.tcl in each folder, which sweeps every code's input in 2.5 mV steps as the earlier bench did and prints the largest difference between the two sets of nulls, failing when it is over 2 uV. `tclsh benches/trimdac_aids.tcl RUN_FOLDER LABEL [OPTION ...]` runs the bench's two passes again with the ngspice options given in place of its convergence aids, with no second attempt, and prints the figures and their largest difference from the bench's run (cmp4g trim budget notes, Trimdac bench).
 
 `make crossing-study` runs the clocked bench from both of the slave's starts at the 145 crossings of MOS corner, passives, temperature, supplies and ibias that benches/crossing_study.tcl lists, and writes the table worst first to the crossing study notes (doc/crossing_study.md); NETLIST=PATH runs a trial schematic. The clocked bench takes `--slave-start low|high`, `--load-ff FF` (added to vss on every net of the converter and the retiming latch) and `--clock-ghz GHZ`.
 
