@@ -28,8 +28,8 @@ First review
    * - DR3
      - The CMOS output cannot finish within the latch phase at slow_cold. The plan used an lv stage delay at 1.425 V (33 ps), but dvdd is 1.08 V there (59 ps to 95 ps a stage), so a read at 125 ps sees the previous decision.
      - high
-     - A retiming latch in the dvdd domain. outp and outn are valid one period after the latching edge, and the timing budget is worked at ss, -40 C and dvdd 1.08 V.
-     - The clocked bench reads the retimed outputs 200 ps after the next edge with an input that alternates in sign, and prints wrong = 0 at slow_cold, tt and fast_hot on the cmp4g schematic. The cal bench comes later. See also SR1.
+     - A retiming latch in the dvdd domain. outp and outn are captured 100 ps after the latching edge that follows the decision, and the timing budget is worked at ss, -40 C and dvdd 1.08 V.
+     - The clocked bench reads the retimed outputs 100 ps after the next edge with an input that alternates in sign, and prints wrong = 0 at slow_cold, tt and fast_hot on the cmp4g schematic. The cal bench comes later. See also SR1.
    * - DR4
      - The residual budget used the typical LSB. At fast_hot the LSB is widest, and half an LSB plus the allowed DNL left 0.02 mV for measuring the residual.
      - medium
@@ -253,17 +253,17 @@ A reviewer who had no part in the schematic ran .ci/run on a clean clone pinned 
      - The fold current, the diode size and the mirror ratio are chosen together, so that the diodes stay below the lowest dvdd with margin at the top of ibias and 125 C at every MOS corner. Not done yet: 2.5 um diodes with 10.7 um mirrors moved the worst reading off the diode but broke lv_settled at tt and slow_cold (cmp4g design notes, Converter and retiming latch: attempts).
      - The crossing study (cmp4g design notes, Crossing study, run again with RE halved): 1.034 on the diode at ss, res wcs against cap bcs, 125 C, vcc 1.575 V, dvdd 1.08 V, which is the corner ss_rwcs_cbcs_hot of signoff/cmp4g_crossings.toml, listed in signoff/pending.
    * - HB2
-     - At 4.4 GHz every decision was right at the three corners and at ss with 125 C, but lv_settled rose to 1.04 to 1.05 at the ss corners.
+     - At 4.4 GHz the clocked bench counted no wrong decision at the three corners and at ss with 125 C, but lv_settled rose to 1.04 to 1.05 at the ss corners.
      - medium
      - Every decision must be right at 4.4 GHz without the added load; only wrong is held there.
-     - The clocked_fast entry of signoff/cmp4g.toml, rows clock_margin, clock_margin_crossing and clock_margin_dvdd: 0 wrong at the three corners, the four ss crossings and slow_cold with dvdd 1.32 V on the schematic (signoff sim signoff/cmp4g.toml clocked_fast --samples 0, 2026-12-26).
+     - The clocked_fast entry of signoff/cmp4g.toml, rows clock_margin, clock_margin_crossing and clock_margin_dvdd: 0 wrong at the three corners, the four ss crossings and slow_cold with dvdd 1.32 V on the schematic (signoff sim signoff/cmp4g.toml clocked_fast --samples 0, 2026-12-26). wrong counts the sign of outp less outn. Read on each output, decisions fail at ss, 125 C, vcc 1.425 V, where the outputs are still switching at the read point (cmp4g design notes, Loaded and 4.4 GHz entries).
    * - RW1
      - At tt with dvdd at its low end the retiming latch misses lv_settled: 1.024 at 27 C with vcc 1.5 V, on its input inverter, whose output stands below ground 5 ps before a latching edge while the losing sense node sags.
      - high
      - The retiming latch is sized for settled margin at dvdd 1.08 V first, then the fold. Not done yet: resizing the converter's keepers and the latch's keepers, set and reset devices moved the worst reading between the latch's devices and corners, and no sizing tried kept every corner row (cmp4g design notes, Converter and retiming latch: attempts).
      - The crossing study: 77 of 145 crossings above 1.01, worst 1.066 at sf, bcs, -40 C, vcc 1.425 V, dvdd 1.08 V on the input inverter; the six corners of signoff/cmp4g_crossings.toml hold the worst of them in CI, listed in signoff/pending.
    * - RW4
-     - With 2 fF on each of sn_p, sn_n, ff_p and ff_n at ss, 125 C, vcc 1.575 V, dvdd 1.08 V, lv_settled read 1.018 at 4 GHz while every 4.4 GHz decision was right.
+     - With 2 fF on each of sn_p, sn_n, ff_p and ff_n at ss, 125 C, vcc 1.575 V, dvdd 1.08 V, lv_settled read 1.018 at 4 GHz while the clocked bench counted no wrong decision at 4.4 GHz.
      - high
      - The clocked rows are also held on the schematic with 4 fF to vss on every net of the converter and the retiming latch, at 4 GHz, at every corner and at the crossing rows.
      - The clocked_loaded entry of signoff/cmp4g.toml (rows loaded_wrong, loaded_lv_settled, loaded_lv_stress, loaded_kickback, loaded_supply and their crossing rows): with the load, 8 to 16 wrong decisions at ss with 85 C and 125 C, dvdd 1.08 V, and lv_settled_ratio up to 1.030 at slow_cold (signoff sim signoff/cmp4g.toml clocked_loaded --samples 0, 2026-12-26), listed in signoff/pending.

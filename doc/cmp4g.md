@@ -2,6 +2,50 @@
 
 cmp4g is drawn at transistor level in cells/cmp4g.spice. The preamp uses the cells qin, rl, tail and tos from their own netlists, and every other stage is a subcircuit of its own in the same file. Only kit devices are used (npn13G2, rppd, sg13_hv_nmos, sg13_hv_pmos, sg13_lv_nmos, sg13_lv_pmos). The layout does not exist yet, so every figure below comes from the schematic.
 
+## Ports
+
+| Port | Use |
+|---|---|
+| vcc | preamp, trim, reference, latches, followers and the converter's pair, 1.425 V to 1.575 V |
+| dvdd | converter sense nodes, retiming latch, outputs and the trim shifters' inputs, 1.08 V to 1.32 V |
+| vss | ground |
+| inp, inn | differential input at 1.2 V common mode, from 200 Ohm on each side |
+| clkp, clkn | complementary CMOS clocks at the dvdd level with 20 ps edges at the pins, clkn never later than clkp, 4 GHz. The master latches on the rising edge of clkp. |
+| ibias | 90 uA to 110 uA into the pin, for the latch tails, followers and bleeds |
+| trim0 to trim4 | trim code at the dvdd level, trim4 the most significant bit, mid-scale 16 |
+| outp, outn | CMOS outputs on dvdd, specified for 5 fF each |
+
+Decisions are specified for +/-1 mV inputs in consecutive periods, each input changing 10 ps to 20 ps after a latching edge, and the outputs are captured 100 ps after the latching edge that follows the decision, which is how the clocked bench drives and reads cmp4g. At slow corners the outputs still hold the previous decision at that next latching edge. With ideal clocks, each output read against dvdd/2 there is on the right side on every decision at the three corners, at the crossing rows of signoff/cmp4g.toml and at the 145 crossings of the Crossing study (slave starting low).
+
+The margin is small at ss, 125 C, vcc 1.425 V, dvdd 1.08 V, where the retiming latch finishes as the next latching edge arrives (Timing). A clock driver, a clock skew or an output load that the bench does not have leaves the outputs still switching at the capture point there. The table gives the wrong decisions of the 16 that the bench counts, with each output read against dvdd/2. Its last three columns are ss, 125 C, vcc 1.425 V, dvdd 1.08 V with res, cap and hbt at the corner named.
+
+| Drive | tt | slow_cold | fast_hot | ibias 90 uA, wcs | ibias 110 uA, bcs | ibias 110 uA, wcs |
+|---|---|---|---|---|---|---|
+| as benched | 0 | 0 | 0 | 0 | 0 | 0 |
+| 50 Ohm in series with each clock source | 0 | 0 | 0 | 0 | 16 | 16 |
+| clkn 5 ps after clkp | 0 | 0 | 0 | 0 | 16 | 16 |
+| clkn 10 ps after clkp | 0 | 0 | 0 | 16 | 16 | 16 |
+| clkn 10 ps before clkp | 0 | 0 | 0 | 0 | 0 | 0 |
+| 10 fF on each output | 0 | 0 | 0 | 0 | 0 | 0 |
+| 20 fF on each output | 0 | 0 | 0 | 8 | 16 | 16 |
+| 40 fF on each output | 0 | 4 | 0 | 13 | 16 | 16 |
+
+The sign of outp less outn, which is all the clocked bench counts, stays right in these runs except with clkn 10 ps late at ibias 90 uA and with 40 fF away from tt and fast_hot, where 3 to 8 of the 16 are wrong by it too. A larger load, such as a flip-flop at the end of a long wire or a buffer's input, therefore needs a buffer placed at the outputs.
+
+An input of 10 mV or more of the other sign can make the +/-1 mV decisions next to it wrong, depending on when in the period the input changes. With +/-5 mV to +/-40 mV inputs placed between +/-1 mV inputs, these +/-1 mV decisions were wrong (5 mV made none wrong):
+
+| Input changes after the latching edge | tt | ss, 125 C, vcc 1.425 V, dvdd 1.08 V, ibias 90 uA, wcs |
+|---|---|---|
+| 0 ps to 10 ps | before 20 mV or 40 mV of the other sign | before 10 mV to 40 mV, and after 40 mV |
+| 10 ps to 20 ps, as benched | none up to 40 mV, and before 100 mV | before 20 mV or 40 mV, and after 40 mV held for three periods |
+| 40 ps to 50 ps and 60 ps to 70 ps | none | after 40 mV |
+| 100 ps to 110 ps | after 40 mV | after 20 mV or 40 mV |
+| 125 ps to 135 ps | after 20 mV or 40 mV | after 10 mV to 40 mV |
+
+An input that arrives within about 20 ps of the latching edge overrides the decision the master is still making, and one that arrives late leaves too little of the period for the preamp and the master to recover from it.
+
+These runs were scratch copies of the clocked bench's decks from `signoff sim signoff/cmp4g.toml clocked --samples 0`, the same with clocked_fast, and `signoff sim signoff/crossing_study.toml clocked --samples 0` (2026-12-26), with the clock sources, output capacitors or input sources changed, each output read against dvdd/2 100 ps after the following latching edge at the clkp pin by a short NumPy script. They are not kept.
+
 ## Stages
 
 | Stage | Subcircuit | Devices and sizes |
@@ -61,7 +105,7 @@ The converter folds the lv PMOS pair into two lv NMOS diodes (da, db) of 1.75/0.
 
 The retiming latch (retime) holds the decision while the sense nodes precharge. A falling sense node sets its own latch node high through a 3 um PMOS and, through a 1.7/0.5 um inverter, pulls the other latch node low with a 2 um NMOS. The latch nodes ff_p and ff_n are cross-coupled by inverters of 1.7/1.1 um and drive the output inverters (1/0.5 um). A decision high pulls sn_p low and sets ff_p high, ff_n low and outp high. Each set device has a half-width dummy driven by the opposite signal (the other inverter's output, or the other sense node), which takes up the charge the set device releases when its sense node precharges. No node of the latch sits between two series devices, so none floats.
 
-The outputs change 80 ps (fast_hot) to 170 ps (ss, 125 C, vcc 1.425 V) after the evaluate edge, 205 ps to 294 ps after the latching edge, and hold for a period, so the bench reads each decision 100 ps after the next latching edge (350 ps after its own). The output is valid one period after the latching edge at every corner and crossing run.
+The outputs change 80 ps (fast_hot) to 170 ps (ss, 125 C, vcc 1.425 V) after the evaluate edge, 205 ps to 294 ps after the latching edge, and hold for a period. At slow corners the outputs still hold the previous decision at the next latching edge, so they are captured 100 ps after it (350 ps after their own), where the bench reads them.
 
 ### Settled lv stress
 
@@ -215,6 +259,8 @@ The setup margin is taken at the latch node ff_p, which must hold the decision b
 
 The table is the run of 2026-12-26 with RE at half length. With RE at 1.27 um the kick was 3.70 mV, 3.08 mV and 3.97 mV, tau 5.62 ps, 6.57 ps and 5.30 ps, the memory 0.0077 mV, 0.0100 mV and 0.0068 mV and the supply 0.02 mA to 0.04 mA lower. The higher gain lowers the preamp's output pole, which tau and the memory's step residue see. With the preamp tail from the reference the kick had risen from 3.04 mV, 2.24 mV and 3.62 mV, and the setup margin at slow_cold fell from 2.5 ps to 0.5 ps with the stronger keepers.
 
+memory_mv holds only for the threshold after +/-1 mV decisions. After decisions near the threshold the threshold moves by 0.20 mV to 0.37 mV each way, which misses the 0.05 mV target (Memory).
+
 The kick is common mode. Most of it comes from the master track pair turning on at the falling clock edge, which pulls charge from the preamp outputs, and the input pair's base-collector capacitance carries part of that to both inputs. We tried the following, each at all three corners unless noted.
 
 | Attempt | kick_mv at tt | Worst corner | Kept |
@@ -260,6 +306,8 @@ Without the master's neutralization the memory is 0.15 mV to 0.30 mV, three to s
 
 Without the slave's neutralization the comparator decides the same way at every edge, as in the first clocked runs (Stages), so the figures in parentheses measure no memory.
 
+memory_mv reads the threshold after +/-1 mV decisions only. After decisions near the threshold, which a calibration trial with its inputs shorted makes, the threshold moves far more, toward the previous decisions. With the input stepped by 0.02 mV a period from -0.22 mV to +0.98 mV and back, the decisions turned high at +0.61 mV going up and low at -0.11 mV going down at tt, 0.72 mV apart, and 0.64 mV to 0.74 mV apart at slow_cold, fast_hot and ss, 125 C, vcc 1.425 V, dvdd 1.08 V. With 0.1 mV steps the two turns were 0.40 mV to 0.50 mV apart at the same corners. Half the distance between the turns, the measure that memory_mv takes, is 0.20 mV to 0.37 mV, 4 to 7 times the 0.05 mV target, so decisions near the threshold miss it. The residual budget does not count this shift yet (cmp4g trim budget notes, Acceptance on the decision's offset). The runs are those listed under Ports, read on outp at the capture point. outn gave the same decisions, except at ss, 125 C, where it was still switching on the decisions at the turns.
+
 ## Corner crossings
 
 The clocked bench was run once at these crossings on the schematic, outside CI, with `signoff sim signoff/cmp4g.toml clocked --samples 0 -j 1 --corner CORNER --at ...`, one --at for each setting (for example `--corner fast_hot --at vdd=1.425 --at dvdd=1.08`). Resistor and capacitor corners against the transistors were not run, because `--at` sets only temperature and parameters.
@@ -292,7 +340,7 @@ The six corners of signoff/cmp4g_crossings.toml read lv_settled_ratio 1.0128 to 
 
 ### Loaded and 4.4 GHz entries
 
-signoff/cmp4g.toml runs the clocked bench twice more: clocked_loaded with `--load-ff 4`, 4 fF to vss on every net of the converter and the retiming latch (their devices' nets other than the rails and clocks, 24 nets), which stands in for the extracted wiring (design review RW4), and clocked_fast with `--clock-ghz 4.4` (HB2). Their rows hold at the three corners and at the crossing rows. On the schematic (`signoff sim signoff/cmp4g.toml clocked clocked_loaded clocked_fast --samples 0`, 2026-12-26) every decision at 4.4 GHz is right, but with the load the comparator makes 8 to 16 wrong decisions of 16 at ss with 85 C and 125 C and dvdd 1.08 V, and lv_settled_ratio reaches 1.030 at slow_cold and 1.018 to 1.023 at those crossings. The supply (at most 5.76 mA), kick (at most 3.97 mV) and lv peak (at most 1.393 V) hold with the load. The misses are listed in signoff/pending. In the loaded run at ss, 125 C, vcc 1.425 V (the run of the attempts' trial set, corner ci_ss125_1425) the followers differ by only 0.24 V, so the losing fold diode still stands at 0.63 V and carries a large share of the tail; its mirror pulls the losing sense node down to 0.45 V in the evaluate phase, the precharge takes the whole of the other phase, the inverter on the losing side never goes low, and the latch nodes and the outputs stay between the rails.
+signoff/cmp4g.toml runs the clocked bench twice more: clocked_loaded with `--load-ff 4`, 4 fF to vss on every net of the converter and the retiming latch (their devices' nets other than the rails and clocks, 24 nets), which stands in for the extracted wiring (design review RW4), and clocked_fast with `--clock-ghz 4.4` (HB2). Their rows hold at the three corners and at the crossing rows. On the schematic (`signoff sim signoff/cmp4g.toml clocked clocked_loaded clocked_fast --samples 0`, 2026-12-26) the sign of outp less outn is right on every decision at 4.4 GHz, which is all that wrong counts. At ss, 125 C, vcc 1.425 V the outputs are still switching at the read point, and outn stands above dvdd/2 there on every decision high (8 of the 16), so decisions read on each output fail there (the runs listed under Ports). With the load the comparator makes 8 to 16 wrong decisions of 16 at ss with 85 C and 125 C and dvdd 1.08 V, and lv_settled_ratio reaches 1.030 at slow_cold and 1.018 to 1.023 at those crossings. The supply (at most 5.76 mA), kick (at most 3.97 mV) and lv peak (at most 1.393 V) hold with the load. The misses are listed in signoff/pending. In the loaded run at ss, 125 C, vcc 1.425 V (the run of the attempts' trial set, corner ci_ss125_1425) the followers differ by only 0.24 V, so the losing fold diode still stands at 0.63 V and carries a large share of the tail; its mirror pulls the losing sense node down to 0.45 V in the evaluate phase, the precharge takes the whole of the other phase, the inverter on the losing side never goes low, and the latch nodes and the outputs stay between the rails.
 
 ### Converter and retiming latch: attempts
 
