@@ -19,7 +19,7 @@ Each prints the table of its rows (also in build/signoff/prims.sim.BENCH/spec/ta
 
 The unit tests end with a line `N passed, N failed`, and the layout check (`make check-layout` on its own) with `layout check: N cells, N failed checks`. `.ci/run` runs `make`, `make test`, `signoff run signoff/prims.toml`, `signoff run signoff/cmp4g.toml` and `signoff run signoff/cmp4g_crossings.toml` (the crossings of the ranges that need a model section of their own, with the clocked bench's rows only), prints signoff/pending and fails when any of them fails. cmp4g has no layout yet, so its rows are held on the schematic (cells/cmp4g.spice), and `make bench CELL=cmp4g` runs the clocked and trimdac benches on it. signoff/cmp4g.toml also runs the clocked bench with 4 fF to vss on every net of the converter and the retiming latch (clocked_loaded, standing in for the extracted wiring) and with a 4.4 GHz clock (clocked_fast). Its wrong decisions count the sign of outp less outn only.
 
-cmp4g's decisions hold for the drive of the clocked bench: complementary clocks at the dvdd level with 20 ps edges at the pins and clkn never later than clkp, +/-1 mV inputs in consecutive periods that change 10 ps to 20 ps after the latching edge, and 5 fF on each output, captured 100 ps after the latching edge that follows the decision. A 50 Ohm clock driver, clkn 5 ps late, 20 fF on an output or inputs of 20 mV next to a +/-1 mV input make decisions wrong at ss, 125 C, vcc 1.425 V, dvdd 1.08 V, and after decisions near the threshold the threshold moves by 0.20 mV to 0.37 mV each way, far more than memory_mv reads (cmp4g design notes, Ports and Memory).
+cmp4g's decisions hold for the drive of the clocked bench: complementary clocks at the dvdd level with 20 ps edges at the pins and clkn never later than clkp, +/-1 mV inputs in consecutive periods that change 10 ps to 20 ps after the latching edge, and 5 fF on each output, captured 100 ps after the latching edge that follows the decision. A 50 Ohm clock driver, clkn 5 ps late, 20 fF on each output or inputs of 20 mV next to a +/-1 mV input make decisions wrong at ss, 125 C, vcc 1.425 V, dvdd 1.08 V, and after decisions near the threshold the threshold moves by 0.20 mV to 0.37 mV each way, far more than memory_mv reads (cmp4g design notes, Ports and Memory).
 
 Outside CI, `make mc CELL=cmp4g N=200 BENCH=trimdac` runs one bench with N mismatch samples at every corner of its rows, and `make trim-study` runs the trim budget study (signoff/trim_study.toml, cmp4g trim budget notes), 60 samples by default (STUDY_N). `make trim-acceptance` runs the trim acceptance on the decision's offset at the corners and PR1 crossings, the trimdac and reference benches with STUDY_N samples and the clocked bench without mismatch, and prints the table of benches/trim_acceptance.tcl; NETLIST=PATH runs a trial schematic. The trimdac bench prints decision_offset_mv, the input that nulls the master's outputs in track at mid-scale, beside the preamp's offset_mv.
 

@@ -241,7 +241,7 @@ The setup margin is taken at the latch node ff_p, which must hold the decision b
 
 ## Clocked figures
 
-`signoff run signoff/cmp4g.toml` on the schematic, without mismatch. The bench drives 4 GHz complementary clocks with 20 ps edges, feeds each input from vcm through 200 Ohm, steps the differential source between +1 mV and -1 mV every period, holds the trim code at 16 (trim4 high) and loads each output with 5 fF. It runs 21 periods, and every figure but vce_max_v, lv_vmax_v and lv_settled_ratio skips the first four. wrong counts 16 decisions, each read 100 ps after the latching edge that follows it. memory_mv and preamp_gain come from a second transient and two more operating points (Memory).
+`signoff run signoff/cmp4g.toml` on the schematic, without mismatch. The bench drives 4 GHz complementary clocks with 20 ps edges, feeds each input from vcm through 200 Ohm, steps the differential source between +1 mV and -1 mV every period, holds the trim code at 16 (trim4 high) and loads each output with 5 fF. It runs 21 periods, and every figure but vce_max_v, lv_vmax_v and lv_settled_ratio skips the first four. wrong counts 16 decisions, each read as the sign of outp less outn 100 ps after the latching edge that follows it. memory_mv and preamp_gain come from a second transient and two more operating points (Memory).
 
 | Figure | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
