@@ -42,7 +42,7 @@ An input of 10 mV or more of the other sign can make the +/-1 mV decisions next 
 | 100 ps to 110 ps | after 40 mV | after 20 mV or 40 mV |
 | 125 ps to 135 ps | after 20 mV or 40 mV | after 10 mV to 40 mV |
 
-An input that arrives within about 20 ps of the latching edge overrides the decision the master is still making, and one that arrives late leaves too little of the period for the preamp and the master to recover from it.
+An input that arrives within about 20 ps of the latching edge overrides the decision the master is still making, and one that arrives late leaves too little of the period to recover from it. Which stage holds the residue was not read.
 
 These runs were scratch copies of the clocked bench's decks from `signoff sim signoff/cmp4g.toml clocked --samples 0`, the same with clocked_fast, and `signoff sim signoff/crossing_study.toml clocked --samples 0` (2026-12-26), with the clock sources, output capacitors or input sources changed, each output read against dvdd/2 100 ps after the following latching edge at the clkp pin by a short NumPy script. They are not kept.
 

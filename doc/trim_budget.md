@@ -87,7 +87,7 @@ The laws not taken, worked from the same runs:
 
 ## Acceptance on the decision's offset
 
-The trim is accepted when, at every corner and at the four PR1 crossings, the range with the reference 3 sigma low reaches 3.5 sigma of the decision's untrimmed offset and the specification's 6 mV, and 0.575 LSB (half a step of 1.15 LSB) with the reference 3 sigma high, plus the memory and 0.02 mV of measurement, stays under 0.5 mV. The decision's offset is the trimdac bench's decision_offset_mv, which holds the preamp and the master's track pair together. The range is the smaller of the nominal range_pos_mv and range_neg_mv, the LSB the nominal lsb_mv, and the memory the nominal clocked run's memory_mv, by magnitude. memory_mv holds only for the threshold after +/-1 mV decisions. After decisions near the threshold, which the re-check's steps of 20 uV or less make, the threshold moves by 0.32 mV to 0.37 mV each way at tt, slow_cold and fast_hot (inputs stepped by 0.02 mV a period, cmp4g design notes, Memory), far more than the 0.05 mV target. The residual below does not count that shift yet. Counted in place of memory_mv, it would take the residual to 0.61 mV to 0.89 mV at those corners. The reference's spread is taken two ways, as the sigma of the trim reference current of benches/gmref.tcl over the same samples, and as the sigma of lsb_mv over the trimdac samples, which is smaller because the preamp tail comes from the same core.
+The trim is accepted when, at every corner and at the four PR1 crossings, the range with the reference 3 sigma low reaches 3.5 sigma of the decision's untrimmed offset and the specification's 6 mV, and 0.575 LSB (half a step of 1.15 LSB) with the reference 3 sigma high, plus the memory and 0.02 mV of measurement, stays under 0.5 mV. The decision's offset is the trimdac bench's decision_offset_mv, which holds the preamp and the master's track pair together. The range is the smaller of the nominal range_pos_mv and range_neg_mv, the LSB the nominal lsb_mv, and the memory the nominal clocked run's memory_mv, by magnitude. memory_mv holds only for the threshold after +/-1 mV decisions. After decisions near the threshold, which the planned re-check in steps of 20 uV or less will make, the threshold moves by 0.32 mV to 0.37 mV each way at tt, slow_cold and fast_hot (inputs stepped by 0.02 mV a period, cmp4g design notes, Memory), far more than the 0.05 mV target. The residual below does not count that shift yet. Counted in place of memory_mv, it would take the residual to 0.61 mV to 0.89 mV at those corners. The reference's spread is taken two ways, as the sigma of the trim reference current of benches/gmref.tcl over the same samples, and as the sigma of lsb_mv over the trimdac samples, which is smaller because the preamp tail comes from the same core.
 
 benches/trim_acceptance.tcl works the test from the run folders of one signoff run and prints the table below. It fails on a corner with fewer than two samples, a sample without its figures and a log it cannot read, so a run that stopped is never left out of a sigma. Its tests are tests/acceptance.test.
 
